@@ -1,0 +1,68 @@
+# Sulvane build
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+FRONTEND := rtl/sulvane_frontend.sv
+CALIBRATION := rtl/sulvane_calibration.sv
+STIMULI := build/vvp/dac_stimulus.vvp build/vvp/power_stimulus.vvp build/vvp/trim_loop_logic.vvp \
+	build/vvp/calibration_search.vvp
+
+.PHONY: all netlists stimuli gates test signoff clean
+
+all: netlists stimuli gates
+
+netlists: $(NETLISTS)
+
+stimuli: $(STIMULI)
+
+gates: build/gates/sulvane_frontend.spice
+
+# Netlist a leaf schematic as its own subcircuit
+# xschem exits 1 with no netlist where HOME has no .xschem folder, so make one first.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlist $<"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# Compile the benches' logic for d_cosim
+build/vvp/dac_stimulus.vvp: benches/dac_stimulus.sv $(FRONTEND)
+	@mkdir -p build/vvp
+	@echo "compile $@"
+	@iverilog -g2012 -o $@ $^
+
+build/vvp/power_stimulus.vvp: benches/power_stimulus.sv
+	@mkdir -p build/vvp
+	@echo "compile $@"
+	@iverilog -g2012 -o $@ $^
+
+build/vvp/trim_loop_logic.vvp: benches/trim_loop_logic.sv $(FRONTEND) $(CALIBRATION)
+	@mkdir -p build/vvp
+	@echo "compile $@"
+	@iverilog -g2012 -o $@ $^
+
+build/vvp/calibration_search.vvp: benches/calibration_search.sv $(CALIBRATION)
+	@mkdir -p build/vvp
+	@echo "compile $@"
+	@iverilog -g2012 -o $@ $^
+
+# Synthesise the front end onto the kit's cells for the power bench
+build/gates/sulvane_frontend.json: $(FRONTEND) scripts/synth_frontend.tcl
+	@mkdir -p build/gates
+	@echo "synthesise $(FRONTEND)"
+	@TMPDIR=/tmp LIBERTY=$(LIBERTY) OUTPUT=$@ yosys -q -l build/gates/synth.log -c scripts/synth_frontend.tcl
+
+build/gates/sulvane_frontend.spice: build/gates/sulvane_frontend.json scripts/gates_to_spice.py
+	@python3 scripts/gates_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+test:
+	python3 -m pytest -v tests
+
+signoff: all
+	signoff run signoff/sulvane.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+// DAC bench stimulus
+`timescale 1ns/1ps
+module dac_stimulus #(
+    parameter int RAMP_START = 4,
+    parameter int SINE_START = 4 + 256,
+    parameter int SINE_SAMPLES = 64,
+    parameter int SINE_BIN = 31
+) (
+    input  logic        clk,
+    output logic [19:0] cells    // therm[15:1] at 14:0, bin[3:0] at 18:15, ref at 19
+);
+    logic [7:0]  data;
+    logic [15:1] therm;
+    logic [3:0]  bin;
+    logic        ref_cell;
+    logic        rst_n;
+    int          cycle;
+    real         phase;
+
+    // Release reset after the first edge
+    initial begin
+        rst_n = 1'b0;
+        cycle = 0;
+        data  = 8'd0;
+        #0.2 rst_n = 1'b1;
+    end
+
+    // Play a ramp, then a coherent sine, one code per cycle
+    always @(posedge clk) begin
+        cycle <= cycle + 1;
+        if (cycle >= SINE_START) begin
+            phase = 2.0 * 3.14159265358979 * SINE_BIN * (cycle - SINE_START) / SINE_SAMPLES;
+            data <= #0.05 8'($rtoi(127.5 + 127.5 * $sin(phase) + 0.5));
+        end else if (cycle >= RAMP_START) begin
+            data <= #0.05 8'(cycle - RAMP_START);
+        end
+    end
+
+    sulvane_frontend frontend (
+        .clk, .rst_n, .data, .cal_enable(1'b0), .cal_group(5'd0), .therm, .bin, .ref_cell
+    );
+
+    // Model the front end's clock-to-output delay at typical
+    assign #0.35 cells = {ref_cell, bin, therm};
+endmodule

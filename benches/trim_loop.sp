@@ -1,0 +1,90 @@
+* Sulvane trim loop: one thermometer cell against MSB0 with the detector and the search
+
+* Use the trapezoidal rule, reltol 1e-3 and KLU, which cut this run's CPU time about threefold against the
+* project's gear and 1e-4. The run is long and CPU-bound; the settled output levels it measures sit well
+* inside the looser tolerance.
+.option method=trap reltol=1e-3 klu
+
+.include $ROOT/spice/sulvane_cell.spice
+.include $ROOT/spice/sulvane_array_nominal.spice
+.include $ROOT/spice/sulvane_load.spice
+
+* Supplies and reference current
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iiref avdd iref dc 125.5u
+xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd 0 sulvane_bias
+
+* Clocks through kit buffers: 1 GHz and an unrelated 100 MHz cal_clk
+vclock clock_source 0 pulse(0 {dvdd} 0.5n 30p 30p 0.47n 1n)
+xclock_driver clk clock_source dvdd 0 sg13g2_buf_8
+vcal_clock cal_clock_source 0 pulse(0 {dvdd} 3.3n 100p 100p 4.9n 10n)
+xcal_clock_driver cal_clk cal_clock_source dvdd 0 sg13g2_buf_2
+
+* Clock branch and leaves as in the macro; three leaves are the branch's other loads
+xclock_branch tree clk dvdd 0 sg13g2_inv_8
+xwire_tree tree 0 cparasitic C=30f
+xclock_leaf_t1 leaf_t1 tree dvdd 0 sg13g2_inv_2
+xclock_leaf_m0 leaf_m0 tree dvdd 0 sg13g2_inv_2
+xclock_leaf_other1 leaf_other1 tree dvdd 0 sg13g2_inv_2
+xclock_leaf_other2 leaf_other2 tree dvdd 0 sg13g2_inv_2
+xclock_leaf_other3 leaf_other3 tree dvdd 0 sg13g2_inv_2
+
+* Logic in Icarus
+abridge_in [clk cal_clk pd_lead] [clock_digital cal_clock_digital lead_digital] input_bridge
+.model input_bridge adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p
+* d_cosim lists a vector's bits from the most significant down
+alogic [lead_digital cal_clock_digital clock_digital]
++ [d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12
++ d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/trim_loop_logic.vvp"]
+abridge_out [d0 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31]
++ [a_therm1 a_ref a_t0 a_t1 a_t2 a_t3 a_m0 a_m1 a_m2 a_m3 a_pd_en a_pd_reset a_pd_swap cal_done] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={dvdd} t_rise=60p t_fall=60p
+
+* Drive the cells and detector controls through kit buffers, and the static trim pins through 1 kohm
+rtrim_t0 a_t0 trim_t1_0 1k
+rtrim_t1 a_t1 trim_t1_1 1k
+rtrim_t2 a_t2 trim_t1_2 1k
+rtrim_t3 a_t3 trim_t1_3 1k
+rtrim_m0 a_m0 trim_m0_0 1k
+rtrim_m1 a_m1 trim_m0_1 1k
+rtrim_m2 a_m2 trim_m0_2 1k
+rtrim_m3 a_m3 trim_m0_3 1k
+xbuffer_therm1 therm1 a_therm1 dvdd 0 sg13g2_buf_2
+xbuffer_ref ref a_ref dvdd 0 sg13g2_buf_2
+xbuffer_pd_en pd_en a_pd_en dvdd 0 sg13g2_buf_1
+xbuffer_pd_reset pd_reset a_pd_reset dvdd 0 sg13g2_buf_1
+xbuffer_pd_swap pd_swap a_pd_swap dvdd 0 sg13g2_buf_1
+
+* Cell under test and MSB0
+* The extra 3.5 fF on T1's leaf stands for a wiring imbalance of about two delay-buffer steps.
+xextra_t1 leaf_t1 0 cparasitic C=3.5f
+xdelay_t1 leaf_t1 clock_t1 trim_t1_0 trim_t1_1 trim_t1_2 trim_t1_3 vstarve_n vstarve_p dvdd 0 sulvane_delay
+xdelay_m0 leaf_m0 clock_m0 trim_m0_0 trim_m0_1 trim_m0_2 trim_m0_3 vstarve_n vstarve_p dvdd 0 sulvane_delay
+xcell_t1 therm1 clock_t1 t1_p t1_n dvdd 0 sulvane_cell
+xdummy_t1 clock_t1 dvdd 0 sulvane_clock_dummy
+xdummy_m0 clock_m0 dvdd 0 sulvane_clock_dummy
+xcell_m0 ref clock_m0 m0_p m0_n dvdd 0 sulvane_cell
+
+* Array with the other cells held as the calibration pattern holds them: T2 to T8 on, T9 to T15 off, B at 0111
+xarray outp outn replica_p replica_n
++ t1_p t1_n 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0
++ 0 dvdd 0 dvdd 0 dvdd dvdd 0 m0_p m0_n vsource vcascode 0 sulvane_array
+
+* Terminations, replica load, board side
+xload outp outn replica_p replica_n avdd 0 sulvane_load
+rboard_p outp avdd 50
+rboard_n outn avdd 50
+cpad_p outp 0 300f
+cpad_n outn 0 300f
+
+* Detector
+xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap pd_lead vdetector avdd dvdd 0 sulvane_detector
+
+.control
+save v(outp) v(outn) v(replica_p) v(replica_n) v(cal_done) v(pd_lead) v(pd_reset)
+tran 50p 1850n
+wrdata trim_loop.txt v(outp)-v(outn) v(replica_p)-v(replica_n) v(cal_done)
+.endc
+.end

@@ -1,0 +1,51 @@
+// Trim loop bench logic
+`timescale 1ns/1ps
+module trim_loop_logic #(
+    parameter int GROUP = 1
+) (
+    input  logic [2:0]  inputs,   // clk 0, cal_clk 1, pd_lead 2
+    output logic [31:0] drive     // therm[15:1] 14:0, bin 18:15, ref 19, group trim 23:20, MSB0 trim 27:24,
+                                  // pd_en 28, pd_reset 29, pd_swap 30, cal_done 31
+);
+    logic             rst_n, start;
+    logic [16:0][3:0] trim;
+    logic             cal_enable, pd_en, pd_reset, pd_swap, cal_done, cal_error;
+    logic [4:0]       cal_group;
+    logic [15:1]      therm;
+    logic [3:0]       bin;
+    logic             ref_cell;
+    wire              clk = inputs[0];
+    wire              cal_clk = inputs[1];
+    wire              pd_lead = inputs[2];
+
+    // Reset, then start the search
+    initial begin
+        rst_n = 1'b0;
+        start = 1'b0;
+        #15 rst_n = 1'b1;
+        #20 start = 1'b1;
+    end
+
+    // Keep the group toggling after the search, so the residual can be measured
+    sulvane_frontend frontend (
+        .clk, .rst_n, .data(8'd128), .cal_enable(cal_enable | cal_done), .cal_group(cal_done ? 5'(GROUP) : cal_group),
+        .therm, .bin, .ref_cell
+    );
+
+    // Search one group with no offset removal, to keep the transistor run short
+    sulvane_calibration #(
+        .FIRST_GROUP(GROUP), .LAST_GROUP(GROUP), .REMOVE_OFFSET(1'b0)
+    ) calibration (
+        .cal_clk, .rst_n, .start, .pd_lead, .trim, .cal_enable, .cal_group,
+        .pd_en, .pd_reset, .pd_swap, .cal_done, .cal_error
+    );
+
+    // Model the logic's clock-to-output delay at typical
+    assign #0.35 drive[19:0] = {ref_cell, bin, therm};
+    assign #0.5 drive[31:20] = {cal_done, pd_swap, pd_reset, pd_en, trim[16], trim[GROUP - 1]};
+
+    // Report each decision
+    always @(posedge cal_clk)
+        if (calibration.state == calibration.DECIDE)
+            $display("trim_loop: %t code %0d reads %s", $realtime, trim[GROUP - 1], calibration.lead ? "lead" : "lag");
+endmodule

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second
+review of the plan added three more cases (R10 to R12). Each row gives the failing case, its severity, the fix, and
+the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - While the binary group B is measured, 16 LSB of thermometer current sit on one side against B's 15, so the
+       differential output toggles between -0.8 mV and -24.3 mV and never crosses zero. B would run to a rail.
+     - Detector inputs are AC-coupled through MIM capacitors and each amplifier slices at the mean of its own
+       waveform. The coupling settles while ``pd_reset`` is held after a group change. B rests at 0111 while a
+       thermometer group is measured.
+     - ``pd`` bench: ``lead_cycles`` and ``lag_cycles`` are the worse of a thermometer step and B's step with its
+       imbalance. ``calibration`` bench trims B with the others.
+   * - R2
+     - serious
+     - A detector that integrates rising edges only aligns one transition, while skew is the mean of both. Chains
+       that take both edges cancel a pure delay.
+     - ``pd_swap`` selects which transition the rising edges stand for, and the logic integrates half of each
+       window in each polarity without a reset between.
+     - ``pd`` bench prints ``mixed_lag_cycles`` (rising transition 6 ps late, falling on time, must read lag).
+       ``calibration.skew_ps`` uses the mean of both transitions.
+   * - R3
+     - serious
+     - The front end's clock-to-output plus decoder and multiplexer exceed the cycle at the slow Liberty corner,
+       and the group clock can arrive after new data at the fast corner.
+     - The last register rank follows the decoder and multiplexer. Cells sample a full cycle later on their group
+       clock. The flow gets output delays from the tree and buffer delay at codes 15 and 0.
+     - ``flow_setup`` and ``flow_hold`` (not built yet). ``power`` bench runs the gate-level front end at typical.
+   * - R4
+     - serious
+     - After the first pass the lowest final code can be 9 or more, so an unsigned MSB0 code wraps.
+     - MSB0 moves down by the lowest final code less 2, saturating at 0. Every code saturates. A group left at a
+       rail moves MSB0 one code and repeats the pass, at most three times, then ``cal_error``.
+     - ``logic`` bench cases (not built yet). The search in ``rtl/sulvane_calibration.sv`` saturates every code.
+   * - R5
+     - moderate
+     - Read at the end of its window, ``pd_lead`` has passed two synchroniser stages, so it was sampled before
+       200 cycles.
+     - The logic integrates 200 clock cycles and reads 3 ``cal_clk`` cycles later. The detector is designed for
+       150 cycles.
+     - ``logic`` bench (not built yet). ``trim_loop`` bench runs this window on transistors.
+   * - R6
+     - moderate
+     - A first window that overlaps detector start-up reads lag, and one decision sets the search direction.
+     - The logic drives ``pd_en`` and waits the detector's start-up, and takes both codes at the flip once more.
+     - ``logic`` bench with a detector model that gives one wrong first decision (not built yet). ``pd`` bench
+       prints ``startup_ns``.
+   * - R7
+     - moderate
+     - With every code at 8 and no mismatch, the model and the transistors both sit on the quantisation floor, so a
+       model with wrong delays still agrees.
+     - The ``agreement`` bench applies a fixed uneven trim pattern near 42 dB SFDR.
+     - ``agreement`` row (not built yet).
+   * - R8
+     - moderate
+     - The CPU budget left out the trim-gain samples and the fault reruns.
+     - One ``calibration`` bench makes skew, SFDR and trim gain from one set of block runs. Faults aim at short
+       benches.
+     - CI wall time in the README.
+   * - R9
+     - moderate
+     - A 10/0.13 um input pair has 4.8 mV offset sigma, about 2 ps on B.
+     - Input pairs sized for 1.5 mV sigma or less, with no auto-zero loop.
+     - ``signoff sim signoff/sulvane.toml pd --samples 5``.
+   * - R10
+     - serious
+     - A polarity switch ahead of the input amplifiers lets amplifier offset move both transitions the same way,
+       so averaging the two halves keeps it. With 1.5 mV sigma on each amplifier a 2-sigma part sees every group
+       about 25 ps late, beyond what MSB0 and the trim range can absorb.
+     - The polarity switch sits behind the input amplifiers and exchanges their differential outputs, so offset
+       advances one transition and delays the other and the two halves cancel it.
+     - ``pd`` bench with ``--samples 5``.
+   * - R11
+     - serious
+     - The ``calibration`` bench decides on measured switching times, so its decisions flip at exactly zero skew,
+       while the real detector may flip a few picoseconds away, and differently for a thermometer step and for B.
+     - The ``pd`` bench prints the flip point of each step type. The calibration search is to decide with those
+       flip points at every corner and sample.
+     - ``pd`` bench prints ``flip_thermometer_ps`` and ``flip_binary_ps``. Deciding with them in the
+       ``calibration`` bench is not built yet.
+   * - R12
+     - serious
+     - Codes found again at every corner hide drift after production trim, because latch and driver skew move with
+       supply while the buffer step is set by the fixed ``iref``.
+     - The ``calibration`` bench finds the codes at 27 C and 1.20 V for each process corner and mismatch sample,
+       keeps them, and measures skew at the corner's own supply and temperature.
+     - ``calibration`` bench.

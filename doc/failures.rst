@@ -1,0 +1,163 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that was made. Figures name the bench and
+corner that showed them.
+
+Delay buffer steps at codes 3 to 4 and 7 to 8 too small
+--------------------------------------------------------
+
+The first delay buffer drove all four trim loads from trim inverters of one size. The step from code 7 to 8 was
+1.6 ps at typical and 0.8 ps at the fast corner (``ddb``), against about 2.2 ps elsewhere. The 8-unit load's
+switch node bounced under its own displacement current, so that load added less delay than eight units. Each trim
+inverter is now scaled with its bit's weight, and every step lies within 0.15 ps of the others.
+
+Retiming flip-flop slower for one data edge
+-------------------------------------------
+
+The first flip-flop's driver crossings for rising and falling data differed by about 14 ps (crossings at 0.94 V and
+0.62 V, scratch run at typical). The two slave inputs were taken from master nodes that coupled to each other, so
+the slave's kickback reached the opposite side. Each slave input is now driven from its own inverter on a firmly
+driven node, and the two edges differ by 0.8 ps.
+
+Switch driver crossing too high
+-------------------------------
+
+A first slave pulled one side down and left the other to a cross-coupled PMOS, which was slow. The driver crossing
+sat at 1.17 V, so both switches were on together for most of the transition. A differential transmission-gate slave
+replaced it, and the crossing is now near 0.82 V at typical.
+
+Binary group clocked later than the one-cell groups
+---------------------------------------------------
+
+The binary group's delay buffer drives four cells, the others one. At typical and code 8 the binary group's buffer
+was 15.9 ps later, and its switches about 24 ps later, which uses most of the trim range. Every one-cell group now
+carries a dummy clock load (``sulvane_clock_dummy``) of three cell clock inputs and their wire.
+
+ddb bench measures failed
+-------------------------
+
+``{dvdd}`` is not substituted inside a ``.control`` block, so every measure of the first ``ddb`` deck failed. The
+half-supply level is now read from ``v(dvdd)``.
+
+vstarve_p sink out of headroom
+------------------------------
+
+The 2u/1u PMOS diode that sets ``vstarve_p`` needs about 0.95 V of source-gate voltage, which leaves its NMOS sink
+only 0.19 V to 0.30 V. A cascoded unit sink fell into triode, and a plain 20u/1u sink gave -11% at the slow corner
+and +9% at the fast one (bias operating point, scratch runs). The sink is now a 30u/3u pair in weak inversion, fed
+from an avdd mirror. It is still within about 7% at the corners only, which the delay buffer's step tolerates.
+
+Internal PMOS mirror headroom
+-----------------------------
+
+A 2u/1u internal PMOS mirror in the bias left its NMOS feed 0.18 V of drain-source voltage at the slow corner. Every
+internal PMOS mirror is now 8u/1u.
+
+Switch common node too low
+--------------------------
+
+A 20u switch in four fingers left the cell's common node at 0.413 V at the slow corner, because narrow fingers raise
+the threshold. The cascode kept only 51 mV of margin. The pair is now 24u in two fingers, and the common node sits
+at 0.450 V.
+
+INL sweep stalled in gmin stepping
+----------------------------------
+
+A ``.dc`` sweep over whole codes fell back to dynamic gmin stepping at most codes and took more than 10 minutes a run
+(``inl``, typical). A whole cell flips in one Newton step while ``vsource`` and ``vcascode`` are free, and the gates
+of 271 units drag them. The sweep now runs in half codes with driver levels that ramp between whole codes, keeps only
+the whole codes, and uses KLU.
+
+Replica capacitor too small
+---------------------------
+
+The first replica capacitor left out the drains of 18 switches, about 666 fF against the 782 fF on ``outp``. It is
+now sized from an AC run at 1 GHz: 859.4 fF on ``replica_p`` against 859.3 fF on ``outp``.
+
+DAC bench far over its CPU budget
+---------------------------------
+
+The first ``dac`` deck ran at about 26 CPU seconds for each simulated nanosecond (typical), so the 345 ns record
+needed over two hours. ``tran 2p`` had capped the time step at 2 ps, and the project's gear integration with
+reltol 1e-4 took about 1200 Newton iterations per nanosecond over some 1800 PSP devices. The deck now sets a 20 ps
+print step, the trapezoidal rule, reltol 1e-3 and KLU, which brought it to about 6 CPU seconds per nanosecond.
+
+Binary group switched about 30 ps late
+--------------------------------------
+
+With every cell on the 16-LSB switch pair, the binary group switched at 690 ps against 652 ps to 669 ps for the
+thermometer groups (``calibration``, typical, code 8), beyond the trim range, and the search ended in ``cal_error``.
+The clock and drivers were on time. The binary cells ran the large pair at one to eight unit currents, so their
+common nodes sat up to 160 mV high and slewed slowly (b0 alone was 68 ps late). Each binary cell now has its own
+switch leaf (``sulvane_switch_b0`` to ``sulvane_switch_b3``), sized near the thermometer pair's current density,
+with tied-off dummy gates that give its driver the thermometer driver's load. The binary group now switches within
+0.5 ps of the thermometer mean, and the trimmed skew of the first two mismatch samples is 2.7 ps.
+
+Weighted switches without dummies made the binary group early
+-------------------------------------------------------------
+
+Weighted pairs alone made the binary group 19 ps early, because the lighter gate load sped up its drivers. Full-width
+tied-off dummies made it 14 ps late, because a gate tied off at vss takes more charge than a switch whose source
+follows its gate. The dummies are sized so every driver crosses within 1 ps of a thermometer driver at each corner.
+
+Narrow 1-LSB switch left its common node low
+--------------------------------------------
+
+A 1.5u single-finger pair for 1 LSB left its common node at 0.41 V at the slow corner, because a narrow finger needs
+more gate voltage. It is now 2u (0.44 V), and the 2-LSB pair 3.5u.
+
+Front end wired to the wrong cells in the DAC bench
+---------------------------------------------------
+
+The first ``dac`` run gave 128 ramp reversals, a 349 mV full scale and 10.8 dBc SFDR (typical). The low nibble was
+landing on thermometer cells: ``d_cosim`` lists a vector's bits from the most significant down, and the decks listed
+them from bit 0 up. Every ``d_cosim`` instance now lists its nodes from the most significant bit down.
+
+Detector input amplifier short of gain
+--------------------------------------
+
+A 120u/0.13u input pair loaded its own stage with drain capacitance and gave 15.6 dB at 2 GHz (scratch AC run,
+typical). The pair is now 40u/0.39u, the same gate area, so its offset stays near 1.4 mV sigma, with faster later
+stages and more current.
+
+Detector pumps overlapped every cycle
+-------------------------------------
+
+The pump's complement signal came through four inverters after a slow slicer, so both integrator halves conducted
+for about 250 ps each cycle and drooped 10 mV per cycle. The delayed complement is now taken from the sliced signal
+itself.
+
+Detector readout stuck in triode
+--------------------------------
+
+With its inputs near 1.2 V, the first readout comparator stage sat in triode and never decided. The first stage is
+now resistor loaded, and a 3 mV leftover offset was removed by resizing the last stage's current sink.
+
+Binary group's step read 3 ps to 5 ps late by the detector
+----------------------------------------------------------
+
+The slicer fired about 85 ps after the zero crossing on a slow 0.3 V swing, so the smaller binary step was read
+late. Faster last stages and a slicer trip point below the output's middle brought the binary flip point to -0.8 ps
+at typical.
+
+Detectors coupled through the shared bias
+-----------------------------------------
+
+In the ``pd`` bench the five detectors shared ``vdetector``, whose 1u/1u diode carried about 3 pF of tail gates and
+their switching kick, and the binary flip point moved to -11.5 ps. Each detector now copies ``vdetector`` into its
+own local tail and pump bias. The local PMOS diode, first 2u/1u, needed 0.92 V and starved the device below it, and
+is now 6u/0.5u.
+
+Floating resistor bodies
+------------------------
+
+The kit resistors' default body node (``sub!``) left one floating node per resistor, and the operating point failed
+with a singular matrix. Every resistor body is now tied to ``vss``.
+
+pd bench window twice too long
+------------------------------
+
+The first ``pd`` deck integrated 200 toggle periods (400 ns) and counted cycles of 2 ns, while the window is 200
+clock cycles of 1 ns. It now releases ``pd_reset`` at 80.5 ns, swaps polarity after 100 cycles, ends the window
+after 200 and reads 30 ns later, and counts 1 ns cycles.

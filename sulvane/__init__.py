@@ -1,0 +1,1 @@
+"""Sulvane measurements: INL, switching times and skew, SFDR, ramp steps."""

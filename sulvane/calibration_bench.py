@@ -1,0 +1,222 @@
+"""Calibration bench: switching times, the search, and skew after trim"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .skew import spread
+from .waveform import WaveformError, crossings, read_columns
+
+GROUPS = 17               # T1 to T15, B, MSB0
+CONVERTING = 16
+MSB0 = 16
+CODES = 16
+MID_CODE = 8
+PERIOD = 1e-9
+TOGGLE_EDGE = 3.5e-9      # clock edge that launches the measured rising transition; the falling one follows
+SWEEP_EDGE = 6.5e-9       # code k is measured on the clock edge at SWEEP_EDGE + k periods
+SWEEP_PERIODS = 1
+SWEEP_START = 6.1e-9      # code k takes effect 0.6 ns after the edge before, once the group clocks have risen
+PRODUCTION = {"temp": 27.0, "vdd": 1.20, "dvdd": 1.20}
+NAMES = [f"T{index}" for index in range(1, 16)] + ["B", "MSB0"]
+SKEW_SAMPLES = 5          # the skew row's mismatch samples; later ones serve only the trim-gain model row
+
+
+def log(message):
+    print(f"calibration: {message}", file=sys.stderr, flush=True)
+
+
+def header_at(text, temp=None, vdd=None, dvdd=None):
+    """The corner's header, with its temperature and supplies replaced where asked."""
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+        if count != 1:
+            raise WaveformError("the header has no single .temp line")
+    for name, value in (("vdd", vdd), ("dvdd", dvdd)):
+        if value is not None:
+            text, count = re.subn(rf"(?m)^\.param\s+{name}\s*=\s*\S+", f".param {name}={value:g}", text)
+            if count < 1:
+                raise WaveformError(f"the header sets no .param {name}")
+    return text
+
+
+def trim_sources(codes):
+    """Static trim pins at each group's code, or mid-scale followed by a sweep through every code when codes is None."""
+    lines = []
+    for group in range(GROUPS):
+        for bit in range(4):
+            node = f"trim{group}_{bit}"
+            if codes is None:
+                previous = "{dvdd_level}" if MID_CODE >> bit & 1 else "0"
+                points = [f"0 {previous}"]
+                for code in range(CODES):
+                    level = "{dvdd_level}" if code >> bit & 1 else "0"
+                    start = SWEEP_START + code * SWEEP_PERIODS * PERIOD
+                    points += [f"{start - 20e-12:.5g} {previous}", f"{start:.5g} {level}"]
+                    previous = level
+                lines.append(f"v{node} {node} 0 pwl(" + " ".join(points) + ")")
+            else:
+                level = "{dvdd_level}" if codes[group] >> bit & 1 else "0"
+                lines.append(f"v{node} {node} 0 dc {level}")
+    return "\n".join(lines)
+
+
+def deck(root, header, netlist, levels, codes, stop, output):
+    groups = (root / "benches" / "calibration_groups.sp").read_text().replace("$ROOT", str(root))
+    differences = " ".join(f"v(out{group}_p)-v(out{group}_n)" for group in range(GROUPS))
+    clocks = " ".join(f"v(xgroup{group}.group_clock)" for group in range(GROUPS))
+    saved = " ".join(f"v(out{group}_p) v(out{group}_n) v(xgroup{group}.group_clock)" for group in range(GROUPS))
+    return "\n".join([
+        "* Sulvane calibration bench run",
+        header,
+        "* Trapezoidal rule and KLU: about half the CPU time of gear, group timing within 0.25 ps of it",
+        ".option method=trap klu",
+        f".include {netlist}",
+        f".param avdd_level={levels[0]:g} dvdd_level={levels[1]:g}",
+        groups,
+        trim_sources(codes),
+        ".control",
+        "set num_threads=1",
+        f"save {saved}",
+        f"tran 20p {stop:.4g}",
+        f"wrdata {output} {differences}",
+        f"wrdata clocks_{output} {clocks}",
+        ".endc",
+        ".end",
+        ""])
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log(f"running {path.name}")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    # A singular-matrix warning that gmin stepping recovers from is not a failure; an error or a stalled step is
+    failed = re.search(r"(?im)^.*\b(error|timestep too small)\b.*$", done.stdout + done.stderr)
+    if done.returncode != 0 or failed:
+        raise WaveformError(f"ngspice failed on {path.name}: {failed[0] if failed else done.returncode}")
+
+
+def read_groups(path, columns=GROUPS):
+    """Time and one column for each group from a wrdata file of time and value pairs."""
+    table = read_columns(path, columns=2 * columns, min_rows=100)
+    return table[:, 0], table[:, 1::2]
+
+
+def group_time(time, output, rising_edge):
+    """Mean delay of the transition launched at rising_edge and the opposite one a period later."""
+    window = (time >= rising_edge - 0.5 * PERIOD) & (time <= rising_edge + 2 * PERIOD)
+    low, high = np.percentile(output[window], [10, 90])
+    if high - low <= 0:
+        raise WaveformError(f"no step near {rising_edge:.3e} s")
+    middle = 0.5 * (low + high)
+    rising = crossings(time, output, middle, +1)
+    falling = crossings(time, output, middle, -1)
+    rising = rising[(rising > rising_edge) & (rising < rising_edge + PERIOD)]
+    falling = falling[(falling > rising_edge + PERIOD) & (falling < rising_edge + 2 * PERIOD)]
+    if rising.size != 1 or falling.size != 1:
+        raise WaveformError(f"expected one rising and one falling crossing after {rising_edge:.3e} s")
+    return 0.5 * ((rising[0] - rising_edge) + (falling[0] - rising_edge - PERIOD))
+
+
+def clock_delay(time, clock, edge, level):
+    """Delay from a source clock edge to the group clock's next rising crossing of level."""
+    rising = crossings(time, clock, level, +1)
+    rising = rising[(rising > edge) & (rising < edge + PERIOD)]
+    if rising.size != 1:
+        raise WaveformError(f"expected one group clock edge after {edge:.3e} s, found {rising.size}")
+    return rising[0] - edge
+
+
+def sweep_times(time, outputs, clocks, level):
+    """Switching time of every group at every code, in seconds.
+
+    The switches are timed at mid-scale; the code sweep adds each group's own buffer delay change, read on its
+    group clock, since everything after the buffer sees the same edge whatever the code.
+    """
+    table = np.empty((GROUPS, CODES))
+    for group in range(GROUPS):
+        switching = group_time(time, outputs[:, group], TOGGLE_EDGE)
+        delays = [clock_delay(time, clocks[:, group], SWEEP_EDGE + code * SWEEP_PERIODS * PERIOD, level)
+                  for code in range(CODES)]
+        table[group] = switching + np.array(delays) - delays[MID_CODE]
+    return table
+
+
+def static_times(time, outputs):
+    return np.array([group_time(time, outputs[:, group], TOGGLE_EDGE) for group in range(GROUPS)])
+
+
+def search(root, folder, table):
+    """Run the calibration logic on the switching times and return the final codes."""
+    times_path, codes_path = folder / "times.txt", folder / "codes.txt"
+    with open(times_path, "w") as stream:
+        for group in range(GROUPS):
+            for code in range(CODES):
+                stream.write(f"{group} {code} {table[group, code] * 1e12:.4f}\n")
+    program = root / "build" / "vvp" / "calibration_search.vvp"
+    done = subprocess.run(["vvp", "-n", str(program), f"+times={times_path}", f"+codes={codes_path}"],
+                          cwd=folder, capture_output=True, text=True)
+    (folder / "search.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "calibration_search:" not in done.stdout or "FATAL" in done.stdout.upper():
+        raise WaveformError(f"the search failed, see {folder / 'search.log'}")
+    log(done.stdout.strip().splitlines()[-2] if len(done.stdout.strip().splitlines()) > 1 else done.stdout.strip())
+    codes = read_columns(codes_path, columns=2, min_rows=GROUPS)
+    error = int(re.search(r"cal_error (\d)", done.stdout)[1])
+    return [int(code) for code in codes[np.argsort(codes[:, 0]), 1]], error
+
+
+def main():
+    # Refuse samples past the skew row's own: they serve only the trim-gain model row, which is not built yet, and
+    # their transistor runs would cost CI about 50 CPU minutes for figures that nothing reads.
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0)
+    if sample > SKEW_SAMPLES:
+        raise WaveformError(f"sample {sample} serves only the trim-gain model row, which is not built, so it is not run")
+
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner_levels = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
+
+    # Time every group at mid-scale, then sweep every code, at the production condition
+    log(f"timing groups and sweeping codes at {PRODUCTION['temp']:g} C and {PRODUCTION['vdd']:g} V")
+    production = header_at(header, **PRODUCTION)
+    stop = SWEEP_EDGE + CODES * SWEEP_PERIODS * PERIOD
+    simulate(folder, "sweep", deck(root, production, netlist, (PRODUCTION["vdd"], PRODUCTION["dvdd"]), None, stop,
+                                   "sweep.txt"))
+    time, outputs = read_groups(folder / "sweep.txt")
+    clock_time, clocks = read_groups(folder / "clocks_sweep.txt", columns=GROUPS)
+    table = sweep_times(time, outputs, np.column_stack([np.interp(time, clock_time, clocks[:, group])
+                                                        for group in range(GROUPS)]), PRODUCTION["dvdd"] / 2)
+    steps = np.diff(table, axis=1)
+    print(f"step_min_ps = {1e12 * steps.min():.3f}")
+    print(f"step_max_ps = {1e12 * steps.max():.3f}")
+    print(f"skew_untrimmed_ps = {1e12 * spread(table[:CONVERTING, MID_CODE]):.3f}")
+
+    # Search, then keep the codes
+    codes, error = search(root, folder, table)
+    print(f"cal_error = {error}")
+    print(f"msb0_code = {codes[MSB0]}")
+    residual = table[np.arange(GROUPS), codes] - table[MSB0, codes[MSB0]]
+    print(f"residual_min_ps = {1e12 * residual[:CONVERTING].min():.3f}")
+    print(f"residual_max_ps = {1e12 * residual[:CONVERTING].max():.3f}")
+
+    # Measure with the kept codes at the corner's own supply and temperature
+    simulate(folder, "trimmed", deck(root, header, netlist, corner_levels, codes, 5.6e-9, "trimmed.txt"))
+    times = static_times(*read_groups(folder / "trimmed.txt"))
+    relative = 1e12 * (times - times[MSB0])
+    log("trimmed: " + " ".join(f"{NAMES[group]}={relative[group]:+.2f}" for group in range(GROUPS)))
+    print(f"skew_ps = {1e12 * spread(times[:CONVERTING]):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (WaveformError, KeyError, OSError) as error:
+        print(f"calibration: failed: {error}", file=sys.stderr)
+        sys.exit(1)

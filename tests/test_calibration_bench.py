@@ -1,0 +1,117 @@
+"""Known answers for the calibration bench's measurements"""
+import numpy as np
+import pytest
+
+from sulvane import calibration_bench as bench
+from sulvane.waveform import WaveformError
+
+FIRST_EDGE = 0.5e-9
+HEADER = ".lib models mos_tt\n.option seed=3\n.temp -40\n.param vdd=1.14\n.param dvdd=1.14\n"
+
+
+def test_header_moves_to_the_production_condition():
+    text = bench.header_at(HEADER, **bench.PRODUCTION)
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text and ".param dvdd=1.2\n" in text
+    assert ".option seed=3" in text and "mos_tt" in text
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(WaveformError):
+        bench.header_at(".param vdd=1.2\n", temp=27)
+
+
+def toggling(rise_delay, fall_delay, stop=8e-9, low=-0.0125, high=0.0125, edge=40e-12):
+    """A group output that rises after odd-numbered clock edges and falls a period later, with linear edges."""
+    times, values = [0.0], [low]
+    for launch in np.arange(FIRST_EDGE + bench.PERIOD, stop - 2 * bench.PERIOD, 2 * bench.PERIOD):
+        up, down = launch + rise_delay, launch + bench.PERIOD + fall_delay
+        times += [up - edge / 2, up + edge / 2, down - edge / 2, down + edge / 2]
+        values += [low, high, high, low]
+    times.append(stop)
+    values.append(low)
+    time = np.arange(0, stop, 1e-12)
+    return time, np.interp(time, times, values)
+
+
+def test_group_time_is_the_mean_of_both_delays():
+    time, output = toggling(400e-12, 406e-12)
+    assert bench.group_time(time, output, 5.5e-9) == pytest.approx(403e-12, abs=0.2e-12)
+
+
+def test_group_time_does_not_swap_edges():
+    time, output = toggling(400e-12, 440e-12)
+    late_fall = bench.group_time(time, output, 5.5e-9)
+    time, output = toggling(440e-12, 400e-12)
+    late_rise = bench.group_time(time, output, 5.5e-9)
+    assert late_fall == pytest.approx(late_rise, abs=0.3e-12) == pytest.approx(420e-12, abs=0.3e-12)
+
+
+def test_group_time_with_no_step_fails():
+    time = np.arange(0, 8e-9, 1e-12)
+    with pytest.raises(WaveformError):
+        bench.group_time(time, np.zeros(time.shape), 5.5e-9)
+
+
+def clock_with_delays(delays, stop=40e-9, level=1.2, edge=30e-12):
+    """A group clock whose rising edge after each sweep edge comes with the given delay."""
+    times, values = [0.0], [0.0]
+    for code, delay in enumerate(delays):
+        rise = bench.SWEEP_EDGE + code * bench.SWEEP_PERIODS * bench.PERIOD + delay
+        times += [rise - edge / 2, rise + edge / 2, rise + 0.45e-9, rise + 0.45e-9 + edge]
+        values += [0.0, level, level, 0.0]
+    times.append(stop)
+    values.append(0.0)
+    time = np.arange(0, stop, 1e-12)
+    return time, np.interp(time, times, values)
+
+
+def test_sweep_times_add_each_buffer_step_to_the_mid_scale_timing():
+    delays = 200e-12 + 2.2e-12 * np.arange(16)
+    time, clock = clock_with_delays(delays)
+    _, output = toggling(400e-12, 410e-12, stop=40e-9)
+    outputs = np.repeat(output[:, None], bench.GROUPS, axis=1)
+    clocks = np.repeat(clock[:, None], bench.GROUPS, axis=1)
+    table = bench.sweep_times(time, outputs, clocks, 0.6)
+    assert table[0, 8] == pytest.approx(405e-12, abs=0.3e-12)
+    assert table[5, 0] == pytest.approx(405e-12 - 8 * 2.2e-12, abs=0.3e-12)
+    assert np.diff(table[3]) == pytest.approx(np.full(15, 2.2e-12), abs=0.1e-12)
+
+
+def test_static_sources_carry_each_code():
+    lines = bench.trim_sources([5] + [8] * 16).splitlines()
+    assert "vtrim0_0 trim0_0 0 dc {dvdd_level}" in lines and "vtrim0_1 trim0_1 0 dc 0" in lines
+    assert "vtrim0_2 trim0_2 0 dc {dvdd_level}" in lines and "vtrim1_3 trim1_3 0 dc {dvdd_level}" in lines
+
+
+def test_sweep_sources_step_through_every_code():
+    line = bench.trim_sources(None).splitlines()[3]
+    assert line.startswith("vtrim0_3 ")
+    levels = line.split("pwl(")[1].rstrip(")").split()[1::2]
+    # bit 3 starts high at mid-scale, drops for codes 0 to 7 and rises again for codes 8 to 15
+    assert levels[:3] == ["{dvdd_level}", "{dvdd_level}", "0"]
+    assert levels.count("{dvdd_level}") == 3 + 2 * 7
+
+
+# Trim loop residual
+from sulvane import trim_loop_post  # noqa: E402
+
+
+def test_trim_loop_residual_is_mean_of_both_transitions():
+    time, group = toggling(403e-12, 409e-12, stop=20e-9)
+    _, reference = toggling(400e-12, 400e-12, stop=20e-9)
+    assert trim_loop_post.residual(time, group, reference) == pytest.approx(6e-12, abs=0.2e-12)
+    assert trim_loop_post.residual(time, reference, group) == pytest.approx(-6e-12, abs=0.2e-12)
+
+
+def test_trim_loop_needs_a_toggling_output():
+    time, group = toggling(403e-12, 409e-12, stop=20e-9)
+    with pytest.raises(WaveformError):
+        trim_loop_post.residual(time, np.zeros(time.shape), group)
+
+
+def test_trim_loop_main_needs_cal_done(tmp_path, monkeypatch):
+    time, group = toggling(403e-12, 409e-12, stop=20e-9)
+    np.savetxt(tmp_path / "trim_loop.txt", np.column_stack([time, group, time, group, time, 0 * time]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(WaveformError):
+        trim_loop_post.main()
