@@ -66,7 +66,7 @@ cpad_n outn 0 300f
 
 .control
 save v(outp) v(outn) v(clk)
-tran 20p 345n
+tran 20p 365n
 wrdata dac.txt v(outp)-v(outn)
 wrdata clock.txt v(clk)
 .endc

@@ -1,8 +1,8 @@
 // DAC bench stimulus
 `timescale 1ns/1ps
 module dac_stimulus #(
-    parameter int RAMP_START = 4,
-    parameter int SINE_START = 4 + 256,
+    parameter int RAMP_START = 24,
+    parameter int SINE_START = 24 + 256,
     parameter int SINE_SAMPLES = 64,
     parameter int SINE_BIN = 31
 ) (

@@ -161,3 +161,33 @@ pd bench window twice too long
 The first ``pd`` deck integrated 200 toggle periods (400 ns) and counted cycles of 2 ns, while the window is 200
 clock cycles of 1 ns. It now releases ``pd_reset`` at 80.5 ns, swaps polarity after 100 cycles, ends the window
 after 200 and reads 30 ns later, and counts 1 ns cycles.
+
+Detector pumps never fired at 85 C
+----------------------------------
+
+At 85 C every ``pd`` case read lead (typical and fast corners). The slicer was one inverter with a fixed trip point
+on one side of a resistor-loaded output stage that swung only partway. Hot, the stage's low level (0.549 V) stayed
+above the trip point (0.543 V), so both pump stacks were held off. The output stage and inverter slicer are now a
+differential-to-rail stage (NMOS pair, PMOS and NMOS mirrors) that flips at the differential zero and swings nearly
+rail to rail.
+
+Detector slicer delay follows the step size (open)
+--------------------------------------------------
+
+The differential-to-rail slicer starts each edge from a rail, and its output current follows the input amplitude,
+so its delay follows the step size. The binary group's step is 6% smaller than a thermometer step, so the binary
+flip point moves by -0.8 ps to +1.7 ps at four scratch points and by -4.6 ps at the slow corner at 85 C (scratch
+runs, final sizing), which breaks the binary lead or lag case at some corners. Resizing only moves the error between
+corners. A slicer whose delay does not depend on its input amplitude (limiting stages that saturate first, or a
+cross-coupled slicer fed by both outputs) is the next attempt. The affected ``pd`` rows stay in ``signoff/pending``.
+
+Bias kicked by the cells' first switching
+-----------------------------------------
+
+The first ``dac`` run after the wiring fix gave one ramp reversal, a ramp INL of 2.3 LSB and 47.5 dBc SFDR (typical).
+The output drifted over the whole ramp: when the flip-flops left their operating-point state at the first clock
+edges, every common node fell by 40 mV, which kicked ``vcascode`` down by 19 mV through the cascodes, and
+``vsource`` by 0.8 mV. ``vcascode`` was set by one unit current into about 7 pF of cascode gates and ``vsource``
+sat behind 2.2 kohm with 20 pF, so both took 40 ns to 50 ns to recover. ``vcascode`` is now made from four unit
+currents, ``vsource``'s filter resistor is 0.6 kohm, both lines carry 2 pF MIM capacitors, and the ramp starts 24
+cycles into the run instead of 4.

@@ -7,8 +7,8 @@ import numpy as np
 from . import ramp, spectrum
 from .waveform import WaveformError, crossings, read_columns, resample
 
-RAMP_START = 4          # cycle of the first ramp code, as in the stimulus
-SINE_START = 4 + 256    # cycle of the first sine code
+RAMP_START = 24         # cycle of the first ramp code, as in the stimulus; the bias settles before it
+SINE_START = 24 + 256   # cycle of the first sine code
 SINE_SAMPLES = 64
 SINE_BIN = 31
 LATENCY = 3             # input register, output register, cell flip-flop

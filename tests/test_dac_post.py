@@ -19,7 +19,7 @@ def codes_played(total):
     return codes
 
 
-def bench_waveforms(level_of_code, total=350, step=5e-12):
+def bench_waveforms(level_of_code, total=380, step=5e-12):
     """A clock and a zero-order-hold output with the bench's latency."""
     time = np.arange(0, total * PERIOD, step)
     clock = ((time - FIRST_EDGE) % PERIOD < PERIOD / 2).astype(float) * 1.2

@@ -62,18 +62,18 @@ C {lab_pin.sym} 380 300 0 0 {name=l30 lab=iref}
 C {lab_pin.sym} 420 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l32 lab=vss}
 T {M8: unit source, one of four carrying iref} 340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R1 model=rppd w=0.5u l=4u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R1 model=rppd w=0.5u l=1u b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l33 lab=iref}
 C {lab_pin.sym} 800 330 0 0 {name=l34 lab=vsource}
-T {R1: about 2 kohm, with C1 filters vsource} 740 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {R1: about 0.6 kohm, so vsource recovers from a kick in about 12 ns} 740 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l35 lab=vsource}
 C {lab_pin.sym} 1200 330 0 0 {name=l36 lab=vss}
-T {C1: 0.6 pF, holds vsource against gate kick} 1140 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {C1: 2 pF, holds vsource against gate kick} 1140 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l37 lab=vcascode}
 C {lab_pin.sym} 1600 330 0 0 {name=l38 lab=vss}
-T {C2: 0.6 pF, holds vcascode against drain kick} 1540 350 0 0 0.2 0.2 {}
+T {C2: 2 pF, holds vcascode against drain kick} 1540 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M9 w=6u l=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l39 lab=startup_mirror}
 C {lab_pin.sym} 1980 300 0 0 {name=l40 lab=vsource}
@@ -86,24 +86,24 @@ C {lab_pin.sym} -20 600 0 0 {name=l44 lab=startup_mirror}
 C {lab_pin.sym} 20 630 0 0 {name=l45 lab=startup_mirror}
 C {lab_pin.sym} 20 600 0 0 {name=l46 lab=avdd}
 T {M10: 8u/1u, wide for a low Vsg} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 w=32u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l47 lab=avdd}
 C {lab_pin.sym} 380 600 0 0 {name=l48 lab=startup_mirror}
 C {lab_pin.sym} 420 630 0 0 {name=l49 lab=vcascode}
 C {lab_pin.sym} 420 600 0 0 {name=l50 lab=avdd}
-T {M11: copy of M10, one unit into M12/M13} 340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M12 w=10u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M11: four copies of M10, four units into M12/M13 so vcascode is stiff} 340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M12 w=40u l=0.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l51 lab=vcascode}
 C {lab_pin.sym} 780 600 0 0 {name=l52 lab=vcascode}
 C {lab_pin.sym} 820 630 0 0 {name=l53 lab=cascode_tail}
 C {lab_pin.sym} 820 600 0 0 {name=l54 lab=vss}
-T {M12: cascode size, so its Vgs tracks the units} 740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M13 w=1.8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M12: four cascodes, so its Vgs tracks the units at four units of current} 740 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M13 w=7.2u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l55 lab=cascode_tail}
 C {lab_pin.sym} 1180 600 0 0 {name=l56 lab=vcascode}
 C {lab_pin.sym} 1220 630 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l58 lab=vss}
-T {M13: triode, drops about 0.25 V at ss, the source Vds} 1140 650 0 0 0.2 0.2 {}
+T {M13: four 1.8u/2u fingers in triode, drops about 0.25 V at ss, the source Vds} 1140 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M14 w=6u l=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l59 lab=unit_tail}
 C {lab_pin.sym} 1580 600 0 0 {name=l60 lab=vsource}
