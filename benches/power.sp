@@ -58,7 +58,7 @@ cpad_p outp 0 300f
 cpad_n outn 0 300f
 
 .control
-save v(outp) v(outn) v(clk) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+save v(clk) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(bin0) v(bin1) v(bin2) v(bin3)
 tran 20p 40n
 meas tran avdd_current avg i(vavdd) from=10n to=40n
 meas tran dvdd_current avg i(vdvdd) from=10n to=40n
@@ -68,7 +68,7 @@ let total_mw = avdd_mw + dvdd_mw
 echo "avdd_mw = $&avdd_mw"
 echo "dvdd_mw = $&dvdd_mw"
 echo "power_mw = $&total_mw"
-wrdata power_output.txt v(outp)-v(outn)
 wrdata power_clock.txt v(clk)
+wrdata power_cells.txt v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(bin0) v(bin1) v(bin2) v(bin3)
 .endc
 .end

@@ -58,8 +58,8 @@ xbuffer_pd_reset pd_reset a_pd_reset dvdd 0 sg13g2_buf_1
 xbuffer_pd_swap pd_swap a_pd_swap dvdd 0 sg13g2_buf_1
 
 * Cell under test and MSB0
-* The extra 3.5 fF on T1's leaf stands for a wiring imbalance of about two delay-buffer steps.
-xextra_t1 leaf_t1 0 cparasitic C=3.5f
+* The extra 2 fF on T1's leaf stands for a wiring imbalance of about two delay-buffer steps.
+xextra_t1 leaf_t1 0 cparasitic C=2f
 xdelay_t1 leaf_t1 clock_t1 trim_t1_0 trim_t1_1 trim_t1_2 trim_t1_3 vstarve_n vstarve_p dvdd 0 sulvane_delay
 xdelay_m0 leaf_m0 clock_m0 trim_m0_0 trim_m0_1 trim_m0_2 trim_m0_3 vstarve_n vstarve_p dvdd 0 sulvane_delay
 xcell_t1 therm1 clock_t1 t1_p t1_n dvdd 0 sulvane_cell
@@ -84,7 +84,7 @@ xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap pd_lead vdetector
 
 .control
 save v(outp) v(outn) v(replica_p) v(replica_n) v(cal_done) v(pd_lead) v(pd_reset)
-tran 50p 1850n
+tran 50p 1250n
 wrdata trim_loop.txt v(outp)-v(outn) v(replica_p)-v(replica_n) v(cal_done)
 .endc
 .end

@@ -22,8 +22,8 @@ module trim_loop_logic #(
     initial begin
         rst_n = 1'b0;
         start = 1'b0;
-        #15 rst_n = 1'b1;
-        #20 start = 1'b1;
+        #5 rst_n = 1'b1;
+        #5 start = 1'b1;
     end
 
     // Keep the group toggling after the search, so the residual can be measured
@@ -33,8 +33,10 @@ module trim_loop_logic #(
     );
 
     // Search one group with no offset removal, to keep the transistor run short
+    // Windows here are 100 clock cycles, half the product's, because the 200-cycle windows made this run about
+    // 50 CPU minutes against its 15-minute budget. The pd bench holds the detector to the 200-cycle window.
     sulvane_calibration #(
-        .FIRST_GROUP(GROUP), .LAST_GROUP(GROUP), .REMOVE_OFFSET(1'b0)
+        .FIRST_GROUP(GROUP), .LAST_GROUP(GROUP), .REMOVE_OFFSET(1'b0), .HALF_WINDOW(5)
     ) calibration (
         .cal_clk, .rst_n, .start, .pd_lead, .trim, .cal_enable, .cal_group,
         .pd_en, .pd_reset, .pd_swap, .cal_done, .cal_error

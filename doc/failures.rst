@@ -191,3 +191,14 @@ edges, every common node fell by 40 mV, which kicked ``vcascode`` down by 19 mV 
 sat behind 2.2 kohm with 20 pF, so both took 40 ns to 50 ns to recover. ``vcascode`` is now made from four unit
 currents, ``vsource``'s filter resistor is 0.6 kohm, both lines carry 2 pF MIM capacitors, and the ramp starts 24
 cycles into the run instead of 4.
+
+Skew after trim drifts at the slow corner
+-----------------------------------------
+
+With the codes found at 27 C and 1.20 V and kept, the skew measured at the slow corner (1.14 V, -40 C) was 5.8 ps to
+9.4 ps over five mismatch samples, against 1.9 ps to 2.7 ps at typical and 2.3 ps to 3.3 ps at the fast corner
+(``calibration``). The latch and driver delay grows with falling supply and temperature while the buffer's step is
+set by the fixed ``iref``, so groups drift apart after production trim, as the second review of the plan predicted
+(R12). Not fixed yet. The next attempt is to make the flip-flop and driver delay track between groups (matched
+sizing and supply-independent edges) or to give the delay buffers a supply-tracking share of their starving
+current. The ``skew`` row stays in ``signoff/pending``.

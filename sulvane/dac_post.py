@@ -11,10 +11,11 @@ RAMP_START = 24         # cycle of the first ramp code, as in the stimulus; the 
 SINE_START = 24 + 256   # cycle of the first sine code
 SINE_SAMPLES = 64
 SINE_BIN = 31
-LATENCY = 3             # input register, output register, cell flip-flop
-SAMPLE_PHASE = 0.85e-9  # after the clock edge that the cells sample on, past the output's settling
+LATENCY = 3             # input register, output register, cell flip-flop, before the clock tree's delay
+SETTLED = 0.45e-9       # after the switching instant, half a period before the next one
 SINE_SETTLE = 8         # cycles dropped after the ramp ends
 OVERSAMPLING = 32
+PERIOD = 1e-9
 
 
 def clock_edges(time, clock, level):
@@ -24,8 +25,37 @@ def clock_edges(time, clock, level):
     return edges
 
 
-def ramp_levels(time, output, edges):
-    instants = edges[RAMP_START + LATENCY + np.arange(256)] + SAMPLE_PHASE
+def sampling(time, output, edges):
+    """(latency in cycles, offset after the clock edge) at which each code's settled level is read.
+
+    The sine alternates in sign every sample, so its zero crossings give the switching phase within the cycle,
+    whatever the corner. The offset lies half a period after it. The latency is the one at which the sampled sine
+    follows its codes best; a wrong latency flips the sign pattern.
+    """
+    start, stop = edges[SINE_START + SINE_SETTLE], edges[SINE_START + SINE_SETTLE + 32]
+    window = (time >= start) & (time <= stop)
+    middle = 0.5 * (output[window].max() + output[window].min())
+    instants = np.concatenate([crossings(time[window], output[window], middle, direction) for direction in (1, -1)])
+    if instants.size < 16:
+        raise WaveformError("the sine has too few zero crossings to find the switching phase")
+    phases = 2 * np.pi * ((instants - edges[0]) % PERIOD) / PERIOD
+    phase = (np.angle(np.mean(np.exp(1j * phases))) % (2 * np.pi)) * PERIOD / (2 * np.pi)
+    offset = (phase + SETTLED) % PERIOD
+    codes = spectrum.sine_codes(SINE_SAMPLES, SINE_BIN)
+    cycles = SINE_START + SINE_SETTLE + np.arange(SINE_SAMPLES)
+    best = None
+    for latency in range(1, 7):
+        levels = np.interp(edges[cycles + latency] + offset, time, output)
+        fit = np.corrcoef(levels, codes[(cycles - SINE_START) % SINE_SAMPLES])[0, 1]
+        if best is None or fit > best[0]:
+            best = (fit, latency)
+    if best[0] < 0.9:
+        raise WaveformError(f"the sampled sine does not follow its codes (correlation {best[0]:.2f})")
+    return best[1], offset
+
+
+def ramp_levels(time, output, edges, latency, offset):
+    instants = edges[RAMP_START + latency + np.arange(256)] + offset
     return np.interp(instants, time, output)
 
 
@@ -43,7 +73,10 @@ def main():
     clock = read_columns(os.path.join(folder, "clock.txt"), min_rows=1000)
     level = 0.5 * (clock[:, 1].max() + clock[:, 1].min())
     edges = clock_edges(clock[:, 0], clock[:, 1], level)
-    levels = ramp_levels(output[:, 0], output[:, 1], edges)
+    latency, offset = sampling(output[:, 0], output[:, 1], edges)
+    levels = ramp_levels(output[:, 0], output[:, 1], edges, latency, offset)
+    print(f"latency_cycles = {latency}")
+    print(f"sample_offset_ns = {1e9 * offset:.3f}")
     print(f"ramp_reversals = {ramp.reversals(levels)}")
     print(f"full_scale_mv = {1e3 * (levels[-1] - levels[0]):.3f}")
     print(f"sfdr_dbc = {sine_sfdr(output[:, 0], output[:, 1], edges):.3f}")

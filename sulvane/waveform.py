@@ -46,6 +46,9 @@ def crossings(time, value, level, direction):
     if direction not in (1, -1):
         raise WaveformError("direction must be +1 (rising) or -1 (falling)")
     time, value = check_trace(time, value)
+    # Drop repeated time points, which ngspice writes at the start, so no crossing lands on a zero-width step
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    time, value = time[keep], value[keep]
     above = value > level
     if direction > 0:
         index = np.nonzero(~above[:-1] & above[1:])[0]

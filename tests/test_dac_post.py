@@ -19,13 +19,13 @@ def codes_played(total):
     return codes
 
 
-def bench_waveforms(level_of_code, total=380, step=5e-12):
+def bench_waveforms(level_of_code, total=380, step=5e-12, delay=SWITCH_DELAY):
     """A clock and a zero-order-hold output with the bench's latency."""
     time = np.arange(0, total * PERIOD, step)
     clock = ((time - FIRST_EDGE) % PERIOD < PERIOD / 2).astype(float) * 1.2
     clock[time < FIRST_EDGE] = 0.0
     codes = codes_played(total)
-    cycle = np.floor((time - FIRST_EDGE - SWITCH_DELAY) / PERIOD).astype(int) - dac_post.LATENCY
+    cycle = np.floor((time - FIRST_EDGE - delay) / PERIOD).astype(int) - dac_post.LATENCY
     output = np.where(cycle >= 0, level_of_code(codes[np.clip(cycle, 0, total - 1)]), level_of_code(0))
     return time, clock, output
 
@@ -37,9 +37,20 @@ def ideal(code):
 def test_ideal_dac_has_no_reversal_and_full_scale():
     time, clock, output = bench_waveforms(ideal)
     edges = dac_post.clock_edges(time, clock, 0.6)
-    levels = dac_post.ramp_levels(time, output, edges)
+    latency, offset = dac_post.sampling(time, output, edges)
+    assert latency == dac_post.LATENCY
+    assert offset == pytest.approx(SWITCH_DELAY + dac_post.SETTLED, abs=20e-12)
+    levels = dac_post.ramp_levels(time, output, edges, latency, offset)
     assert levels[-1] - levels[0] == pytest.approx(255 * 1.5625e-3, rel=1e-6)
     assert dac_post.ramp.reversals(levels) == 0
+
+
+def test_a_switching_delay_past_the_next_edge_moves_the_latency():
+    time, clock, output = bench_waveforms(ideal, delay=1.02e-9)
+    edges = dac_post.clock_edges(time, clock, 0.6)
+    latency, offset = dac_post.sampling(time, output, edges)
+    assert (latency, offset) == (dac_post.LATENCY + 1, pytest.approx(0.02e-9 + dac_post.SETTLED, abs=20e-12))
+    assert dac_post.ramp.reversals(dac_post.ramp_levels(time, output, edges, latency, offset)) == 0
 
 
 def test_one_missing_code_is_one_reversal():
@@ -48,7 +59,8 @@ def test_one_missing_code_is_one_reversal():
         return ideal(np.where(code == 100, 99, code))
     time, clock, output = bench_waveforms(faulty)
     edges = dac_post.clock_edges(time, clock, 0.6)
-    assert dac_post.ramp.reversals(dac_post.ramp_levels(time, output, edges)) == 1
+    latency, offset = dac_post.sampling(time, output, edges)
+    assert dac_post.ramp.reversals(dac_post.ramp_levels(time, output, edges, latency, offset)) == 1
 
 
 def test_sfdr_of_the_ideal_record_is_the_quantisation_floor():
@@ -89,24 +101,38 @@ def test_main_reads_both_files(tmp_path, monkeypatch, capsys):
 from sulvane import power_post  # noqa: E402
 
 
-def power_waveforms(latency, wrong=()):
+def cell_levels(code, supply=1.2):
+    thermometer = [supply if code // 16 > index else 0.0 for index in range(15)]
+    binary = [supply if code >> bit & 1 else 0.0 for bit in range(4)]
+    return thermometer + binary
+
+
+def test_cell_codes_decode_both_sections():
+    levels = np.array([cell_levels(code) for code in (0, 1, 17, 128, 255)])
+    assert list(power_post.cell_codes(levels, 1.2)) == [0, 1, 17, 128, 255]
+
+
+def test_cell_codes_refuse_a_broken_thermometer():
+    levels = np.array([cell_levels(48)])
+    levels[0, 1] = 0.0
+    with pytest.raises(WaveformError):
+        power_post.cell_codes(levels, 1.2)
+
+
+def played(latency, wrong=()):
     edges = FIRST_EDGE + PERIOD * np.arange(40)
     codes = spectrum.sine_codes(64, 31)[np.arange(40) % 64]
-    played = codes.copy()
+    decoded = np.concatenate([np.full(latency, 128), codes[:40 - latency]])
     for index in wrong:
-        played[index] = (played[index] + 3) % 256
-    time = np.arange(0, 40 * PERIOD, 5e-12)
-    cycle = np.clip(np.floor((time - FIRST_EDGE - SWITCH_DELAY) / PERIOD).astype(int) - latency, 0, 39)
-    return time, ideal(played[cycle]), edges, codes
+        decoded[index] = (decoded[index] + 3) % 256
+    return edges, decoded, codes
 
 
 def test_power_code_check_finds_the_latency():
-    time, output, edges, codes = power_waveforms(3)
-    errors, latency, checked = power_post.code_errors(time, output, edges, codes)
-    assert (errors, latency) == (0, 3) and checked > 20
+    errors, latency, checked = power_post.code_errors(*played(2))
+    assert (errors, latency) == (0, 2) and checked > 20
 
 
 def test_power_code_check_counts_wrong_codes():
-    time, output, edges, codes = power_waveforms(2, wrong=(20, 25))
-    errors, latency, _ = power_post.code_errors(time, output, edges, codes)
-    assert (errors, latency) == (2, 2)
+    errors, latency, _ = power_post.code_errors(*played(3, wrong=(20, 25)))
+    assert (errors, latency) == (2, 3)

@@ -170,3 +170,9 @@ def test_reversals_counts_flat_and_falling_steps():
 def test_resample_refuses_a_window_outside():
     with pytest.raises(WaveformError):
         resample([0, 1e-9], [0, 1], 0, 2e-9, 10)
+
+
+def test_repeated_start_points_give_no_crossing():
+    time = np.array([0, 0, 0, 1e-9, 2e-9, 3e-9])
+    value = np.array([1.2, 0.0, 1.2, 0.0, 1.2, 0.0])
+    assert crossings(time, value, 0.6, +1) == pytest.approx([1.5e-9])
