@@ -81,14 +81,16 @@ the test or run that covers it. A run named "not built yet" has an entry in ``si
        about 25 ps late, beyond what MSB0 and the trim range can absorb.
      - The polarity switch sits behind the input amplifiers and exchanges their differential outputs, so offset
        advances one transition and delays the other and the two halves cancel it.
-     - ``pd`` bench with ``--samples 5``.
+     - ``pd`` bench with ``--samples 5`` (not run yet, listed in ``signoff/pending``). The switch sits behind the
+       first gain stage in ``sulvane_detector``.
    * - R11
      - serious
      - The ``calibration`` bench decides on measured switching times, so its decisions flip at exactly zero skew,
        while the real detector may flip a few picoseconds away, and differently for a thermometer step and for B.
      - The ``pd`` bench prints the flip point of each step type. The calibration search is to decide with those
        flip points at every corner and sample.
-     - ``pd`` bench prints ``flip_thermometer_ps`` and ``flip_binary_ps``. Deciding with them in the
+     - ``pd`` bench prints ``flip_thermometer_ps`` and ``flip_binary_ps`` at every corner and temperature. The
+       case held: the binary flip point ranges from -6.9 ps to +1.3 ps. Deciding with these flip points in the
        ``calibration`` bench is not built yet.
    * - R12
      - serious
@@ -96,4 +98,5 @@ the test or run that covers it. A run named "not built yet" has an entry in ``si
        supply while the buffer step is set by the fixed ``iref``.
      - The ``calibration`` bench finds the codes at 27 C and 1.20 V for each process corner and mismatch sample,
        keeps them, and measures skew at the corner's own supply and temperature.
-     - ``calibration`` bench.
+     - ``calibration`` bench. The case held: with kept codes the slow corner reaches 5.8 ps to 9.4 ps, and the
+       ``skew`` row is open.

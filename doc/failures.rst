@@ -202,3 +202,31 @@ set by the fixed ``iref``, so groups drift apart after production trim, as the s
 (R12). Not fixed yet. The next attempt is to make the flip-flop and driver delay track between groups (matched
 sizing and supply-independent edges) or to give the delay buffers a supply-tracking share of their starving
 current. The ``skew`` row stays in ``signoff/pending``.
+
+Ramp read mid-transition at the slow corner
+-------------------------------------------
+
+The ``dac`` bench first read each ramp code 0.85 ns after its clock edge, and reported 15 reversals at the slow
+corner and one at typical. The cells switch 0.5 ns to 0.9 ns after the clock edge depending on the corner, so that
+fixed instant fell on the transitions at the slow corner. ``sulvane/dac_post.py`` now takes the switching phase
+from the sine's zero crossings and reads each code half a period after it, with the latency at which the sampled
+sine follows its codes. The ramp then has no reversal at any corner.
+
+Sine below 48 dBc with untrimmed codes
+--------------------------------------
+
+With every trim code at 8 and no mismatch, the 64-sample sine at bin 31 gave 47.6 dBc at typical (largest spur at
+bin 2, the folded second harmonic), 39.0 dBc at the slow corner and 51.6 dBc at the fast corner (``dac``), against
+about 55 dB of quantisation floor for this record. An even-order spur points at the difference between rising and
+falling switching of the cells, or at the systematic skew between groups that code 8 leaves (the clock tree's
+depth differs between the ``dac`` and ``calibration`` benches). Not analysed further yet (attempt 1 of 3).
+
+Trim loop bench far over its CPU budget
+---------------------------------------
+
+The first ``trim_loop`` run took about 1.7 CPU seconds per simulated nanosecond with the detector active, so seven
+200-cycle windows needed over 50 CPU minutes against a 15-minute budget, and its cell started about four codes from
+MSB0 instead of two. The bench now runs 100-cycle windows (the ``pd`` bench keeps the 200-cycle window), starts the
+search 10 ns into the run, shortens the reset between code steps to 20 ns (also in the product, where only a group
+change needs the 60 ns for the input coupling), uses the nominal array view and drives the static trim pins through
+resistors, and its cell's extra wire load is 2 fF.
