@@ -24,6 +24,8 @@ xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd vss su
 
 * Clock tree
 * Two root stages, four branches of five leaves. Three leaves are dummies so every branch carries the same load.
+* inv_4 takes the pad's buffer, inv_16 drives the four branches and 40 fF of trunk, each inv_8 drives five leaves
+* and 30 fF, and each inv_2 leaf drives one delay buffer input, so every stage has a fan-out near four.
 xclock_root_first tree_a clk dvdd vss sg13g2_inv_4
 xclock_root_second tree_b tree_a dvdd vss sg13g2_inv_16
 xwire_root tree_b vss cparasitic C=40f
