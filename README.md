@@ -43,7 +43,7 @@ stand in `signoff/pending` with their reason.
 | `power` with the detector off | at most 30 mW | 17.2 mW (avdd 10.7, dvdd 6.5), every one of 30 gate-level codes right | met | A |
 | `convert` 64-sample sine, bin 31 | at least 48 dBc | 47.6 (tt), 39.0 (ss), 51.6 (ff) dBc | unmet at tt and ss | B |
 | `ramp` 256-code ramp | 0 reversals | 0 at every corner | met | B |
-| `trim_one` one cell trimmed by the loop | at most 5 ps | TRIM_RESULT | TRIM_STATUS | C |
+| `trim_one` one cell trimmed by the loop | at most 5 ps | 0.76 ps after the loop settled on code 6 from code 8 (cal_done at 985 ns) | met | C |
 | `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | open | |
 
 Runs: A is `signoff run signoff/sulvane.toml` of 2026-12-19 at 23:06 UTC (schematic netlists). B is the same run's `dac`
@@ -72,7 +72,8 @@ make test
 ```
 
 `.ci/run` installs what it needs, builds everything from source, runs the tests and then `signoff run` on every
-configuration in `signoff/`. It takes about CI_MINUTES minutes on 8 cores.
+configuration in `signoff/`. Its run of 2026-12-20 on a clean clone took 57 minutes on 8 cores (278 CPU minutes), over the 45-minute aim: the
+`dac` and `trim_loop` runs take about 35 CPU minutes each and start only after the `inl`, `calibration` and `pd` runs.
 
 ## Files
 
