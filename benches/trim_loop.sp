@@ -1,8 +1,8 @@
 * Sulvane trim loop: one thermometer cell against MSB0 with the detector and the search
 
 * Use the trapezoidal rule, reltol 1e-3 and KLU, which cut this run's CPU time about threefold against the
-* project's gear and 1e-4. The run is long and CPU-bound; the settled output levels it measures sit well
-* inside the looser tolerance.
+* project's gear and 1e-4. This run's figures have not been compared with a gear, 1e-4 run; on the pd bench
+* the same settings moved the detector's flip points by up to 0.9 ps, so they are not used where ps count.
 .option method=trap reltol=1e-3 klu
 
 .include $ROOT/spice/sulvane_cell.spice

@@ -230,3 +230,18 @@ MSB0 instead of two. The bench now runs 100-cycle windows (the ``pd`` bench keep
 search 10 ns into the run, shortens the reset between code steps to 20 ns (also in the product, where only a group
 change needs the 60 ns for the input coupling), uses the nominal array view and drives the static trim pins through
 resistors, and its cell's extra wire load is 2 fF.
+
+Calibration code sweep disturbed its own edges
+----------------------------------------------
+
+The first ``calibration`` sweep changed every group's trim code 0.75 ns before the measured clock edge, which fell
+during the previous edge's transition in the starved inverter. Steps read 1.1 ps to 5.4 ps where the ``ddb`` bench
+gives 2.1 ps to 2.2 ps (typical). The data now rests during the sweep and each code changes 0.6 ns after the edge
+before, once every group clock has risen; steps read 2.0 ps to 2.7 ps with mismatch.
+
+Power bench code check read unsettled analogue levels
+-----------------------------------------------------
+
+The first check of the gate-level front end fitted the sampled output to the expected codes and counted 22 wrong of
+29, because near Nyquist the output had not settled 0.85 ns after the edge. The check now decodes the cell data
+lines themselves just before each clock edge, and finds all 30 codes right (``power``, typical).
