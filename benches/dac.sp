@@ -17,11 +17,16 @@ iiref avdd iref dc 125.5u
 vclock clock_source 0 pulse(0 {dvdd} 0.5n 30p 30p 0.47n 1n)
 xclock_driver clk clock_source dvdd 0 sg13g2_buf_8
 
+* Time the front end's falling-edge rank with a kit flip-flop toggling at this corner
+xlaunch_clock clock_inverted clk dvdd 0 sg13g2_inv_1
+xlaunch_flop launch clock_inverted launch_next dvdd dvdd 0 sg13g2_dfrbpq_1
+xlaunch_toggle launch_next launch dvdd 0 sg13g2_inv_1
+
 * Front end in Icarus
-aclock [clk] [clock_digital] clock_bridge
+aclock [clk launch] [clock_digital launch_digital] clock_bridge
 .model clock_bridge adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p
 * d_cosim lists a vector's bits from the most significant down
-afrontend [clock_digital] [d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1] frontend
+afrontend [launch_digital clock_digital] [d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1] frontend
 .model frontend d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/dac_stimulus.vvp"]
 adata [d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20]
 + [a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20] data_bridge
@@ -65,6 +70,9 @@ cpad_p outp 0 300f
 cpad_n outn 0 300f
 
 .control
+* Restore ngspice's usual trtol of 7, which it lowers to 1 whenever a deck holds XSPICE devices. On a sine-only
+* run at typical this cut the CPU time by 38% and moved the SFDR by 0.09 dB against trtol 1.
+set xtrtol=7
 save v(outp) v(outn) v(clk)
 tran 20p 365n
 wrdata dac.txt v(outp)-v(outn)

@@ -6,9 +6,11 @@ module dac_stimulus #(
     parameter int SINE_SAMPLES = 64,
     parameter int SINE_BIN = 31
 ) (
-    input  logic        clk,
+    input  logic [1:0]  inputs,  // clk 0, launch 1
     output logic [19:0] cells    // therm[15:1] at 14:0, bin[3:0] at 18:15, ref at 19
 );
+    wire clk = inputs[0];
+    wire launch = inputs[1];
     logic [7:0]  data;
     logic [15:1] therm;
     logic [3:0]  bin;
@@ -40,6 +42,8 @@ module dac_stimulus #(
         .clk, .rst_n, .data, .cal_enable(1'b0), .cal_group(5'd0), .therm, .bin, .ref_cell
     );
 
-    // Model the front end's clock-to-output delay at typical
-    assign #0.35 cells = {ref_cell, bin, therm};
+    // Move the cell data on each edge of the launch flip-flop
+    // The deck toggles one kit flip-flop on the falling clock edge, so its edges carry the corner's own
+    // clock-to-output delay of the front end's falling-edge rank.
+    always @(launch) cells <= {ref_cell, bin, therm};
 endmodule

@@ -58,6 +58,8 @@ cpad_p outp 0 300f
 cpad_n outn 0 300f
 
 .control
+* Restore ngspice's usual trtol of 7, which it lowers to 1 whenever a deck holds XSPICE devices
+set xtrtol=7
 save v(clk) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(bin0) v(bin1) v(bin2) v(bin3)
 tran 20p 40n
 meas tran avdd_current avg i(vavdd) from=10n to=40n

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second
-review of the plan added three more cases (R10 to R12). Each row gives the failing case, its severity, the fix, and
-the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
+review of the plan added three more cases (R10 to R12). The first cut was reviewed with its netlists, benches and CI
+waveforms, and the rows F1 and F5 below come from that review. Each row gives the failing case, its severity, the
+fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +101,18 @@ the test or run that covers it. A run named "not built yet" has an entry in ``si
        keeps them, and measures skew at the corner's own supply and temperature.
      - ``calibration`` bench. The case held: with kept codes the slow corner reaches 5.8 ps to 9.4 ps, and the
        ``skew`` row is open.
+   * - F1
+     - serious
+     - The bench's front end changed the cell data 0.35 ns after ``clk`` while the group clocks rise 0.37 ns to
+       0.48 ns after it, so the flip-flops captured inside their closing window. The sine gave 47.6 dBc at typical
+       and 39.0 dBc at the slow corner, with the folded second harmonic largest.
+     - The front end launches the cell data from a falling-edge rank after its last rising-edge rank, with no
+       logic between. The ``dac`` bench moves the data on the edges of a kit flip-flop toggling on the falling
+       clock edge, so the launch carries the corner's clock-to-output delay.
+     - ``dac`` at three corners (``convert``). The margins against the group clocks at trim codes 0 and 15 and the
+       cells' 0.25 ns data delay are not built yet.
+   * - F5
+     - moderate
+     - CI took 57 minutes, because the ``dac`` runs started last and ``pd`` cost 14.5 CPU minutes a run.
+     - The lock lists the longest benches first. Every bench is held to the CPU table of the plan.
+     - CI wall time and CPU time in the README.

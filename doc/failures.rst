@@ -221,6 +221,27 @@ about 55 dB of quantisation floor for this record. An even-order spur points at 
 falling switching of the cells, or at the systematic skew between groups that code 8 leaves (the clock tree's
 depth differs between the ``dac`` and ``calibration`` benches). Not analysed further yet (attempt 1 of 3).
 
+The cause was the cell data timing. The bench's front end changed the cell data 0.35 ns after ``clk``, plus a
+60 ps bridge edge and a kit buffer, while the group clocks rise 0.37 ns to 0.40 ns after ``clk`` at typical and
+about 0.48 ns at the slow corner. Each flip-flop captured inside its closing window, so rising and falling data saw
+different clock-to-output delays. The front end now launches the cell data from a falling-edge rank that follows its
+last rising-edge rank with no logic between, and the ``dac`` bench moves the data on the edges of a kit
+``sg13g2_dfrbpq_1`` toggling on the falling clock edge, so the launch carries the corner's own clock-to-output
+delay. The sine gave 51.9 dBc at typical with ngspice's trtol at 1, and 51.4 dBc at typical, 49.1 dBc at the slow
+corner and 51.4 dBc at the fast corner with trtol at 7 (``signoff sim`` of ``dac`` at each corner, 2026-12-20).
+
+DAC bench over its CPU budget with XSPICE devices
+-------------------------------------------------
+
+The ``dac`` run took 49 to 52 CPU minutes at typical against its 30-minute budget. ngspice lowers trtol from 7 to 1
+in any deck that holds XSPICE devices (its log says "Reducing trtol to 1 for xspice 'A' devices"), so the time step
+followed a truncation limit seven times tighter than in the analogue-only decks. The ``dac``, ``power`` and
+``trim_loop`` decks now set ``xtrtol=7`` before the transient. On a sine-only run at typical this cut 38% of the CPU
+time and moved the SFDR by 0.09 dB, and the ``power`` figure moved from 18.073 mW to 18.075 mW while its CPU time fell
+from 14.4 to 8.7 minutes. A larger maximum time step (50 ps or 100 ps instead of 20 ps) saved nothing and moved the
+SFDR by 0.2 dB to 0.6 dB, and gear integration with reltol 1e-3 needed 36% more time points than the trapezoidal
+rule, so neither is used.
+
 Trim loop bench far over its CPU budget
 ---------------------------------------
 

@@ -62,18 +62,35 @@ module sulvane_frontend (
     end
 
     // Register the slot data after the multiplexer
+    logic [15:1] therm_q;
+    logic [3:0]  bin_q;
+    logic        ref_q;
     always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            therm_q <= '0;
+            bin_q   <= '0;
+            ref_q   <= 1'b0;
+        end else if (enable_sync[1]) begin
+            therm_q <= cal_therm;
+            bin_q   <= cal_bin;
+            ref_q   <= phase;
+        end else begin
+            therm_q <= decoded;
+            bin_q   <= data_q[3:0];
+            ref_q   <= 1'b0;
+        end
+
+    // Launch the cell data on the falling edge
+    // Keep this rank free of logic: it has half a cycle, and it moves the cell data half a period away from every
+    // group clock edge, outside the cells' capture window at every corner and trim code.
+    always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             therm    <= '0;
             bin      <= '0;
             ref_cell <= 1'b0;
-        end else if (enable_sync[1]) begin
-            therm    <= cal_therm;
-            bin      <= cal_bin;
-            ref_cell <= phase;
         end else begin
-            therm    <= decoded;
-            bin      <= data_q[3:0];
-            ref_cell <= 1'b0;
+            therm    <= therm_q;
+            bin      <= bin_q;
+            ref_cell <= ref_q;
         end
 endmodule
