@@ -27,6 +27,8 @@ aclock [clk launch] [clock_digital launch_digital] clock_bridge
 .model clock_bridge adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p
 * d_cosim lists a vector's bits from the most significant down
 afrontend [launch_digital clock_digital] [d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1] frontend
+* d_cosim delays every output by its default 1 ns, one clock period, so the cell data still move with the launch
+* flip-flop's edges, one cycle later.
 .model frontend d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/dac_stimulus.vvp"]
 adata [d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20]
 + [a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20] data_bridge

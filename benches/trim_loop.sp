@@ -30,13 +30,20 @@ xclock_leaf_other1 leaf_other1 tree dvdd 0 sg13g2_inv_2
 xclock_leaf_other2 leaf_other2 tree dvdd 0 sg13g2_inv_2
 xclock_leaf_other3 leaf_other3 tree dvdd 0 sg13g2_inv_2
 
+* Time the front end's falling-edge rank with a kit flip-flop toggling at this corner
+xlaunch_clock clock_inverted clk dvdd 0 sg13g2_inv_1
+xlaunch_flop launch clock_inverted launch_next dvdd dvdd 0 sg13g2_dfrbpq_1
+xlaunch_toggle launch_next launch dvdd 0 sg13g2_inv_1
+
 * Logic in Icarus
-abridge_in [clk cal_clk pd_lead] [clock_digital cal_clock_digital lead_digital] input_bridge
+abridge_in [clk cal_clk pd_lead launch] [clock_digital cal_clock_digital lead_digital launch_digital] input_bridge
 .model input_bridge adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p
 * d_cosim lists a vector's bits from the most significant down
-alogic [lead_digital cal_clock_digital clock_digital]
+alogic [launch_digital lead_digital cal_clock_digital clock_digital]
 + [d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12
 + d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic
+* d_cosim delays every output by its default 1 ns, one clock period, so the cell data still move with the launch
+* flip-flop's edges. Its 1 ps floor made the Icarus shim report time reversals, which void the run.
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/trim_loop_logic.vvp"]
 abridge_out [d0 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31]
 + [a_therm1 a_ref a_t0 a_t1 a_t2 a_t3 a_m0 a_m1 a_m2 a_m3 a_pd_en a_pd_reset a_pd_swap cal_done] output_bridge
@@ -82,9 +89,14 @@ cpad_n outn 0 300f
 * Detector
 xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap pd_lead vdetector avdd dvdd 0 sulvane_detector
 
+* Raise trtol for the A devices from 1 to 5; d_cosim alone makes ngspice drop it from its default of 7 to 1.
+* At tt that took 58 % of the iterations, read the same five decisions with the detector's sums within 0.2 mV
+* and moved the residual by 0.004 ps, though single transitions scatter by 0.15 ps against 0.03 ps at 1.
+* Stop 45 ns after cal_done (near 975 ns at tt), which leaves the post script 25 ns of toggling after its settle.
 .control
-save v(outp) v(outn) v(replica_p) v(replica_n) v(cal_done) v(pd_lead) v(pd_reset)
-tran 50p 1250n
+save v(outp) v(outn) v(replica_p) v(replica_n) v(cal_done)
+set xtrtol=5
+tran 50p 1020n
 wrdata trim_loop.txt v(outp)-v(outn) v(replica_p)-v(replica_n) v(cal_done)
 .endc
 .end

@@ -3,7 +3,7 @@
 module trim_loop_logic #(
     parameter int GROUP = 1
 ) (
-    input  logic [2:0]  inputs,   // clk 0, cal_clk 1, pd_lead 2
+    input  logic [3:0]  inputs,   // clk 0, cal_clk 1, pd_lead 2, launch 3
     output logic [31:0] drive     // therm[15:1] 14:0, bin 18:15, ref 19, group trim 23:20, MSB0 trim 27:24,
                                   // pd_en 28, pd_reset 29, pd_swap 30, cal_done 31
 );
@@ -14,16 +14,18 @@ module trim_loop_logic #(
     logic [15:1]      therm;
     logic [3:0]       bin;
     logic             ref_cell;
+    logic [19:0]      cells = '0;
     wire              clk = inputs[0];
     wire              cal_clk = inputs[1];
     wire              pd_lead = inputs[2];
+    wire              launch = inputs[3];
 
-    // Reset, then start the search
+    // Release reset and start before the first cal_clk edge
     initial begin
         rst_n = 1'b0;
         start = 1'b0;
-        #5 rst_n = 1'b1;
-        #5 start = 1'b1;
+        #1 rst_n = 1'b1;
+        start = 1'b1;
     end
 
     // Keep the group toggling after the search, so the residual can be measured
@@ -42,8 +44,13 @@ module trim_loop_logic #(
         .pd_en, .pd_reset, .pd_swap, .cal_done, .cal_error
     );
 
-    // Model the logic's clock-to-output delay at typical
-    assign #0.35 drive[19:0] = {ref_cell, bin, therm};
+    // Move the cell data on each edge of the launch flip-flop
+    // The deck toggles one kit flip-flop on the falling clock edge, so its edges carry the corner's own
+    // clock-to-output delay of the front end's falling-edge rank.
+    always @(launch) cells <= {ref_cell, bin, therm};
+    assign drive[19:0] = cells;
+
+    // Model the cal_clk domain's clock-to-output delay at typical
     assign #0.5 drive[31:20] = {cal_done, pd_swap, pd_reset, pd_en, trim[16], trim[GROUP - 1]};
 
     // Report each decision

@@ -266,3 +266,22 @@ Power bench code check read unsettled analogue levels
 The first check of the gate-level front end fitted the sampled output to the expected codes and counted 22 wrong of
 29, because near Nyquist the output had not settled 0.85 ns after the edge. The check now decodes the cell data
 lines themselves just before each clock edge, and finds all 30 codes right (``power``, typical).
+
+pd bench over its CPU budget
+----------------------------
+
+The ``pd`` run took 11.9 CPU minutes at typical here and 14.5 in CI, against a 10-minute budget. Device evaluation
+takes about 90% of it, and one detector alone needs nearly as many Newton iterations as five, so only fewer
+iterations help. Against gear with reltol 1e-4, a 200 ps maximum step moved the binary flip point at the slow corner
+and 85 C by 0.7 ps, the trapezoidal rule at 1e-4 by 0.65 ps, and reltol 5e-4 with the 200 ps step by 1.7 ps. The
+deck now runs gear with reltol 2e-4, abstol 1e-10 and KLU, which moved the flip points by at most 0.16 ps (typical,
+and the slow corner at -40 C and 85 C) and took 9.5 CPU minutes at typical (``signoff sim`` of ``pd``, 2026-12-20).
+
+Detector start-up longer than the pd bench's hold when cold (open)
+------------------------------------------------------------------
+
+At the slow corner and -40 C the ``pd`` bench prints ``startup_ns`` of 95 ns, while it releases ``pd_reset`` 75.5 ns
+after ``pd_en``. In a scratch run the input bias still sat about 22 mV above its settled value at the release and
+settled with a time constant of about 26 ns, so the window opens during start-up there. The rows still pass at that
+point (45 cycles for a lead). The calibration logic waits 100 ns, which covers 95 ns with little margin. A longer
+hold in the bench costs about 7% more CPU time and is not made yet.
