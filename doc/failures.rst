@@ -235,8 +235,8 @@ DAC bench over its CPU budget with XSPICE devices
 
 The ``dac`` run took 49 to 52 CPU minutes at typical against its 30-minute budget. ngspice lowers trtol from 7 to 1
 in any deck that holds XSPICE devices (its log says "Reducing trtol to 1 for xspice 'A' devices"), so the time step
-followed a truncation limit seven times tighter than in the analogue-only decks. The ``dac``, ``power`` and
-``trim_loop`` decks now set ``xtrtol=7`` before the transient. On a sine-only run at typical this cut 38% of the CPU
+followed a truncation limit seven times tighter than in the analogue-only decks. The ``dac`` and ``power`` decks
+now set ``xtrtol=7`` before the transient, and ``trim_loop`` sets 5 (below). On a sine-only run at typical this cut 38% of the CPU
 time and moved the SFDR by 0.09 dB, and the ``power`` figure moved from 18.073 mW to 18.075 mW while its CPU time fell
 from 14.4 to 8.7 minutes. A larger maximum time step (50 ps or 100 ps instead of 20 ps) saved nothing and moved the
 SFDR by 0.2 dB to 0.6 dB, and gear integration with reltol 1e-3 needed 36% more time points than the trapezoidal
@@ -285,3 +285,22 @@ after ``pd_en``. In a scratch run the input bias still sat about 22 mV above its
 settled with a time constant of about 26 ns, so the window opens during start-up there. The rows still pass at that
 point (45 cycles for a lead). The calibration logic waits 100 ns, which covers 95 ns with little margin. A longer
 hold in the bench costs about 7% more CPU time and is not made yet.
+
+Trim loop bench over its CPU budget at trtol 1
+----------------------------------------------
+
+Cut from 1250 ns to 1020 ns (the loop stops near 975 ns at typical, and the residual is steady from 5 ns after the
+settle), the ``trim_loop`` run still needed 530,705 Newton iterations and 41.8 CPU minutes at typical, because
+ngspice held trtol at 1 for its XSPICE devices. With ``xtrtol`` at 3 it took 34.1 minutes, at 5 it took 23.5 to 24.9,
+and at 7 it took 17.8. The deck uses 5: the five decisions and the detector's sums at each read stayed within
+0.2 mV of the trtol 1 run and the residual moved by 0.004 ps, while 7 moved a read margin by 1.4 mV and the residual
+by 0.12 ps (``signoff sim`` of ``trim_loop`` at typical, 2026-12-20).
+
+d_cosim delays its outputs by one clock period
+----------------------------------------------
+
+``d_cosim`` delays every output by 1 ns unless told otherwise, so the first ``dac`` and ``trim_loop`` benches, which
+modelled the front end's clock-to-output as 0.35 ns, changed the cell data 1.35 ns after ``clk``. Setting the
+model's delay to 1 ps made the Icarus shim report time reversals, which void the run. The benches keep the 1 ns
+delay, which is exactly one period at 1 GS/s, so the data keep the launch flip-flop's phase and arrive one cycle
+later. At any other clock rate this delay would move the launch.

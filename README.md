@@ -28,29 +28,27 @@ cell (MSB0) during production calibration, so the skew can be trimmed out.
 ## Results
 
 Every figure below is on transistors (schematic netlists with junction areas and `cap_cpara` wire estimates; nothing
-is drawn yet) and names the bench and corner that made it. Rows that are not met, or whose bench is not built yet,
-stand in `signoff/pending` with their reason.
+is drawn yet) and comes from run A, the CI run of 2026-12-20 on a clean clone (`signoff run signoff/sulvane.toml`).
+Rows that are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
 
-| Row | Limit | Result | Status | Run |
-|---|---|---|---|---|
-| `inl` INL before trim | at most 0.5 LSB | 0.08 to 0.29 LSB, 10 samples at each corner | met | A |
-| `skew` residual skew after trim | at most 5 ps | 1.9 to 2.7 ps (tt), 2.3 to 3.3 ps (ff), 5.8 to 9.4 ps (ss) | unmet at ss | A |
-| `pd_lead` detector, 3 ps lead | at most 200 cycles | 0 to 49 cycles at all 9 points | met | A |
-| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 to 22 cycles at 8 points; binary lag reads lead at ss 85 C | unmet at ss 85 C | A |
-| `ddb_step` largest buffer step | at most 3.5 ps | 1.99 to 2.53 ps | met | A |
-| `ddb_monotonic` smallest step | at least 0 | 1.92 to 2.36 ps | met | A |
-| `ddb_range` buffer range | at least 24 ps | 29.3 to 36.7 ps | met | A |
-| `power` with the detector off | at most 30 mW | 17.2 mW (avdd 10.7, dvdd 6.5), every one of 30 gate-level codes right | met | A |
-| `convert` 64-sample sine, bin 31 | at least 48 dBc | 47.6 (tt), 39.0 (ss), 51.6 (ff) dBc | unmet at tt and ss | B |
-| `ramp` 256-code ramp | 0 reversals | 0 at every corner | met | B |
-| `trim_one` one cell trimmed by the loop | at most 5 ps | 0.76 ps after the loop settled on code 6 from code 8 (cal_done at 985 ns) | met | C |
-| `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | open | |
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.4 (tt), 49.1 (ss), 51.4 (ff) dBc, every trim code at 8 | met |
+| `ramp` 256-code ramp | 0 reversals | 0 at every corner | met |
+| `trim_one` one cell trimmed by the loop | at most 5 ps | 0.75 ps after the loop stepped from code 8 and settled on 6 | met |
+| `power` with the detector off | at most 30 mW | 18.1 mW, every one of 30 gate-level codes right | met |
+| `inl` INL before trim | at most 0.5 LSB | 0.08 to 0.29 LSB, 10 samples at each corner | met |
+| `skew` residual skew after trim | at most 5 ps | 1.9 to 2.7 ps (tt), 2.3 to 3.3 ps (ff), 5.8 to 9.4 ps (ss) | unmet at ss |
+| `pd_lead` detector, 3 ps lead | at most 200 cycles | 0 to 45 cycles at all 9 points | met |
+| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 to 22 cycles at 8 points; binary lag reads lead at ss 85 C | unmet at ss 85 C |
+| `ddb_step` largest buffer step | at most 3.5 ps | 1.99 to 2.53 ps | met |
+| `ddb_monotonic` smallest step | at least 0 | 1.92 to 2.36 ps | met |
+| `ddb_range` buffer range | at least 24 ps | 29.3 to 36.7 ps | met |
+| `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | open |
 
-Runs: A is `signoff run signoff/sulvane.toml` of 2026-12-19 at 23:06 UTC (schematic netlists). B is the same run's `dac`
-waveforms, read again by the present `sulvane/dac_post.py`, which samples each code at the measured switching phase
-(the earlier fixed phase sampled the slow corner mid-transition). C is the CI run of 2026-12-20 on a clean clone.
-The detector flip points printed by the `pd` bench lie between -0.08 and -0.02 ps for a thermometer step, and
-between -6.9 and +1.3 ps for the binary group's step.
+The detector flip points printed by the `pd` bench in run A lie between -0.11 and 0.00 ps for a thermometer step, and
+between -6.7 and +1.3 ps for the binary group's step. The untrimmed spread of the 17 groups (`calibration`) is 11 to
+28 ps over corners and samples.
 
 ## Running it
 
@@ -72,8 +70,9 @@ make test
 ```
 
 `.ci/run` installs what it needs, builds everything from source, runs the tests and then `signoff run` on every
-configuration in `signoff/`. Its run of 2026-12-20 on a clean clone took 57 minutes on 8 cores (278 CPU minutes), over the 45-minute aim: the
-`dac` and `trim_loop` runs take about 35 CPU minutes each and start only after the `inl`, `calibration` and `pd` runs.
+configuration in `signoff/`. Run A took 28.5 minutes on 8 cores and 213 CPU minutes, and ended `SIGNOFF OPEN` with
+50 tests passed. In single-bench runs of the same day, on a loaded machine, a `dac` run took 27.5 to 32.7 CPU
+minutes, `trim_loop` 24.9 and a `pd` run 7.9 to 9.5.
 
 ## Files
 
