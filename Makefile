@@ -9,7 +9,7 @@ CALIBRATION := rtl/sulvane_calibration.sv
 STIMULI := build/vvp/dac_stimulus.vvp build/vvp/power_stimulus.vvp build/vvp/trim_loop_logic.vvp \
 	build/vvp/calibration_search.vvp
 
-.PHONY: all netlists stimuli gates test signoff clean
+.PHONY: all netlists stimuli gates layout test signoff clean
 
 all: netlists stimuli gates
 
@@ -57,6 +57,17 @@ build/gates/sulvane_frontend.json: $(FRONTEND) scripts/synth_frontend.tcl
 
 build/gates/sulvane_frontend.spice: build/gates/sulvane_frontend.json scripts/gates_to_spice.py
 	@python3 scripts/gates_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# Draw the source and switch array with the kit's device generators in Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sulvane_array.gds
+
+build/layout/sulvane_array.gds: layout/sulvane_array.tcl
+	@mkdir -p build/layout
+	@echo "draw $@"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/sulvane_array.log 2>&1
+	@grep -q '^wrote $@' build/layout/sulvane_array.log || { tail -20 build/layout/sulvane_array.log; rm -f $@; exit 1; }
 
 test:
 	python3 -m pytest -v tests

@@ -2,6 +2,7 @@
 
 .include $ROOT/spice/sulvane_array.spice
 .include $ROOT/spice/sulvane_load.spice
+.include $ROOT/build/xschem/sulvane_bias.spice
 
 * supplies and reference
 Vavdd avdd 0 {vdd}

@@ -8,14 +8,14 @@
 + b3_p b3_n m0_p m0_n
 + vsource vcascode vss
 
-* Switch pairs and wiring
+* Switch pairs
 xmatrix outp outn replica_p replica_n
 + t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n t9_p t9_n t10_p
 + t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n b0_p b0_n b1_p b1_n b2_p b2_n
 + b3_p b3_n m0_p m0_n
 + t1_common t2_common t3_common t4_common t5_common t6_common t7_common t8_common t9_common t10_common
 + t11_common t12_common t13_common t14_common t15_common b0_common b1_common b2_common b3_common m0_common
-+ vsource vcascode vss sulvane_switch_matrix
++ vsource vcascode vss sulvane_switch_pairs
 
 * t1 units
 Xt1_unit0 t1_common vsource vcascode vss sulvane_unit

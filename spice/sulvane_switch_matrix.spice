@@ -1,6 +1,9 @@
 * Sulvane switch matrix
 
-.subckt sulvane_switch_matrix outp outn replica_p replica_n
+* The drawn array's schematic (sulvane_array.spice) takes the pairs alone, since no layout matches an ideal
+* capacitor, and its extraction gives the wiring. The nominal view takes the matrix: the pairs and the wire estimates.
+
+.subckt sulvane_switch_pairs outp outn replica_p replica_n
 + t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n t9_p t9_n t10_p
 + t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n b0_p b0_n b1_p b1_n b2_p b2_n
 + b3_p b3_n m0_p m0_n
@@ -32,6 +35,23 @@ Xb1_switch outp outn b1_p b1_n b1_common vss sulvane_switch_b1
 Xb2_switch outp outn b2_p b2_n b2_common vss sulvane_switch_b2
 Xb3_switch outp outn b3_p b3_n b3_common vss sulvane_switch_b3
 Xm0_switch replica_p replica_n m0_p m0_n m0_common vss sulvane_switch
+.ends sulvane_switch_pairs
+
+.subckt sulvane_switch_matrix outp outn replica_p replica_n
++ t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n t9_p t9_n t10_p
++ t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n b0_p b0_n b1_p b1_n b2_p b2_n
++ b3_p b3_n m0_p m0_n
++ t1_common t2_common t3_common t4_common t5_common t6_common t7_common t8_common t9_common t10_common
++ t11_common t12_common t13_common t14_common t15_common b0_common b1_common b2_common b3_common m0_common
++ vsource vcascode vss
+
+Xpairs outp outn replica_p replica_n
++ t1_p t1_n t2_p t2_n t3_p t3_n t4_p t4_n t5_p t5_n t6_p t6_n t7_p t7_n t8_p t8_n t9_p t9_n t10_p
++ t10_n t11_p t11_n t12_p t12_n t13_p t13_n t14_p t14_n t15_p t15_n b0_p b0_n b1_p b1_n b2_p b2_n
++ b3_p b3_n m0_p m0_n
++ t1_common t2_common t3_common t4_common t5_common t6_common t7_common t8_common t9_common t10_common
++ t11_common t12_common t13_common t14_common t15_common b0_common b1_common b2_common b3_common m0_common
++ vsource vcascode vss sulvane_switch_pairs
 
 * common node wiring, about 1 fF per 5 um
 Xt1_common_wire t1_common vss cparasitic C=20f
