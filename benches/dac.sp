@@ -56,13 +56,21 @@ xbuffer18 bin2 a18 dvdd 0 sg13g2_buf_2
 xbuffer19 bin3 a19 dvdd 0 sg13g2_buf_2
 xbuffer20 ref a20 dvdd 0 sg13g2_buf_2
 
-* Macro, every trim code at 8, detector powered down
+* Trim codes: 0, then 15 while every cell toggles, then 8 for the ramp and the sine
+* Each code changes 0.7 ns after a clk edge, after every group clock's rising edge and before the next.
+vtrim_low trim_low 0 pwl(0 0 15.25n 0 15.35n {dvdd} 26.25n {dvdd} 26.35n 0)
+vtrim_high trim_high 0 pwl(0 0 15.25n 0 15.35n {dvdd})
+
+* Macro, detector powered down
 xdac avdd dvdd 0 clk
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + bin0 bin1 bin2 bin3 ref outp outn iref
-+ 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd
-+ 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd
-+ 0 0 0 dvdd
++ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
++ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
++ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
++ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
++ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
++ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
 + 0 dvdd 0 pd_lead sulvane_dac
 
 * Board side: 50 ohm to avdd and pad capacitance on each output
@@ -76,8 +84,46 @@ cpad_n outn 0 300f
 * run at typical this cut the CPU time by 38% and moved the SFDR by 0.09 dB against trtol 1.
 set xtrtol=7
 save v(outp) v(outn) v(clk)
+save v(xdac.clock_t1) v(xdac.clock_t2) v(xdac.clock_t3) v(xdac.clock_t4) v(xdac.clock_t5) v(xdac.clock_t6)
++ v(xdac.clock_t7) v(xdac.clock_t8) v(xdac.clock_t9) v(xdac.clock_t10) v(xdac.clock_t11) v(xdac.clock_t12)
++ v(xdac.clock_t13) v(xdac.clock_t14) v(xdac.clock_t15) v(xdac.clock_b) v(xdac.clock_m0)
+save v(xdac.xcell_t1.data_delayed) v(xdac.xcell_t2.data_delayed) v(xdac.xcell_t3.data_delayed)
++ v(xdac.xcell_t4.data_delayed) v(xdac.xcell_t5.data_delayed) v(xdac.xcell_t6.data_delayed)
++ v(xdac.xcell_t7.data_delayed) v(xdac.xcell_t8.data_delayed) v(xdac.xcell_t9.data_delayed)
++ v(xdac.xcell_t10.data_delayed) v(xdac.xcell_t11.data_delayed) v(xdac.xcell_t12.data_delayed)
++ v(xdac.xcell_t13.data_delayed) v(xdac.xcell_t14.data_delayed) v(xdac.xcell_t15.data_delayed)
++ v(xdac.xcell_b0.data_delayed) v(xdac.xcell_b1.data_delayed) v(xdac.xcell_b2.data_delayed)
++ v(xdac.xcell_b3.data_delayed) v(xdac.xcell_m0.data_delayed)
+save v(xdac.t1_p) v(xdac.t1_n) v(xdac.t2_p) v(xdac.t2_n) v(xdac.t3_p) v(xdac.t3_n) v(xdac.t4_p) v(xdac.t4_n)
++ v(xdac.t5_p) v(xdac.t5_n) v(xdac.t6_p) v(xdac.t6_n) v(xdac.t7_p) v(xdac.t7_n) v(xdac.t8_p) v(xdac.t8_n)
++ v(xdac.t9_p) v(xdac.t9_n) v(xdac.t10_p) v(xdac.t10_n) v(xdac.t11_p) v(xdac.t11_n) v(xdac.t12_p) v(xdac.t12_n)
++ v(xdac.t13_p) v(xdac.t13_n) v(xdac.t14_p) v(xdac.t14_n) v(xdac.t15_p) v(xdac.t15_n) v(xdac.b0_p) v(xdac.b0_n)
++ v(xdac.b1_p) v(xdac.b1_n) v(xdac.b2_p) v(xdac.b2_n) v(xdac.b3_p) v(xdac.b3_n) v(xdac.m0_p) v(xdac.m0_n)
+* Pause after the toggling cycles and write the group clocks, latch data inputs and driver differences in the
+* order that dac_post reads them, so the file holds 27 ns and not the whole run.
+stop when time > 27n
 tran 20p 365n
+wrdata margins.txt
++ v(xdac.clock_t1) v(xdac.clock_t2) v(xdac.clock_t3) v(xdac.clock_t4) v(xdac.clock_t5) v(xdac.clock_t6)
++ v(xdac.clock_t7) v(xdac.clock_t8) v(xdac.clock_t9) v(xdac.clock_t10) v(xdac.clock_t11) v(xdac.clock_t12)
++ v(xdac.clock_t13) v(xdac.clock_t14) v(xdac.clock_t15) v(xdac.clock_b) v(xdac.clock_m0)
++ v(xdac.xcell_t1.data_delayed) v(xdac.xcell_t2.data_delayed) v(xdac.xcell_t3.data_delayed)
++ v(xdac.xcell_t4.data_delayed) v(xdac.xcell_t5.data_delayed) v(xdac.xcell_t6.data_delayed)
++ v(xdac.xcell_t7.data_delayed) v(xdac.xcell_t8.data_delayed) v(xdac.xcell_t9.data_delayed)
++ v(xdac.xcell_t10.data_delayed) v(xdac.xcell_t11.data_delayed) v(xdac.xcell_t12.data_delayed)
++ v(xdac.xcell_t13.data_delayed) v(xdac.xcell_t14.data_delayed) v(xdac.xcell_t15.data_delayed)
++ v(xdac.xcell_b0.data_delayed) v(xdac.xcell_b1.data_delayed) v(xdac.xcell_b2.data_delayed)
++ v(xdac.xcell_b3.data_delayed) v(xdac.xcell_m0.data_delayed)
++ v(xdac.t1_p)-v(xdac.t1_n) v(xdac.t2_p)-v(xdac.t2_n) v(xdac.t3_p)-v(xdac.t3_n) v(xdac.t4_p)-v(xdac.t4_n)
++ v(xdac.t5_p)-v(xdac.t5_n) v(xdac.t6_p)-v(xdac.t6_n) v(xdac.t7_p)-v(xdac.t7_n) v(xdac.t8_p)-v(xdac.t8_n)
++ v(xdac.t9_p)-v(xdac.t9_n) v(xdac.t10_p)-v(xdac.t10_n) v(xdac.t11_p)-v(xdac.t11_n) v(xdac.t12_p)-v(xdac.t12_n)
++ v(xdac.t13_p)-v(xdac.t13_n) v(xdac.t14_p)-v(xdac.t14_n) v(xdac.t15_p)-v(xdac.t15_n) v(xdac.b0_p)-v(xdac.b0_n)
++ v(xdac.b1_p)-v(xdac.b1_n) v(xdac.b2_p)-v(xdac.b2_n) v(xdac.b3_p)-v(xdac.b3_n) v(xdac.m0_p)-v(xdac.m0_n)
+delete all
+resume
 wrdata dac.txt v(outp)-v(outn)
 wrdata clock.txt v(clk)
+* Log the CPU time of the analysis
+rusage time
 .endc
 .end

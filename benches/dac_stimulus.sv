@@ -1,6 +1,8 @@
 // DAC bench stimulus
 `timescale 1ns/1ps
 module dac_stimulus #(
+    parameter int TOGGLE_START = 1,
+    parameter int TOGGLE_STOP = 22,
     parameter int RAMP_START = 24,
     parameter int SINE_START = 24 + 256,
     parameter int SINE_SAMPLES = 64,
@@ -27,7 +29,8 @@ module dac_stimulus #(
         #0.2 rst_n = 1'b1;
     end
 
-    // Play a ramp, then a coherent sine, one code per cycle
+    // Toggle every cell, then play a ramp and a coherent sine, one code per cycle
+    // The toggling cycles time each cell's data against its group clock, at trim code 0 and then 15.
     always @(posedge clk) begin
         cycle <= cycle + 1;
         if (cycle >= SINE_START) begin
@@ -35,6 +38,10 @@ module dac_stimulus #(
             data <= #0.05 8'($rtoi(127.5 + 127.5 * $sin(phase) + 0.5));
         end else if (cycle >= RAMP_START) begin
             data <= #0.05 8'(cycle - RAMP_START);
+        end else if (cycle >= TOGGLE_START && cycle < TOGGLE_STOP) begin
+            data <= #0.05 (cycle % 2) ? 8'd255 : 8'd0;
+        end else begin
+            data <= #0.05 8'd0;
         end
     end
 
@@ -42,8 +49,13 @@ module dac_stimulus #(
         .clk, .rst_n, .data, .cal_enable(1'b0), .cal_group(5'd0), .therm, .bin, .ref_cell
     );
 
+    // Toggle MSB0 with T1 until the ramp
+    // MSB0 rests at 0 outside calibration, so the bench copies T1 into it while every cell toggles. T1 is 0 from
+    // the end of the toggling until ramp code 16, so the hand-over is seamless.
+    wire ref_data = (cycle < RAMP_START + 4) ? therm[1] : ref_cell;
+
     // Move the cell data on each edge of the launch flip-flop
     // The deck toggles one kit flip-flop on the falling clock edge, so its edges carry the corner's own
     // clock-to-output delay of the front end's falling-edge rank.
-    always @(launch) cells <= {ref_cell, bin, therm};
+    always @(launch) cells <= {ref_data, bin, therm};
 endmodule

@@ -2,8 +2,11 @@
 
 .subckt sulvane_cell data clock gate_p gate_n dvdd vss
 
-* Retime and drive
-xlatch data clock gate_p gate_n dvdd vss sulvane_latch
+* Delay the data, then retime and drive
+* The front end launches the data on the falling clock edge. The 0.18 ns delay moves each change past the cell's
+* own output crossing, while it still comes well before the next group clock edge, at every corner and trim code.
+xdata_delay data data_delayed dvdd vss sulvane_data_delay
+xlatch data_delayed clock gate_p gate_n dvdd vss sulvane_latch
 
 * Estimate the local wiring
 * Group clock spur about 40 um, data spur from the front end's buffer about 60 um, driver to switch gates about

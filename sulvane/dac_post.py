@@ -1,4 +1,4 @@
-"""Ramp and sine figures of the DAC bench"""
+"""Ramp, sine and cell data timing figures of the DAC bench"""
 import os
 import sys
 
@@ -11,11 +11,22 @@ RAMP_START = 24         # cycle of the first ramp code, as in the stimulus; the 
 SINE_START = 24 + 256   # cycle of the first sine code
 SINE_SAMPLES = 64
 SINE_BIN = 31
-LATENCY = 5             # stimulus edge to settled sample at typical: front end, falling-edge rank, cell flip-flop
+LATENCY = 5             # stimulus edge to the first clk edge after the switch: front end, falling-edge rank, cell
 SETTLED = 0.45e-9       # after the switching instant, half a period before the next one
 SINE_SETTLE = 8         # cycles dropped after the ramp ends
 OVERSAMPLING = 32
 PERIOD = 1e-9
+
+# Cell data timing
+# Each window is a range of clk cycles k, from first to last, in which every cell toggles and the group clock edges
+# k and k + 1 both come at the window's trim code, as the deck's trim sources and the stimulus set them. The window
+# at code 15 starts two cycles after the change: a code that changes while a group clock is high can stretch that
+# high phase and leave a runt low phase, which the flip-flop may miss.
+TRIM_WINDOWS = ((0, 6, 14), (15, 17, 25))   # trim code, first cycle, last cycle (excluded)
+GROUPS = [f"t{slot}" for slot in range(1, 16)] + ["b", "m0"]
+CELLS = [(f"t{slot}", f"t{slot}") for slot in range(1, 16)] + [(f"b{bit}", "b") for bit in range(4)] + [("m0", "m0")]
+DATA_AFTER_SWITCH_MIN = 150e-12
+DATA_BEFORE_CLOCK_MIN = 300e-12
 
 
 def clock_edges(time, clock, level):
@@ -54,6 +65,16 @@ def sampling(time, output, edges):
     return best[1], offset
 
 
+def latency_cycles(latency, offset):
+    """Clock edges from a code's stimulus edge to the first edge after the output switches to it.
+
+    The sampling latency counts to the sample, SETTLED after the switch, so it moves by one where the switching phase
+    crosses half a period (0.54 ns at the fast corner, 0.67 ns at typical). An offset below SETTLED means the switch
+    came in the cycle before the sample's.
+    """
+    return latency if offset < SETTLED else latency + 1
+
+
 def ramp_levels(time, output, edges, latency, offset):
     instants = edges[RAMP_START + latency + np.arange(256)] + offset
     return np.interp(instants, time, output)
@@ -66,6 +87,73 @@ def sine_sfdr(time, output, edges):
     return spectrum.sfdr_dbc(record, SINE_BIN, first_zone_bins=SINE_SAMPLES // 2)
 
 
+def group_edges(edges, group_rising, first, last):
+    """The group clock's rising edge in each clk cycle from first to last, both included."""
+    cycle_edges = []
+    for cycle in range(first, last + 1):
+        inside = group_rising[(group_rising >= edges[cycle]) & (group_rising < edges[cycle + 1])]
+        if inside.size != 1:
+            raise WaveformError(f"the group clock rises {inside.size} times in clk cycle {cycle}, expected once")
+        cycle_edges.append(inside[0])
+    return np.array(cycle_edges)
+
+
+def cell_margins(name, clock_edges, switches, changes):
+    """(data after switch, data before clock) of one cell, smallest over the cycles between its group clock edges.
+
+    In each cycle the data change is timed from the cell's output crossing in the same cycle, so a change that
+    comes before the crossing gives a negative margin, and to the group clock edge that ends the cycle.
+    """
+    after, before = np.inf, np.inf
+    for start, end in zip(clock_edges[:-1], clock_edges[1:]):
+        crossing = switches[(switches >= start) & (switches < end)]
+        change = changes[(changes >= start) & (changes < end)]
+        if crossing.size == 0 or change.size == 0:
+            raise WaveformError(f"cell {name} has {crossing.size} output crossings and {change.size} data changes "
+                                f"between group clock edges at {1e9 * start:.3f} and {1e9 * end:.3f} ns; the margin "
+                                "cycles need one or more of each")
+        after = min(after, change.min() - crossing.max())
+        before = min(before, end - change.max())
+    return after, before
+
+
+def both_ways(time, value, level):
+    return np.sort(np.concatenate([crossings(time, value, level, direction) for direction in (1, -1)]))
+
+
+def data_margins(time, group_clocks, data, drivers, edges, level):
+    """{trim code: (after, worst cell, before, worst cell)} over every cell in each trim window.
+
+    group_clocks maps a group to its clock waveform, data a cell to its latch data input and drivers a cell to its
+    driver outputs' difference, all on the one time axis.
+    """
+    results = {}
+    for code, first, last in TRIM_WINDOWS:
+        worst_after, worst_before = (np.inf, None), (np.inf, None)
+        for cell, group in CELLS:
+            rising = crossings(time, group_clocks[group], level, +1)
+            clock_edges = group_edges(edges, rising, first, last)
+            after, before = cell_margins(cell, clock_edges, both_ways(time, drivers[cell], 0.0),
+                                         both_ways(time, data[cell], level))
+            worst_after = min(worst_after, (after, cell), key=lambda pair: pair[0])
+            worst_before = min(worst_before, (before, cell), key=lambda pair: pair[0])
+        results[code] = (*worst_after, *worst_before)
+    return results
+
+
+def read_margins(path):
+    """Time and the group clocks, latch data inputs and driver differences from the deck's margins file."""
+    count = len(GROUPS) + 2 * len(CELLS)
+    table = read_columns(path, columns=2 * count, min_rows=100)
+    if table.shape[1] != 2 * count:
+        raise WaveformError(f"{path}: {table.shape[1]} columns, expected {2 * count}")
+    values = table[:, 1::2]
+    group_clocks = dict(zip(GROUPS, values[:, :len(GROUPS)].T))
+    data = dict(zip([cell for cell, _ in CELLS], values[:, len(GROUPS):len(GROUPS) + len(CELLS)].T))
+    drivers = dict(zip([cell for cell, _ in CELLS], values[:, len(GROUPS) + len(CELLS):].T))
+    return table[:, 0], group_clocks, data, drivers
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     print(f"dac: reading {folder}/dac.txt and clock.txt", file=sys.stderr)
@@ -73,13 +161,34 @@ def main():
     clock = read_columns(os.path.join(folder, "clock.txt"), min_rows=1000)
     level = 0.5 * (clock[:, 1].max() + clock[:, 1].min())
     edges = clock_edges(clock[:, 0], clock[:, 1], level)
-    latency, offset = sampling(output[:, 0], output[:, 1], edges)
-    levels = ramp_levels(output[:, 0], output[:, 1], edges, latency, offset)
+    sample_latency, offset = sampling(output[:, 0], output[:, 1], edges)
+    levels = ramp_levels(output[:, 0], output[:, 1], edges, sample_latency, offset)
+    latency = latency_cycles(sample_latency, offset)
+    print(f"dac: reading {folder}/margins.txt", file=sys.stderr)
+    margins = data_margins(*read_margins(os.path.join(folder, "margins.txt")), edges, level)
+    for code, (after, after_cell, before, before_cell) in margins.items():
+        print(f"dac: trim code {code}: data {1e12 * after:.1f} ps after the output crossing ({after_cell}), "
+              f"{1e12 * before:.1f} ps before the group clock ({before_cell})", file=sys.stderr)
+    after = min(result[0] for result in margins.values())
+    before = min(result[2] for result in margins.values())
     print(f"latency_cycles = {latency}")
     print(f"sample_offset_ns = {1e9 * offset:.3f}")
+    print(f"data_after_switch_ps = {1e12 * after:.1f}")
+    print(f"data_before_clock_ps = {1e12 * before:.1f}")
     print(f"ramp_reversals = {ramp.reversals(levels)}")
     print(f"full_scale_mv = {1e3 * (levels[-1] - levels[0]):.3f}")
     print(f"sfdr_dbc = {sine_sfdr(output[:, 0], output[:, 1], edges):.3f}")
+    failures = []
+    if latency != LATENCY:
+        failures.append(f"latency {latency} cycles, designed {LATENCY}")
+    if after < DATA_AFTER_SWITCH_MIN:
+        failures.append(f"data {1e12 * after:.1f} ps after the output crossing, at least "
+                        f"{1e12 * DATA_AFTER_SWITCH_MIN:.0f} ps needed")
+    if before < DATA_BEFORE_CLOCK_MIN:
+        failures.append(f"data {1e12 * before:.1f} ps before the group clock, at least "
+                        f"{1e12 * DATA_BEFORE_CLOCK_MIN:.0f} ps needed")
+    if failures:
+        sys.exit("dac: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

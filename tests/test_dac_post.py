@@ -20,12 +20,15 @@ def codes_played(total):
 
 
 def bench_waveforms(level_of_code, total=380, step=5e-12, delay=SWITCH_DELAY):
-    """A clock and a zero-order-hold output with the bench's latency."""
+    """A clock and a zero-order-hold output with the bench's latency.
+
+    Each code switches the output delay after the clk edge that comes one before its latency edge.
+    """
     time = np.arange(0, total * PERIOD, step)
     clock = ((time - FIRST_EDGE) % PERIOD < PERIOD / 2).astype(float) * 1.2
     clock[time < FIRST_EDGE] = 0.0
     codes = codes_played(total)
-    cycle = np.floor((time - FIRST_EDGE - delay) / PERIOD).astype(int) - dac_post.LATENCY
+    cycle = np.floor((time - FIRST_EDGE - delay) / PERIOD).astype(int) - (dac_post.LATENCY - 1)
     output = np.where(cycle >= 0, level_of_code(codes[np.clip(cycle, 0, total - 1)]), level_of_code(0))
     return time, clock, output
 
@@ -38,19 +41,37 @@ def test_ideal_dac_has_no_reversal_and_full_scale():
     time, clock, output = bench_waveforms(ideal)
     edges = dac_post.clock_edges(time, clock, 0.6)
     latency, offset = dac_post.sampling(time, output, edges)
-    assert latency == dac_post.LATENCY
+    assert (latency, dac_post.latency_cycles(latency, offset)) == (dac_post.LATENCY - 1, dac_post.LATENCY)
     assert offset == pytest.approx(SWITCH_DELAY + dac_post.SETTLED, abs=20e-12)
     levels = dac_post.ramp_levels(time, output, edges, latency, offset)
     assert levels[-1] - levels[0] == pytest.approx(255 * 1.5625e-3, rel=1e-6)
     assert dac_post.ramp.reversals(levels) == 0
 
 
+@pytest.mark.parametrize("delay", [0.10e-9, 0.54e-9, 0.67e-9, 0.90e-9])
+def test_latency_holds_for_any_switching_phase(delay):
+    # The sample moves into the next cycle once the switch comes later than half a period; the latency does not
+    time, clock, output = bench_waveforms(ideal, delay=delay)
+    edges = dac_post.clock_edges(time, clock, 0.6)
+    latency, offset = dac_post.sampling(time, output, edges)
+    assert latency == (dac_post.LATENCY - 1 if delay < PERIOD - dac_post.SETTLED else dac_post.LATENCY)
+    assert dac_post.latency_cycles(latency, offset) == dac_post.LATENCY
+    assert dac_post.ramp.reversals(dac_post.ramp_levels(time, output, edges, latency, offset)) == 0
+
+
 def test_a_switching_delay_past_the_next_edge_moves_the_latency():
     time, clock, output = bench_waveforms(ideal, delay=1.02e-9)
     edges = dac_post.clock_edges(time, clock, 0.6)
     latency, offset = dac_post.sampling(time, output, edges)
-    assert (latency, offset) == (dac_post.LATENCY + 1, pytest.approx(0.02e-9 + dac_post.SETTLED, abs=20e-12))
+    assert (latency, offset) == (dac_post.LATENCY, pytest.approx(0.02e-9 + dac_post.SETTLED, abs=20e-12))
+    assert dac_post.latency_cycles(latency, offset) == dac_post.LATENCY + 1
     assert dac_post.ramp.reversals(dac_post.ramp_levels(time, output, edges, latency, offset)) == 0
+
+
+def test_a_code_captured_a_cycle_early_is_one_cycle_short():
+    time, clock, output = bench_waveforms(ideal, delay=-0.3e-9)
+    edges = dac_post.clock_edges(time, clock, 0.6)
+    assert dac_post.latency_cycles(*dac_post.sampling(time, output, edges)) == dac_post.LATENCY - 1
 
 
 def test_one_missing_code_is_one_reversal():
@@ -84,16 +105,158 @@ def test_short_record_fails():
         dac_post.clock_edges(time[short], clock[short], 0.6)
 
 
-def test_main_reads_both_files(tmp_path, monkeypatch, capsys):
-    time, clock, output = bench_waveforms(ideal)
-    np.savetxt(tmp_path / "dac.txt", np.column_stack([time, output]))
-    np.savetxt(tmp_path / "clock.txt", np.column_stack([time, clock]))
+# Cell data timing
+EDGE = 20e-12           # linear edges of the synthetic group clocks, data and drivers
+GROUP_DELAY = {0: 0.40e-9, 15: 0.45e-9}
+SWITCH = 0.25e-9        # group clock edge to output crossing
+NOMINAL = (1.00e-9, 1.00e-9)
+
+
+def toggle(time, instants, low, high):
+    """A waveform that starts low and toggles at each instant, with linear edges centred on it."""
+    points, values, level = [time[0]], [low], low
+    for instant in instants:
+        points += [instant - EDGE / 2, instant + EDGE / 2]
+        values += [level, high if level == low else low]
+        level = values[-1]
+    points.append(time[-1])
+    values.append(level)
+    return np.interp(time, points, values)
+
+
+def margin_waveforms(data_delays=None, stop=28.5e-9, step=2e-12, quiet=(), missed=()):
+    """Group clocks, latch data inputs and driver differences as the deck writes them.
+
+    Group clocks rise GROUP_DELAY after each clk edge (code 0 before cycle 15, code 15 from it) and fall half a period
+    later; every driver pair crosses SWITCH after its group clock; each cell's data rises and falls at its own delays
+    after a clk edge, taken from data_delays (NOMINAL by default). Cells in quiet hold their data in the code 15 window,
+    and no output switches in the cycles listed in missed.
+    """
+    data_delays = data_delays or {}
+    time = np.arange(0, stop, step)
+    edges = FIRST_EDGE + PERIOD * np.arange(int((stop - FIRST_EDGE) / PERIOD))
+    groups = np.array([edge + GROUP_DELAY[0 if cycle < 15 else 15] for cycle, edge in enumerate(edges)])
+    clock = toggle(time, np.sort(np.concatenate([groups, groups + PERIOD / 2])), 0.0, 1.2)
+    group_clocks = {group: clock for group in dac_post.GROUPS}
+    switches = np.array([group for cycle, group in enumerate(groups) if cycle >= 2 and cycle not in missed]) + SWITCH
+    drivers = {cell: toggle(time, switches, -0.6, 0.6) for cell, _ in dac_post.CELLS}
+    data = {}
+    for cell, _ in dac_post.CELLS:
+        rise, fall = data_delays.get(cell, NOMINAL)
+        changes = [edge + (rise if cycle % 2 == 1 else fall) for cycle, edge in enumerate(edges[1:-1], 1)]
+        if cell in quiet:
+            changes = [change for change in changes if change < edges[15]]
+        data[cell] = toggle(time, changes, 0.0, 1.2)
+    return time, group_clocks, data, drivers, edges
+
+
+def write_margins(path, time, group_clocks, data, drivers):
+    vectors = ([group_clocks[group] for group in dac_post.GROUPS] + [data[cell] for cell, _ in dac_post.CELLS]
+               + [drivers[cell] for cell, _ in dac_post.CELLS])
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (time, vector)]), fmt="%.6e")
+
+
+def test_nominal_margins():
+    time, group_clocks, data, drivers, edges = margin_waveforms()
+    margins = dac_post.data_margins(time, group_clocks, data, drivers, edges, 0.6)
+    # Data 1.00 ns after clk; code 0 crossing at 0.65 ns, next group clock at 1.40 ns; code 15 at 0.70 and 1.45 ns
+    assert margins[0][0] == pytest.approx(350e-12, abs=1e-12)
+    assert margins[0][2] == pytest.approx(400e-12, abs=1e-12)
+    assert margins[15][0] == pytest.approx(300e-12, abs=1e-12)
+    assert margins[15][2] == pytest.approx(450e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("early, late", [("t1", "m0"), ("m0", "t1"), ("b2", "t15")])
+def test_worst_cell_and_edge_are_picked(early, late):
+    # The early cell's rising data comes 0.90 ns after clk, its falling data 0.95 ns; the late cell's rising data
+    # 1.15 ns, its falling data 1.20 ns. The worst margins come from the rising edge of one and the falling edge of
+    # the other, in whichever order the cells are listed.
+    time, group_clocks, data, drivers, edges = margin_waveforms({early: (0.90e-9, 0.95e-9),
+                                                                 late: (1.15e-9, 1.20e-9)})
+    margins = dac_post.data_margins(time, group_clocks, data, drivers, edges, 0.6)
+    assert margins[0] == (pytest.approx(250e-12, abs=1e-12), early, pytest.approx(200e-12, abs=1e-12), late)
+    assert margins[15] == (pytest.approx(200e-12, abs=1e-12), early, pytest.approx(250e-12, abs=1e-12), late)
+
+
+def test_data_before_the_crossing_is_a_negative_margin():
+    time, group_clocks, data, drivers, edges = margin_waveforms({"t7": (0.60e-9, 1.00e-9)})
+    margins = dac_post.data_margins(time, group_clocks, data, drivers, edges, 0.6)
+    assert margins[0][:2] == (pytest.approx(-50e-12, abs=1e-12), "t7")
+    assert margins[15][:2] == (pytest.approx(-100e-12, abs=1e-12), "t7")
+
+
+def test_a_cell_that_stops_toggling_fails():
+    with pytest.raises(WaveformError, match="cell b1"):
+        dac_post.data_margins(*margin_waveforms(quiet=("b1",)), 0.6)
+
+
+def test_the_cycle_after_the_trim_change_is_left_out():
+    # A runt clock at the change leaves the outputs still for two cycles, which the code 15 window does not hold
+    margins = dac_post.data_margins(*margin_waveforms(missed=(15, 16)), 0.6)
+    assert margins[15][0] == pytest.approx(300e-12, abs=1e-12)
+    with pytest.raises(WaveformError, match="cell t1 has 0 output crossings and 1 data changes"):
+        dac_post.data_margins(*margin_waveforms(missed=(17,)), 0.6)
+
+
+def test_a_missing_group_clock_edge_fails():
+    time, group_clocks, data, drivers, edges = margin_waveforms()
+    group_clocks["b"] = np.where((time > edges[20]) & (time < edges[21]), 0.0, group_clocks["b"])
+    with pytest.raises(WaveformError, match="cycle 20"):
+        dac_post.data_margins(time, group_clocks, data, drivers, edges, 0.6)
+
+
+def test_margins_file_round_trip_and_garbled_files(tmp_path):
+    waveforms = margin_waveforms()
+    write_margins(tmp_path / "margins.txt", *waveforms[:4])
+    time, group_clocks, data, drivers = dac_post.read_margins(tmp_path / "margins.txt")
+    assert dac_post.data_margins(time, group_clocks, data, drivers, waveforms[4], 0.6)[15][0] == pytest.approx(
+        300e-12, abs=1e-12)
+    rows = (tmp_path / "margins.txt").read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(" ".join(row.split()[:-2]) for row in rows))
+    with pytest.raises(WaveformError, match="columns"):
+        dac_post.read_margins(tmp_path / "short.txt")
+    rows[500] = rows[500].replace(rows[500].split()[7], "nan(ind)")
+    (tmp_path / "garbled.txt").write_text("\n".join(rows))
+    with pytest.raises(WaveformError):
+        dac_post.read_margins(tmp_path / "garbled.txt")
+
+
+def bench_folder(folder, delay=SWITCH_DELAY, data_delays=None):
+    time, clock, output = bench_waveforms(ideal, delay=delay)
+    np.savetxt(folder / "dac.txt", np.column_stack([time, output]))
+    np.savetxt(folder / "clock.txt", np.column_stack([time, clock]))
+    write_margins(folder / "margins.txt", *margin_waveforms(data_delays)[:4])
+
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    bench_folder(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     dac_post.main()
     printed = capsys.readouterr().out
-    assert "ramp_reversals = 0" in printed and "sfdr_dbc = " in printed
-    (tmp_path / "clock.txt").unlink()
+    for figure in ("latency_cycles = 5", "data_after_switch_ps = 300.0", "data_before_clock_ps = 400.0",
+                   "ramp_reversals = 0", "sfdr_dbc = "):
+        assert figure in printed
+    (tmp_path / "margins.txt").unlink()
     with pytest.raises(FileNotFoundError):
+        dac_post.main()
+
+
+@pytest.mark.parametrize("delay, latency", [(1.02e-9, 6), (-0.3e-9, 4)])
+def test_main_fails_on_another_latency(tmp_path, monkeypatch, capsys, delay, latency):
+    bench_folder(tmp_path, delay=delay)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match=f"latency {latency} cycles, designed 5"):
+        dac_post.main()
+    assert f"latency_cycles = {latency}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cell, delays, message", [
+    ("t3", (0.84e-9, 1.00e-9), "data 140.0 ps after the output crossing"),
+    ("m0", (1.00e-9, 1.11e-9), "data 290.0 ps before the group clock")])
+def test_main_fails_on_a_short_margin(tmp_path, monkeypatch, cell, delays, message):
+    bench_folder(tmp_path, data_delays={cell: delays})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match=message):
         dac_post.main()
 
 
