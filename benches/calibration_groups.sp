@@ -11,8 +11,27 @@ xbias iref vsource vcascode vstarve_n vstarve_p vdetector 0 avdd dvdd 0 sulvane_
 * Clock and toggling data through kit buffers
 vclock clock_source 0 pulse(0 {dvdd_level} 0.5n 30p 30p 0.47n 1n)
 xclock_driver clock_root clock_source dvdd 0 sg13g2_buf_8
-xclock_branch tree clock_root dvdd 0 sg13g2_inv_8
-xwire_tree tree 0 cparasitic C=30f
+
+* Build the macro's clock tree, so each group's branch and leaf mismatch reaches its time
+* Groups sit on the branches as in the macro: T1 to T4 and MSB0, T5 to T8, T9 to T12, T13 to T15 and B, with a
+* dummy leaf where a branch has four groups.
+xclock_root_first tree_a clock_root dvdd 0 sg13g2_inv_4
+xclock_root_second tree_b tree_a dvdd 0 sg13g2_inv_16
+xwire_root tree_b 0 cparasitic C=40f
+xclock_branch_1 tree_c1 tree_b dvdd 0 sg13g2_inv_16
+xclock_branch_2 tree_c2 tree_b dvdd 0 sg13g2_inv_16
+xclock_branch_3 tree_c3 tree_b dvdd 0 sg13g2_inv_16
+xclock_branch_4 tree_c4 tree_b dvdd 0 sg13g2_inv_16
+xwire_branch_1 tree_c1 0 cparasitic C=30f
+xwire_branch_2 tree_c2 0 cparasitic C=30f
+xwire_branch_3 tree_c3 0 cparasitic C=30f
+xwire_branch_4 tree_c4 0 cparasitic C=30f
+xclock_leaf_d2 leaf_d2 tree_c2 dvdd 0 sg13g2_inv_4
+xclock_leaf_d3 leaf_d3 tree_c3 dvdd 0 sg13g2_inv_4
+xclock_leaf_d4 leaf_d4 tree_c4 dvdd 0 sg13g2_inv_4
+xdummy_d2 leaf_d2 0 cparasitic C=5f
+xdummy_d3 leaf_d3 0 cparasitic C=5f
+xdummy_d4 leaf_d4 0 cparasitic C=5f
 * The data toggles for two cycles, launched on the edges at 3.5 ns and 4.5 ns, then rests so the code sweep's
 * clock edges all see the same flip-flop state.
 vtoggle toggle_source 0 pwl(0 0 3.0n 0 3.06n {dvdd_level} 4.0n {dvdd_level} 4.06n 0)
@@ -23,7 +42,7 @@ xtoggle_driver toggle toggle_source dvdd 0 sg13g2_buf_8
 * amplitude, not for the switching instant that this bench measures.
 .subckt timing_slice tree toggle trim0 trim1 trim2 trim3 output_p output_n vsource vcascode vstarve_n vstarve_p
 + avdd dvdd vss units=16
-xleaf leaf tree dvdd vss sg13g2_inv_2
+xleaf leaf tree dvdd vss sg13g2_inv_4
 xdelay leaf group_clock trim0 trim1 trim2 trim3 vstarve_n vstarve_p dvdd vss sulvane_delay
 xcell toggle group_clock gate_p gate_n dvdd vss sulvane_cell
 xdummy group_clock dvdd vss sulvane_clock_dummy
@@ -38,7 +57,7 @@ cload_n output_n vss 400f
 * Binary group: four cells behind one delay buffer
 .subckt binary_slice tree toggle trim0 trim1 trim2 trim3 output_p output_n vsource vcascode vstarve_n vstarve_p
 + avdd dvdd vss
-xleaf leaf tree dvdd vss sg13g2_inv_2
+xleaf leaf tree dvdd vss sg13g2_inv_4
 xdelay leaf group_clock trim0 trim1 trim2 trim3 vstarve_n vstarve_p dvdd vss sulvane_delay
 xcell0 toggle group_clock gate_p0 gate_n0 dvdd vss sulvane_cell
 xcell1 toggle group_clock gate_p1 gate_n1 dvdd vss sulvane_cell
@@ -59,20 +78,20 @@ cload_n output_n vss 400f
 .ends binary_slice
 
 * Groups
-xgroup0 tree toggle trim0_0 trim0_1 trim0_2 trim0_3 out0_p out0_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup1 tree toggle trim1_0 trim1_1 trim1_2 trim1_3 out1_p out1_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup2 tree toggle trim2_0 trim2_1 trim2_2 trim2_3 out2_p out2_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup3 tree toggle trim3_0 trim3_1 trim3_2 trim3_3 out3_p out3_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup4 tree toggle trim4_0 trim4_1 trim4_2 trim4_3 out4_p out4_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup5 tree toggle trim5_0 trim5_1 trim5_2 trim5_3 out5_p out5_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup6 tree toggle trim6_0 trim6_1 trim6_2 trim6_3 out6_p out6_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup7 tree toggle trim7_0 trim7_1 trim7_2 trim7_3 out7_p out7_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup8 tree toggle trim8_0 trim8_1 trim8_2 trim8_3 out8_p out8_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup9 tree toggle trim9_0 trim9_1 trim9_2 trim9_3 out9_p out9_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup10 tree toggle trim10_0 trim10_1 trim10_2 trim10_3 out10_p out10_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup11 tree toggle trim11_0 trim11_1 trim11_2 trim11_3 out11_p out11_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup12 tree toggle trim12_0 trim12_1 trim12_2 trim12_3 out12_p out12_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup13 tree toggle trim13_0 trim13_1 trim13_2 trim13_3 out13_p out13_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup14 tree toggle trim14_0 trim14_1 trim14_2 trim14_3 out14_p out14_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
-xgroup15 tree toggle trim15_0 trim15_1 trim15_2 trim15_3 out15_p out15_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 binary_slice
-xgroup16 tree toggle trim16_0 trim16_1 trim16_2 trim16_3 out16_p out16_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup0 tree_c1 toggle trim0_0 trim0_1 trim0_2 trim0_3 out0_p out0_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup1 tree_c1 toggle trim1_0 trim1_1 trim1_2 trim1_3 out1_p out1_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup2 tree_c1 toggle trim2_0 trim2_1 trim2_2 trim2_3 out2_p out2_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup3 tree_c1 toggle trim3_0 trim3_1 trim3_2 trim3_3 out3_p out3_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup4 tree_c2 toggle trim4_0 trim4_1 trim4_2 trim4_3 out4_p out4_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup5 tree_c2 toggle trim5_0 trim5_1 trim5_2 trim5_3 out5_p out5_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup6 tree_c2 toggle trim6_0 trim6_1 trim6_2 trim6_3 out6_p out6_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup7 tree_c2 toggle trim7_0 trim7_1 trim7_2 trim7_3 out7_p out7_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup8 tree_c3 toggle trim8_0 trim8_1 trim8_2 trim8_3 out8_p out8_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup9 tree_c3 toggle trim9_0 trim9_1 trim9_2 trim9_3 out9_p out9_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup10 tree_c3 toggle trim10_0 trim10_1 trim10_2 trim10_3 out10_p out10_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup11 tree_c3 toggle trim11_0 trim11_1 trim11_2 trim11_3 out11_p out11_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup12 tree_c4 toggle trim12_0 trim12_1 trim12_2 trim12_3 out12_p out12_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup13 tree_c4 toggle trim13_0 trim13_1 trim13_2 trim13_3 out13_p out13_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup14 tree_c4 toggle trim14_0 trim14_1 trim14_2 trim14_3 out14_p out14_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
+xgroup15 tree_c4 toggle trim15_0 trim15_1 trim15_2 trim15_3 out15_p out15_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 binary_slice
+xgroup16 tree_c1 toggle trim16_0 trim16_1 trim16_2 trim16_3 out16_p out16_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice

@@ -12,7 +12,7 @@ Vpd_en pd_en 0 0
 * bias
 Xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd vss sulvane_bias
 
-* clock at 1 GHz into each tree leaf, the kit's sg13g2_inv_2 as in the macro
+* clock at 1 GHz into each tree leaf, the kit's sg13g2_inv_4 as in the macro
 Vclock clock_source 0 pulse({dvdd} 0 0.2n 35p 35p 465p 1n)
 
 * cell data toggling every cycle, launched mid-cycle
@@ -23,7 +23,7 @@ Vtrim_high trim_high 0 {dvdd}
 
 * one buffer per code, each with its cell, dummy clock load, switch pair and units
 * The 16 units of a cell share one instance with m here; only the switch's common node matters to this bench.
-Xleaf0 clock_in_0 clock_source dvdd vss sg13g2_inv_2
+Xleaf0 clock_in_0 clock_source dvdd vss sg13g2_inv_4
 Rtrim0_0 trim0_0 vss 100
 Rtrim0_1 trim0_1 vss 100
 Rtrim0_2 trim0_2 vss 100
@@ -35,7 +35,7 @@ Xswitch0 avdd avdd gate_p_0 gate_n_0 common_0 vss sulvane_switch
 Xunits0 common_0 vsource vcascode vss sulvane_unit m=16
 Xdummy0 clock_out_0 dvdd vss sulvane_clock_dummy
 
-Xleaf1 clock_in_1 clock_source dvdd vss sg13g2_inv_2
+Xleaf1 clock_in_1 clock_source dvdd vss sg13g2_inv_4
 Rtrim1_0 trim1_0 trim_high 100
 Rtrim1_1 trim1_1 vss 100
 Rtrim1_2 trim1_2 vss 100
@@ -47,7 +47,7 @@ Xswitch1 avdd avdd gate_p_1 gate_n_1 common_1 vss sulvane_switch
 Xunits1 common_1 vsource vcascode vss sulvane_unit m=16
 Xdummy1 clock_out_1 dvdd vss sulvane_clock_dummy
 
-Xleaf2 clock_in_2 clock_source dvdd vss sg13g2_inv_2
+Xleaf2 clock_in_2 clock_source dvdd vss sg13g2_inv_4
 Rtrim2_0 trim2_0 vss 100
 Rtrim2_1 trim2_1 trim_high 100
 Rtrim2_2 trim2_2 vss 100
@@ -59,7 +59,7 @@ Xswitch2 avdd avdd gate_p_2 gate_n_2 common_2 vss sulvane_switch
 Xunits2 common_2 vsource vcascode vss sulvane_unit m=16
 Xdummy2 clock_out_2 dvdd vss sulvane_clock_dummy
 
-Xleaf3 clock_in_3 clock_source dvdd vss sg13g2_inv_2
+Xleaf3 clock_in_3 clock_source dvdd vss sg13g2_inv_4
 Rtrim3_0 trim3_0 trim_high 100
 Rtrim3_1 trim3_1 trim_high 100
 Rtrim3_2 trim3_2 vss 100
@@ -71,7 +71,7 @@ Xswitch3 avdd avdd gate_p_3 gate_n_3 common_3 vss sulvane_switch
 Xunits3 common_3 vsource vcascode vss sulvane_unit m=16
 Xdummy3 clock_out_3 dvdd vss sulvane_clock_dummy
 
-Xleaf4 clock_in_4 clock_source dvdd vss sg13g2_inv_2
+Xleaf4 clock_in_4 clock_source dvdd vss sg13g2_inv_4
 Rtrim4_0 trim4_0 vss 100
 Rtrim4_1 trim4_1 vss 100
 Rtrim4_2 trim4_2 trim_high 100
@@ -83,7 +83,7 @@ Xswitch4 avdd avdd gate_p_4 gate_n_4 common_4 vss sulvane_switch
 Xunits4 common_4 vsource vcascode vss sulvane_unit m=16
 Xdummy4 clock_out_4 dvdd vss sulvane_clock_dummy
 
-Xleaf5 clock_in_5 clock_source dvdd vss sg13g2_inv_2
+Xleaf5 clock_in_5 clock_source dvdd vss sg13g2_inv_4
 Rtrim5_0 trim5_0 trim_high 100
 Rtrim5_1 trim5_1 vss 100
 Rtrim5_2 trim5_2 trim_high 100
@@ -95,7 +95,7 @@ Xswitch5 avdd avdd gate_p_5 gate_n_5 common_5 vss sulvane_switch
 Xunits5 common_5 vsource vcascode vss sulvane_unit m=16
 Xdummy5 clock_out_5 dvdd vss sulvane_clock_dummy
 
-Xleaf6 clock_in_6 clock_source dvdd vss sg13g2_inv_2
+Xleaf6 clock_in_6 clock_source dvdd vss sg13g2_inv_4
 Rtrim6_0 trim6_0 vss 100
 Rtrim6_1 trim6_1 trim_high 100
 Rtrim6_2 trim6_2 trim_high 100
@@ -107,7 +107,7 @@ Xswitch6 avdd avdd gate_p_6 gate_n_6 common_6 vss sulvane_switch
 Xunits6 common_6 vsource vcascode vss sulvane_unit m=16
 Xdummy6 clock_out_6 dvdd vss sulvane_clock_dummy
 
-Xleaf7 clock_in_7 clock_source dvdd vss sg13g2_inv_2
+Xleaf7 clock_in_7 clock_source dvdd vss sg13g2_inv_4
 Rtrim7_0 trim7_0 trim_high 100
 Rtrim7_1 trim7_1 trim_high 100
 Rtrim7_2 trim7_2 trim_high 100
@@ -119,7 +119,7 @@ Xswitch7 avdd avdd gate_p_7 gate_n_7 common_7 vss sulvane_switch
 Xunits7 common_7 vsource vcascode vss sulvane_unit m=16
 Xdummy7 clock_out_7 dvdd vss sulvane_clock_dummy
 
-Xleaf8 clock_in_8 clock_source dvdd vss sg13g2_inv_2
+Xleaf8 clock_in_8 clock_source dvdd vss sg13g2_inv_4
 Rtrim8_0 trim8_0 vss 100
 Rtrim8_1 trim8_1 vss 100
 Rtrim8_2 trim8_2 vss 100
@@ -131,7 +131,7 @@ Xswitch8 avdd avdd gate_p_8 gate_n_8 common_8 vss sulvane_switch
 Xunits8 common_8 vsource vcascode vss sulvane_unit m=16
 Xdummy8 clock_out_8 dvdd vss sulvane_clock_dummy
 
-Xleaf9 clock_in_9 clock_source dvdd vss sg13g2_inv_2
+Xleaf9 clock_in_9 clock_source dvdd vss sg13g2_inv_4
 Rtrim9_0 trim9_0 trim_high 100
 Rtrim9_1 trim9_1 vss 100
 Rtrim9_2 trim9_2 vss 100
@@ -143,7 +143,7 @@ Xswitch9 avdd avdd gate_p_9 gate_n_9 common_9 vss sulvane_switch
 Xunits9 common_9 vsource vcascode vss sulvane_unit m=16
 Xdummy9 clock_out_9 dvdd vss sulvane_clock_dummy
 
-Xleaf10 clock_in_10 clock_source dvdd vss sg13g2_inv_2
+Xleaf10 clock_in_10 clock_source dvdd vss sg13g2_inv_4
 Rtrim10_0 trim10_0 vss 100
 Rtrim10_1 trim10_1 trim_high 100
 Rtrim10_2 trim10_2 vss 100
@@ -155,7 +155,7 @@ Xswitch10 avdd avdd gate_p_10 gate_n_10 common_10 vss sulvane_switch
 Xunits10 common_10 vsource vcascode vss sulvane_unit m=16
 Xdummy10 clock_out_10 dvdd vss sulvane_clock_dummy
 
-Xleaf11 clock_in_11 clock_source dvdd vss sg13g2_inv_2
+Xleaf11 clock_in_11 clock_source dvdd vss sg13g2_inv_4
 Rtrim11_0 trim11_0 trim_high 100
 Rtrim11_1 trim11_1 trim_high 100
 Rtrim11_2 trim11_2 vss 100
@@ -167,7 +167,7 @@ Xswitch11 avdd avdd gate_p_11 gate_n_11 common_11 vss sulvane_switch
 Xunits11 common_11 vsource vcascode vss sulvane_unit m=16
 Xdummy11 clock_out_11 dvdd vss sulvane_clock_dummy
 
-Xleaf12 clock_in_12 clock_source dvdd vss sg13g2_inv_2
+Xleaf12 clock_in_12 clock_source dvdd vss sg13g2_inv_4
 Rtrim12_0 trim12_0 vss 100
 Rtrim12_1 trim12_1 vss 100
 Rtrim12_2 trim12_2 trim_high 100
@@ -179,7 +179,7 @@ Xswitch12 avdd avdd gate_p_12 gate_n_12 common_12 vss sulvane_switch
 Xunits12 common_12 vsource vcascode vss sulvane_unit m=16
 Xdummy12 clock_out_12 dvdd vss sulvane_clock_dummy
 
-Xleaf13 clock_in_13 clock_source dvdd vss sg13g2_inv_2
+Xleaf13 clock_in_13 clock_source dvdd vss sg13g2_inv_4
 Rtrim13_0 trim13_0 trim_high 100
 Rtrim13_1 trim13_1 vss 100
 Rtrim13_2 trim13_2 trim_high 100
@@ -191,7 +191,7 @@ Xswitch13 avdd avdd gate_p_13 gate_n_13 common_13 vss sulvane_switch
 Xunits13 common_13 vsource vcascode vss sulvane_unit m=16
 Xdummy13 clock_out_13 dvdd vss sulvane_clock_dummy
 
-Xleaf14 clock_in_14 clock_source dvdd vss sg13g2_inv_2
+Xleaf14 clock_in_14 clock_source dvdd vss sg13g2_inv_4
 Rtrim14_0 trim14_0 vss 100
 Rtrim14_1 trim14_1 trim_high 100
 Rtrim14_2 trim14_2 trim_high 100
@@ -203,7 +203,7 @@ Xswitch14 avdd avdd gate_p_14 gate_n_14 common_14 vss sulvane_switch
 Xunits14 common_14 vsource vcascode vss sulvane_unit m=16
 Xdummy14 clock_out_14 dvdd vss sulvane_clock_dummy
 
-Xleaf15 clock_in_15 clock_source dvdd vss sg13g2_inv_2
+Xleaf15 clock_in_15 clock_source dvdd vss sg13g2_inv_4
 Rtrim15_0 trim15_0 trim_high 100
 Rtrim15_1 trim15_1 trim_high 100
 Rtrim15_2 trim15_2 trim_high 100

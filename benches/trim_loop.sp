@@ -22,13 +22,13 @@ vcal_clock cal_clock_source 0 pulse(0 {dvdd} 3.3n 100p 100p 4.9n 10n)
 xcal_clock_driver cal_clk cal_clock_source dvdd 0 sg13g2_buf_2
 
 * Clock branch and leaves as in the macro; three leaves are the branch's other loads
-xclock_branch tree clk dvdd 0 sg13g2_inv_8
+xclock_branch tree clk dvdd 0 sg13g2_inv_16
 xwire_tree tree 0 cparasitic C=30f
-xclock_leaf_t1 leaf_t1 tree dvdd 0 sg13g2_inv_2
-xclock_leaf_m0 leaf_m0 tree dvdd 0 sg13g2_inv_2
-xclock_leaf_other1 leaf_other1 tree dvdd 0 sg13g2_inv_2
-xclock_leaf_other2 leaf_other2 tree dvdd 0 sg13g2_inv_2
-xclock_leaf_other3 leaf_other3 tree dvdd 0 sg13g2_inv_2
+xclock_leaf_t1 leaf_t1 tree dvdd 0 sg13g2_inv_4
+xclock_leaf_m0 leaf_m0 tree dvdd 0 sg13g2_inv_4
+xclock_leaf_other1 leaf_other1 tree dvdd 0 sg13g2_inv_4
+xclock_leaf_other2 leaf_other2 tree dvdd 0 sg13g2_inv_4
+xclock_leaf_other3 leaf_other3 tree dvdd 0 sg13g2_inv_4
 
 * Time the front end's falling-edge rank with a kit flip-flop toggling at this corner
 xlaunch_clock clock_inverted clk dvdd 0 sg13g2_inv_1

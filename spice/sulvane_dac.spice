@@ -24,39 +24,41 @@ xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd vss su
 
 * Clock tree
 * Two root stages, four branches of five leaves. Three leaves are dummies so every branch carries the same load.
-* inv_4 takes the pad's buffer, inv_16 drives the four branches and 40 fF of trunk, each inv_8 drives five leaves
-* and 30 fF, and each inv_2 leaf drives one delay buffer input, so every stage has a fan-out near four.
+* inv_4 takes the pad's buffer, inv_16 drives the four branches and 40 fF of trunk, each inv_16 drives five leaves
+* and 30 fF, and each inv_4 leaf drives one delay buffer input. The branch and leaf are larger than their fan-out
+* needs because every group's mismatch in them adds to the untrimmed skew, and a sharp edge into each stage keeps
+* its trip-point spread from turning into time.
 xclock_root_first tree_a clk dvdd vss sg13g2_inv_4
 xclock_root_second tree_b tree_a dvdd vss sg13g2_inv_16
 xwire_root tree_b vss cparasitic C=40f
-xclock_branch_1 tree_c1 tree_b dvdd vss sg13g2_inv_8
-xclock_branch_2 tree_c2 tree_b dvdd vss sg13g2_inv_8
-xclock_branch_3 tree_c3 tree_b dvdd vss sg13g2_inv_8
-xclock_branch_4 tree_c4 tree_b dvdd vss sg13g2_inv_8
+xclock_branch_1 tree_c1 tree_b dvdd vss sg13g2_inv_16
+xclock_branch_2 tree_c2 tree_b dvdd vss sg13g2_inv_16
+xclock_branch_3 tree_c3 tree_b dvdd vss sg13g2_inv_16
+xclock_branch_4 tree_c4 tree_b dvdd vss sg13g2_inv_16
 xwire_branch_1 tree_c1 vss cparasitic C=30f
 xwire_branch_2 tree_c2 vss cparasitic C=30f
 xwire_branch_3 tree_c3 vss cparasitic C=30f
 xwire_branch_4 tree_c4 vss cparasitic C=30f
-xclock_leaf_t1 leaf_t1 tree_c1 dvdd vss sg13g2_inv_2
-xclock_leaf_t2 leaf_t2 tree_c1 dvdd vss sg13g2_inv_2
-xclock_leaf_t3 leaf_t3 tree_c1 dvdd vss sg13g2_inv_2
-xclock_leaf_t4 leaf_t4 tree_c1 dvdd vss sg13g2_inv_2
-xclock_leaf_m0 leaf_m0 tree_c1 dvdd vss sg13g2_inv_2
-xclock_leaf_t5 leaf_t5 tree_c2 dvdd vss sg13g2_inv_2
-xclock_leaf_t6 leaf_t6 tree_c2 dvdd vss sg13g2_inv_2
-xclock_leaf_t7 leaf_t7 tree_c2 dvdd vss sg13g2_inv_2
-xclock_leaf_t8 leaf_t8 tree_c2 dvdd vss sg13g2_inv_2
-xclock_leaf_d2 leaf_d2 tree_c2 dvdd vss sg13g2_inv_2
-xclock_leaf_t9 leaf_t9 tree_c3 dvdd vss sg13g2_inv_2
-xclock_leaf_t10 leaf_t10 tree_c3 dvdd vss sg13g2_inv_2
-xclock_leaf_t11 leaf_t11 tree_c3 dvdd vss sg13g2_inv_2
-xclock_leaf_t12 leaf_t12 tree_c3 dvdd vss sg13g2_inv_2
-xclock_leaf_d3 leaf_d3 tree_c3 dvdd vss sg13g2_inv_2
-xclock_leaf_t13 leaf_t13 tree_c4 dvdd vss sg13g2_inv_2
-xclock_leaf_t14 leaf_t14 tree_c4 dvdd vss sg13g2_inv_2
-xclock_leaf_t15 leaf_t15 tree_c4 dvdd vss sg13g2_inv_2
-xclock_leaf_b leaf_b tree_c4 dvdd vss sg13g2_inv_2
-xclock_leaf_d4 leaf_d4 tree_c4 dvdd vss sg13g2_inv_2
+xclock_leaf_t1 leaf_t1 tree_c1 dvdd vss sg13g2_inv_4
+xclock_leaf_t2 leaf_t2 tree_c1 dvdd vss sg13g2_inv_4
+xclock_leaf_t3 leaf_t3 tree_c1 dvdd vss sg13g2_inv_4
+xclock_leaf_t4 leaf_t4 tree_c1 dvdd vss sg13g2_inv_4
+xclock_leaf_m0 leaf_m0 tree_c1 dvdd vss sg13g2_inv_4
+xclock_leaf_t5 leaf_t5 tree_c2 dvdd vss sg13g2_inv_4
+xclock_leaf_t6 leaf_t6 tree_c2 dvdd vss sg13g2_inv_4
+xclock_leaf_t7 leaf_t7 tree_c2 dvdd vss sg13g2_inv_4
+xclock_leaf_t8 leaf_t8 tree_c2 dvdd vss sg13g2_inv_4
+xclock_leaf_d2 leaf_d2 tree_c2 dvdd vss sg13g2_inv_4
+xclock_leaf_t9 leaf_t9 tree_c3 dvdd vss sg13g2_inv_4
+xclock_leaf_t10 leaf_t10 tree_c3 dvdd vss sg13g2_inv_4
+xclock_leaf_t11 leaf_t11 tree_c3 dvdd vss sg13g2_inv_4
+xclock_leaf_t12 leaf_t12 tree_c3 dvdd vss sg13g2_inv_4
+xclock_leaf_d3 leaf_d3 tree_c3 dvdd vss sg13g2_inv_4
+xclock_leaf_t13 leaf_t13 tree_c4 dvdd vss sg13g2_inv_4
+xclock_leaf_t14 leaf_t14 tree_c4 dvdd vss sg13g2_inv_4
+xclock_leaf_t15 leaf_t15 tree_c4 dvdd vss sg13g2_inv_4
+xclock_leaf_b leaf_b tree_c4 dvdd vss sg13g2_inv_4
+xclock_leaf_d4 leaf_d4 tree_c4 dvdd vss sg13g2_inv_4
 
 * Delay buffers
 xdelay_t1 leaf_t1 clock_t1 trim_t1_0 trim_t1_1 trim_t1_2 trim_t1_3 vstarve_n vstarve_p dvdd vss sulvane_delay

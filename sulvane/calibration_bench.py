@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .skew import spread
+from .skew import drift_max, spread
 from .waveform import WaveformError, crossings, read_columns
 
 GROUPS = 17               # T1 to T15, B, MSB0
@@ -211,6 +211,7 @@ def main():
     times = static_times(*read_groups(folder / "trimmed.txt"))
     relative = 1e12 * (times - times[MSB0])
     log("trimmed: " + " ".join(f"{NAMES[group]}={relative[group]:+.2f}" for group in range(GROUPS)))
+    print(f"drift_max_ps = {drift_max(1e12 * residual[:CONVERTING], relative[:CONVERTING]):.3f}")
     print(f"skew_ps = {1e12 * spread(times[:CONVERTING]):.3f}")
 
 

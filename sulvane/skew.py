@@ -33,3 +33,18 @@ def relative_times(times, reference):
     if reference not in times:
         raise WaveformError(f"no time for the reference {reference}")
     return {name: value - times[reference] for name, value in times.items()}
+
+
+def drift_max(production, corner):
+    """Largest change, either way, of a group's time against the reference between two conditions.
+
+    Both arguments hold each group's time less the reference's, in the same group order.
+    """
+    production, corner = np.asarray(production, float), np.asarray(corner, float)
+    if production.shape != corner.shape or production.size == 0:
+        raise WaveformError("drift needs the same groups at both conditions")
+    if not (np.all(np.isfinite(production)) and np.all(np.isfinite(corner))):
+        raise WaveformError("drift needs finite times")
+    change = corner - production
+    return float(change[np.argmax(np.abs(change))])
+

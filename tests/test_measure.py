@@ -176,3 +176,25 @@ def test_repeated_start_points_give_no_crossing():
     time = np.array([0, 0, 0, 1e-9, 2e-9, 3e-9])
     value = np.array([1.2, 0.0, 1.2, 0.0, 1.2, 0.0])
     assert crossings(time, value, 0.6, +1) == pytest.approx([1.5e-9])
+
+
+# Drift of kept trim between two conditions
+def test_drift_is_the_largest_change_with_its_sign():
+    production = [0.0, -1.0, 0.5, 0.2]
+    corner = [0.3, -2.5, 0.4, 1.0]
+    assert skew.drift_max(production, corner) == pytest.approx(-1.5)
+
+
+def test_drift_picks_the_worst_in_either_order():
+    assert skew.drift_max([0.0, 0.0], [2.0, -1.0]) == pytest.approx(2.0)
+    assert skew.drift_max([0.0, 0.0], [-1.0, 2.0]) == pytest.approx(2.0)
+
+
+def test_drift_is_not_symmetric_in_its_arguments():
+    assert skew.drift_max([1.0, 0.0], [0.0, 0.0]) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("production, corner", [([0.0, 1.0], [0.0]), ([], []), ([0.0, np.nan], [0.0, 1.0])])
+def test_drift_with_missing_or_garbled_times_fails(production, corner):
+    with pytest.raises(WaveformError):
+        skew.drift_max(production, corner)
