@@ -1,19 +1,128 @@
-Sulvane lead-lag detector against MSB0, lead, lag and mixed skews
+Sulvane lead-lag detector against MSB0: flip points from real cells, lead, lag and mixed skews
 
-* Use gear with reltol 2e-4, abstol 1e-10 and KLU, which take 20% to 30% less CPU time than the project's gear
-* and 1e-4; against that on this deck the flip points moved by at most 0.16 ps (typical 27 C, slow -40 C and 85 C).
+* Use gear with reltol 2e-4, abstol 1e-10 and KLU, which took 20% to 30% less CPU time than the project's gear and
+* 1e-4 and moved the first detector's ideal-step flip points by at most 0.16 ps (typical 27 C, slow -40 C and 85 C).
 .option method=gear reltol=2e-4 abstol=1e-10 klu
 
-* supplies and bias
+.include $ROOT/spice/sulvane_cell.spice
+.include $ROOT/spice/sulvane_array_nominal.spice
+.include $ROOT/spice/sulvane_load.spice
+
+* The deck runs three times. The first two runs (windows = 0) hold the real-cell cases for 11 ns, with pd_swap low
+* and then high, the third (windows = 1) the ideal-step cases over whole 200-cycle windows. The control block
+* switches between them with alterparam and reset, which keep a mismatch sample's draws, so both polarities of a
+* real-cell case use the same detector and neither kind of run carries the other's devices.
+.param windows=0 polarity=0
+
+* Cost: 6.4 to 9.2 CPU minutes a point (signoff sim of pd at the nine points, on a machine shared with other runs),
+* about a third of it in the real-cell run. With 16 ns real-cell runs and reltol 2e-4 throughout it took 11 to 12
+* at typical.
+
+* supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
+
+.if (windows == 0)
+
+* Flip points from real cells
+* A group's flip point is the skew, its output's switching time less MSB0's at the replica, at which the rising
+* edges of the two input amplifiers (in_rise and ref_rise) coincide. Each case times the group's and MSB0's
+* output crossings at the middle of their steps, and the amplifier edge that each crossing causes, so every edge
+* gives (group crossing less MSB0 crossing) less (group edge less MSB0 edge). sulvane.pd_post averages the edges
+* from 5 ns on in each polarity (pd_swap low, then high, from the same operating point, so both see the same
+* settling), then the two polarities, which stand for the two transitions. Positive means the group must be late
+* for the edges to meet.
+* Each case holds a timing group and MSB0 with their clock leaves, delay buffers at code 8, cells, the array,
+* sulvane_load, the board's 50 ohm to avdd and 300 fF per output, and its own bias and detector, with the
+* detector enabled from the operating point and its integrator held in reset.
+
+* thermometer cell T1 against MSB0, T2 to T8 on, T9 to T15 off, B at 0111
+.subckt thermometer_case clock_source data_source pd_en pd_reset pd_swap avdd dvdd vss
+iiref avdd iref dc 125.5u
+xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd vss sulvane_bias
+xclock_driver clock_root clock_source dvdd vss sg13g2_buf_8
+xclock_branch tree clock_root dvdd vss sg13g2_inv_8
+xwire_tree tree vss cparasitic C=30f
+xclock_leaf_group leaf_group tree dvdd vss sg13g2_inv_2
+xclock_leaf_m0 leaf_m0 tree dvdd vss sg13g2_inv_2
+xclock_leaf_other1 leaf_other1 tree dvdd vss sg13g2_inv_2
+xclock_leaf_other2 leaf_other2 tree dvdd vss sg13g2_inv_2
+xclock_leaf_other3 leaf_other3 tree dvdd vss sg13g2_inv_2
+xdelay_group leaf_group clock_group vss vss vss dvdd vstarve_n vstarve_p dvdd vss sulvane_delay
+xdelay_m0 leaf_m0 clock_m0 vss vss vss dvdd vstarve_n vstarve_p dvdd vss sulvane_delay
+xdummy_group clock_group dvdd vss sulvane_clock_dummy
+xdummy_m0 clock_m0 dvdd vss sulvane_clock_dummy
+xbuffer_group data_group data_source dvdd vss sg13g2_buf_2
+xbuffer_m0 data_m0 data_source dvdd vss sg13g2_buf_2
+xcell_group data_group clock_group t1_p t1_n dvdd vss sulvane_cell
+xcell_m0 data_m0 clock_m0 m0_p m0_n dvdd vss sulvane_cell
+xarray outp outn replica_p replica_n
++ t1_p t1_n vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd dvdd vss dvdd vss dvdd vss dvdd vss
++ dvdd vss dvdd vss dvdd vss vss dvdd vss dvdd vss dvdd dvdd vss m0_p m0_n vsource vcascode vss sulvane_array
+xload outp outn replica_p replica_n avdd vss sulvane_load
+rboard_p outp avdd 50
+rboard_n outn avdd 50
+cpad_p outp vss 300f
+cpad_n outn vss 300f
+xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap lead vdetector avdd dvdd vss sulvane_detector
+clead lead vss 10f
+.ends thermometer_case
+
+* binary group's four cells on one delay buffer against MSB0, T1 to T8 on, T9 to T15 off
+.subckt binary_case clock_source data_source pd_en pd_reset pd_swap avdd dvdd vss
+iiref avdd iref dc 125.5u
+xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd vss sulvane_bias
+xclock_driver clock_root clock_source dvdd vss sg13g2_buf_8
+xclock_branch tree clock_root dvdd vss sg13g2_inv_8
+xwire_tree tree vss cparasitic C=30f
+xclock_leaf_group leaf_group tree dvdd vss sg13g2_inv_2
+xclock_leaf_m0 leaf_m0 tree dvdd vss sg13g2_inv_2
+xclock_leaf_other1 leaf_other1 tree dvdd vss sg13g2_inv_2
+xclock_leaf_other2 leaf_other2 tree dvdd vss sg13g2_inv_2
+xclock_leaf_other3 leaf_other3 tree dvdd vss sg13g2_inv_2
+xdelay_group leaf_group clock_group vss vss vss dvdd vstarve_n vstarve_p dvdd vss sulvane_delay
+xdelay_m0 leaf_m0 clock_m0 vss vss vss dvdd vstarve_n vstarve_p dvdd vss sulvane_delay
+xdummy_m0 clock_m0 dvdd vss sulvane_clock_dummy
+xbuffer_b0 data_b0 data_source dvdd vss sg13g2_buf_2
+xbuffer_b1 data_b1 data_source dvdd vss sg13g2_buf_2
+xbuffer_b2 data_b2 data_source dvdd vss sg13g2_buf_2
+xbuffer_b3 data_b3 data_source dvdd vss sg13g2_buf_2
+xbuffer_m0 data_m0 data_source dvdd vss sg13g2_buf_2
+xcell_b0 data_b0 clock_group b0_p b0_n dvdd vss sulvane_cell
+xcell_b1 data_b1 clock_group b1_p b1_n dvdd vss sulvane_cell
+xcell_b2 data_b2 clock_group b2_p b2_n dvdd vss sulvane_cell
+xcell_b3 data_b3 clock_group b3_p b3_n dvdd vss sulvane_cell
+xcell_m0 data_m0 clock_m0 m0_p m0_n dvdd vss sulvane_cell
+xarray outp outn replica_p replica_n
++ vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd dvdd vss dvdd vss dvdd vss dvdd vss
++ dvdd vss dvdd vss dvdd vss b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n m0_p m0_n vsource vcascode vss sulvane_array
+xload outp outn replica_p replica_n avdd vss sulvane_load
+rboard_p outp avdd 50
+rboard_n outn avdd 50
+cpad_p outp vss 300f
+cpad_n outn vss 300f
+xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap lead vdetector avdd dvdd vss sulvane_detector
+clead lead vss 10f
+.ends binary_case
+
+* 1 GHz clock; data toggling every cycle, launched 0.65 ns after each rising edge as the falling-edge rank does
+vclock clock_source 0 pulse(0 {dvdd} 0.5n 30p 30p 0.47n 1n)
+vdata data_source 0 pulse(0 {dvdd} 1.15n 40p 40p 0.96n 2n)
+ven pd_en 0 {dvdd}
+vreset pd_reset 0 {dvdd}
+vswap pd_swap 0 {polarity * dvdd}
+xthermometer clock_source data_source pd_en pd_reset pd_swap avdd dvdd 0 thermometer_case
+xbinary clock_source data_source pd_en pd_reset pd_swap avdd dvdd 0 binary_case
+
+.else
+
+* Ideal-step windows: enable, reset, 100 clock cycles in each polarity, read 30 ns later
+* Release pd_reset 40.5 ns after pd_en, past the detector's start-up (startup_ns, at most 31 ns at the nine points).
 Iref avdd iref 125.5u
 Xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd 0 sulvane_bias
-
-* calibration window: enable, reset, 100 clock cycles in each polarity, read 30 ns later
 Ven enable_drive 0 PWL(0 0 5n 0 5.05n {dvdd})
-Vreset reset_drive 0 PWL(0 {dvdd} 80.5n {dvdd} 80.55n 0)
-Vswap swap_drive 0 PWL(0 0 180.5n 0 180.55n {dvdd})
+Vreset reset_drive 0 PWL(0 {dvdd} 45.5n {dvdd} 45.55n 0)
+Vswap swap_drive 0 PWL(0 0 145.5n 0 145.55n {dvdd})
 Ren enable_drive pd_en 1k
 Rreset reset_drive pd_reset 1k
 Rswap swap_drive pd_swap 1k
@@ -101,25 +210,58 @@ Crmxn rmxn 0 300f
 Xmx omxp omxn rmxp rmxn pd_en pd_reset pd_swap lead_mx vdetector avdd dvdd 0 sulvane_detector
 Clmx lead_mx 0 10f
 
-* Keep the 50 ps maximum step: 200 ps moved the binary flip point by 0.7 ps at the slow corner, 85 C.
-.tran 10p 311.0n 0 50p
+.endif
 
 .control
-save v(lead_tl) v(xtl.sum_p) v(xtl.sum_n) v(lead_tg) v(xtg.sum_p) v(xtg.sum_n) v(lead_bl) v(xbl.sum_p) v(xbl.sum_n) v(lead_bg) v(xbg.sum_p) v(xbg.sum_n) v(lead_mx) v(xmx.sum_p) v(xmx.sum_n) v(xtl.in_gate_p) v(xtl.in_gate_n)
-run
+* Real-cell cases in each polarity
+* Keep the 50 ps maximum step: 200 ps moved the first detector's binary flip point by 0.7 ps at the slow corner, 85 C.
+save v(xthermometer.outp) v(xthermometer.outn) v(xthermometer.replica_p) v(xthermometer.replica_n)
++ v(xthermometer.xdetector.in_rise) v(xthermometer.xdetector.ref_rise)
++ v(xbinary.outp) v(xbinary.outn) v(xbinary.replica_p) v(xbinary.replica_n)
++ v(xbinary.xdetector.in_rise) v(xbinary.xdetector.ref_rise) v(dvdd)
+tran 10p 11.2n 0 50p
+wrdata pd_cells_low.txt v(xthermometer.outp)-v(xthermometer.outn) v(xthermometer.replica_p)-v(xthermometer.replica_n)
++ v(xthermometer.xdetector.in_rise) v(xthermometer.xdetector.ref_rise)
++ v(xbinary.outp)-v(xbinary.outn) v(xbinary.replica_p)-v(xbinary.replica_n)
++ v(xbinary.xdetector.in_rise) v(xbinary.xdetector.ref_rise) v(dvdd)
+alterparam polarity=1
+reset
+save v(xthermometer.outp) v(xthermometer.outn) v(xthermometer.replica_p) v(xthermometer.replica_n)
++ v(xthermometer.xdetector.in_rise) v(xthermometer.xdetector.ref_rise)
++ v(xbinary.outp) v(xbinary.outn) v(xbinary.replica_p) v(xbinary.replica_n)
++ v(xbinary.xdetector.in_rise) v(xbinary.xdetector.ref_rise) v(dvdd)
+tran 10p 11.2n 0 50p
+wrdata pd_cells_high.txt v(xthermometer.outp)-v(xthermometer.outn) v(xthermometer.replica_p)-v(xthermometer.replica_n)
++ v(xthermometer.xdetector.in_rise) v(xthermometer.xdetector.ref_rise)
++ v(xbinary.outp)-v(xbinary.outn) v(xbinary.replica_p)-v(xbinary.replica_n)
++ v(xbinary.xdetector.in_rise) v(xbinary.xdetector.ref_rise) v(dvdd)
 
-* start-up: last time the input common mode is more than 10 mV from its settled value
+* Ideal-step windows
+* Run them at reltol 5e-4: at typical 27 C that cut their CPU time from 6.4 to 5.1 minutes, moved the cycle counts
+* by one and the ideal-step flip points by 0.24 ps; the real-cell flip points keep 2e-4.
+alterparam windows=1
+reset
+option reltol=5e-4
+save v(lead_tl) v(xtl.sum_p) v(xtl.sum_n) v(lead_tg) v(xtg.sum_p) v(xtg.sum_n) v(lead_bl) v(xbl.sum_p) v(xbl.sum_n)
++ v(lead_bg) v(xbg.sum_p) v(xbg.sum_n) v(lead_mx) v(xmx.sum_p) v(xmx.sum_n) v(xtl.in_gate_p) v(xtl.in_gate_n)
++ v(xtl.tail_bias)
+tran 10p 271.0n 0 50p
+
+* start-up: last time before the polarity swap that the input common mode is more than 10 mV from its settled
+* value, or the tail bias more than 1% from its own
 let common = (v(xtl.in_gate_p) + v(xtl.in_gate_n)) / 2
-meas tran settled find common at=280.5n
-let away = abs(common - settled) gt 0.01
+meas tran settled find common at=240.5n
+meas tran tail_settled find v(xtl.tail_bias) at=240.5n
+let away = (abs(common - settled) gt 0.01) + (abs(v(xtl.tail_bias) - tail_settled) gt 0.01 * tail_settled)
+let away = (away gt 0) * (time gt 5n) * (time lt 145n)
 let startup_ns = (vecmax(away * time) - 5n) * 1e9
 echo "startup_ns = $&startup_ns"
 
 * cycles after release from which the output stays right up to the read
 foreach case tl bl
-  meas tran read_$case find v(lead_$case) at=310.5n
-  let wrong = (v(lead_$case) lt 0.6) * (time gt 80.5n) * (time lt 310.5n)
-  let cycles_$case = ceil((vecmax(wrong * time) - 80.5n) / 1n)
+  meas tran read_$case find v(lead_$case) at=270.5n
+  let wrong = (v(lead_$case) lt 0.6) * (time gt 45.5n) * (time lt 270.5n)
+  let cycles_$case = ceil((vecmax(wrong * time) - 45.5n) / 1n)
   if cycles_$case lt 0
     let cycles_$case = 0
   end
@@ -128,9 +270,9 @@ foreach case tl bl
   end
 end
 foreach case tg bg mx
-  meas tran read_$case find v(lead_$case) at=310.5n
-  let wrong = (v(lead_$case) gt 0.6) * (time gt 80.5n) * (time lt 310.5n)
-  let cycles_$case = ceil((vecmax(wrong * time) - 80.5n) / 1n)
+  meas tran read_$case find v(lead_$case) at=270.5n
+  let wrong = (v(lead_$case) gt 0.6) * (time gt 45.5n) * (time lt 270.5n)
+  let cycles_$case = ceil((vecmax(wrong * time) - 45.5n) / 1n)
   if cycles_$case lt 0
     let cycles_$case = 0
   end
@@ -148,29 +290,30 @@ echo "thermometer_lag_cycles = $&cycles_tg"
 echo "binary_lead_cycles = $&cycles_bl"
 echo "binary_lag_cycles = $&cycles_bg"
 
-* flip points from the integrator's net change over the window at +3 and -3 ps
+* Ideal-step flip points, the skew at which the integrator's net change over the window is zero, interpolated
+* between the cases at -3 and +3 ps, with the sign of the real-cell flip points
 let integrator = v(xtl.sum_p) - v(xtl.sum_n)
-meas tran start_tl find integrator at=81.5n
-meas tran end_tl find integrator at=280.5n
+meas tran start_tl find integrator at=46.5n
+meas tran end_tl find integrator at=245.5n
 let net_tl = end_tl - start_tl
 let integrator = v(xtg.sum_p) - v(xtg.sum_n)
-meas tran start_tg find integrator at=81.5n
-meas tran end_tg find integrator at=280.5n
+meas tran start_tg find integrator at=46.5n
+meas tran end_tg find integrator at=245.5n
 let net_tg = end_tg - start_tg
 let integrator = v(xbl.sum_p) - v(xbl.sum_n)
-meas tran start_bl find integrator at=81.5n
-meas tran end_bl find integrator at=280.5n
+meas tran start_bl find integrator at=46.5n
+meas tran end_bl find integrator at=245.5n
 let net_bl = end_bl - start_bl
 let integrator = v(xbg.sum_p) - v(xbg.sum_n)
-meas tran start_bg find integrator at=81.5n
-meas tran end_bg find integrator at=280.5n
+meas tran start_bg find integrator at=46.5n
+meas tran end_bg find integrator at=245.5n
 let net_bg = end_bg - start_bg
-let flip_thermometer_ps = -3 * (net_tl + net_tg) / (net_tl - net_tg)
-let flip_binary_ps = -3 * (net_bl + net_bg) / (net_bl - net_bg)
+let flip_thermometer_ideal_ps = 3 * (net_tl + net_tg) / (net_tl - net_tg)
+let flip_binary_ideal_ps = 3 * (net_bl + net_bg) / (net_bl - net_bg)
 let thermometer_mv_per_ps = (net_tl - net_tg) / 6 * 1e3
 let binary_mv_per_ps = (net_bl - net_bg) / 6 * 1e3
-echo "flip_thermometer_ps = $&flip_thermometer_ps"
-echo "flip_binary_ps = $&flip_binary_ps"
+echo "flip_thermometer_ideal_ps = $&flip_thermometer_ideal_ps"
+echo "flip_binary_ideal_ps = $&flip_binary_ideal_ps"
 echo "thermometer_mv_per_ps = $&thermometer_mv_per_ps"
 echo "binary_mv_per_ps = $&binary_mv_per_ps"
 .endc
