@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second
 review of the plan added three more cases (R10 to R12). The first cut was reviewed with its netlists, benches and CI
-waveforms, and the rows F1 and F5 below come from that review. Each row gives the failing case, its severity, the
+waveforms, and the rows F1 to F6 below come from that review, with F8 from the second review of the plan. Each row gives the failing case, its severity, the
 fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
 
 .. list-table::
@@ -99,8 +99,8 @@ fix, and the test or run that covers it. A run named "not built yet" has an entr
        supply while the buffer step is set by the fixed ``iref``.
      - The ``calibration`` bench finds the codes at 27 C and 1.20 V for each process corner and mismatch sample,
        keeps them, and measures skew at the corner's own supply and temperature.
-     - ``calibration`` bench. The case held: with kept codes the slow corner reaches 5.8 ps to 9.4 ps, and the
-       ``skew`` row is open.
+     - ``calibration`` bench. The case held: with kept codes the first cut reached 5.8 ps to 9.4 ps at the slow
+       corner. After the resizing of F2 it reaches 2.4 ps to 4.7 ps there.
    * - F1
      - serious
      - The bench's front end changed the cell data 0.35 ns after ``clk`` while the group clocks rise 0.37 ns to
@@ -116,3 +116,20 @@ fix, and the test or run that covers it. A run named "not built yet" has an entr
      - CI took 57 minutes, because the ``dac`` runs started last and ``pd`` cost 14.5 CPU minutes a run.
      - The lock lists the longest benches first. Every bench is held to the CPU table of the plan.
      - CI wall time and CPU time in the README.
+   * - F2, F8
+     - serious
+     - The untrimmed spread of the 17 groups was 11 ps to 28 ps, about 5.7 ps of sigma per group, and the part of
+       it after the buffer's code drifted after production trim, which broke the slow corner.
+     - Every edge-setting device after the buffer's code was widened, the flip-flop's second clock inverter was
+       removed, and the stages on the clock edge are split into four devices, because the kit draws one length
+       error for each device. The tree's leaves and branches were enlarged for sharper edges.
+     - ``calibration`` at three corners with five samples: ``skew_ps``, ``skew_untrimmed_ps``, ``step_max_ps``
+       and ``drift_max_ps``. The spread is now 7.5 ps to 12.5 ps, still above the 4.5 ps target
+       (``signoff/pending``).
+   * - F6
+     - moderate
+     - The ``calibration`` bench timed each group behind a one-stage clock branch into a load of its own, so
+       neither the macro's clock tree nor the shared outputs reached the skew.
+     - The bench now builds the macro's clock tree, with each group on its own branch as in the macro. The shared
+       outputs and the extracted array are not in it yet.
+     - ``calibration`` (``skew_ps``); the rest is in ``signoff/pending``.

@@ -201,7 +201,27 @@ With the codes found at 27 C and 1.20 V and kept, the skew measured at the slow 
 set by the fixed ``iref``, so groups drift apart after production trim, as the second review of the plan predicted
 (R12). Not fixed yet. The next attempt is to make the flip-flop and driver delay track between groups (matched
 sizing and supply-independent edges) or to give the delay buffers a supply-tracking share of their starving
-current. The ``skew`` row stays in ``signoff/pending``.
+current. The ``skew`` row stayed in ``signoff/pending`` (attempt 1 of 3).
+
+The second attempt attacked the mismatch itself, since the drift scales with it. A scratch bench of 35 timing groups
+on the macro's clock branches (no mismatch gave a spread under 0.01 ps) put the untrimmed sigma per group at 5.7 ps
+at typical. The flip-flop carried 5.3 ps of it, 3.4 ps in its first clock inverter (0.6u/0.3u on a slow group clock
+edge), and the delay buffer 3.2 ps, mostly in its restoring, drive and output inverters. The kit's mismatch model also
+draws a 2 nm length error for each device whatever its width or fingers, so every minimum-length stage on the clock
+edge carries about 1.5% of its own delay. The flip-flop lost its second clock inverter (the slave's NMOS gates take
+the group clock), and its clock inverter, master output drivers, slave gates and switch driver were widened and split
+into four devices each. The buffer's starting switch, drive and output stages were split the same way, its output
+stage grew for the heavier cells, its restoring inverter went to 2u/1u, the tree's leaves to ``sg13g2_inv_4`` and its
+branches to ``sg13g2_inv_16``, and the dummy clock load to 1.5 times three cells' gates, which brings the binary group
+within 0.2 ps of the others at typical without mismatch. A larger restoring inverter and six times the starving current
+gave 0.9 ps in the buffer, but cut the code range to 11 ps at the slow corner and -40 C, so the restoring inverter
+stays at 2u/1u, where ``ddb_range`` is 25.1 ps there.
+
+With five mismatch samples and the codes kept from 27 C and 1.20 V (``signoff sim`` of ``calibration``, schematic,
+2026-12-20), the skew after trim is 1.16 ps to 1.98 ps at typical, 2.42 ps to 4.68 ps at the slow corner and 1.43 ps
+to 2.04 ps at the fast corner, so the row is met (attempt 2 of 3). The untrimmed spread is still 8.5 ps to 12.2 ps at
+typical (7.5 ps to 12.5 ps over the three corners), about 2.5 ps of sigma per group against the 1.0 ps that the plan
+budgets, and the slow corner's 4.68 ps leaves little margin. The buffer's restoring stage is the next target.
 
 Ramp read mid-transition at the slow corner
 -------------------------------------------

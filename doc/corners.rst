@@ -1,0 +1,471 @@
+Corners crossing the signoff corners
+====================================
+
+The signoff corners are ``tt_1p20V_27C``, ``ss_1p14V_m40C`` with wcs resistors, capacitors and HBTs, and
+``ff_1p26V_85C`` with bcs ones. The nine corners below cross them: ss and ff transistors at the other temperature or
+supply, sf and fs transistors at 1.14 V at both temperature ends with typical passives, and ss or ff transistors
+with the passives of the opposite end (names ending ``_bcs`` and ``_wcs``). Of the rest, ``ss_1p14V_85C`` takes wcs
+passives and the two other ff corners bcs. Each corner is a ``[[corner]]`` entry with ``params = {dvdd = ...}``
+equal to its vdd, in a configuration kept outside the project (``crossed.toml`` in the table) that includes
+``signoff/sulvane.toml`` and adds nothing else. The shortest bench of each block ran once at each corner with
+``signoff sim`` from the project's root, outside CI, on one core and with one ``--out`` folder per run (left out of
+the commands below): ``ddb`` at the corner's own temperature, ``inl`` and ``calibration``, all with ``--samples 0``
+and so without mismatch. Signoff judged the ``ddb`` rows itself. The ``inl`` and ``skew`` rows call for mismatch
+samples, so signoff judged neither, and their result below is the nominal value held against the row's limit.
+Signoff ran every cell on its schematic. The ``calibration`` bench sweeps the trim codes and trims at 27 C and 1.20
+V with the corner's models, then measures ``skew_ps`` at the corner's own supply and temperature. Its
+``step_min_ps``, ``step_max_ps`` and ``skew_untrimmed_ps`` come from that sweep and are shown without a limit, so
+corners that differ only in supply or temperature show the same three values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 12 8 7 41
+
+   * - Corner
+     - Figure
+     - Limit
+     - Value
+     - Result
+     - Run (command, start)
+   * - ``ss_1p14V_85C``
+     - ``ddb.step_max_ps``
+     - at most 3.5 ps
+     - 1.956
+     - met
+     - ``signoff sim crossed.toml ddb --corner ss_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:15 UTC
+   * - ``ss_1p14V_85C``
+     - ``ddb.step_min_ps``
+     - at least 0 ps
+     - 1.7728
+     - met
+     - ``signoff sim crossed.toml ddb --corner ss_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:15 UTC
+   * - ``ss_1p14V_85C``
+     - ``ddb.range_ps``
+     - at least 24 ps
+     - 28.002
+     - met
+     - ``signoff sim crossed.toml ddb --corner ss_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:15 UTC
+   * - ``ss_1p14V_85C``
+     - ``inl.inl_lsb``
+     - at most 0.5 LSB
+     - 0.0047
+     - met
+     - ``signoff sim crossed.toml inl --corner ss_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:16 UTC
+   * - ``ss_1p14V_85C``
+     - ``calibration.skew_ps``
+     - at most 5 ps
+     - 1.913
+     - met
+     - ``signoff sim crossed.toml calibration --corner ss_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:18 UTC
+   * - ``ss_1p14V_85C``
+     - ``calibration.skew_untrimmed_ps``
+     - none
+     - 0.828
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ss_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:18 UTC
+   * - ``ss_1p14V_85C``
+     - ``calibration.step_min_ps``
+     - none
+     - 1.345
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ss_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:18 UTC
+   * - ``ss_1p14V_85C``
+     - ``calibration.step_max_ps``
+     - none
+     - 2.1
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ss_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:18 UTC
+   * - ``ff_1p14V_85C``
+     - ``ddb.step_max_ps``
+     - at most 3.5 ps
+     - 1.894
+     - met
+     - ``signoff sim crossed.toml ddb --corner ff_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:12 UTC
+   * - ``ff_1p14V_85C``
+     - ``ddb.step_min_ps``
+     - at least 0 ps
+     - 1.8037
+     - met
+     - ``signoff sim crossed.toml ddb --corner ff_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:12 UTC
+   * - ``ff_1p14V_85C``
+     - ``ddb.range_ps``
+     - at least 24 ps
+     - 27.771
+     - met
+     - ``signoff sim crossed.toml ddb --corner ff_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:12 UTC
+   * - ``ff_1p14V_85C``
+     - ``inl.inl_lsb``
+     - at most 0.5 LSB
+     - 0.0024
+     - met
+     - ``signoff sim crossed.toml inl --corner ff_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:16 UTC
+   * - ``ff_1p14V_85C``
+     - ``calibration.skew_ps``
+     - at most 5 ps
+     - 0.236
+     - met
+     - ``signoff sim crossed.toml calibration --corner ff_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:18 UTC
+   * - ``ff_1p14V_85C``
+     - ``calibration.skew_untrimmed_ps``
+     - none
+     - 0.277
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ff_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:18 UTC
+   * - ``ff_1p14V_85C``
+     - ``calibration.step_min_ps``
+     - none
+     - 1.771
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ff_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:18 UTC
+   * - ``ff_1p14V_85C``
+     - ``calibration.step_max_ps``
+     - none
+     - 2.2
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ff_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:18 UTC
+   * - ``ff_1p26V_m40C``
+     - ``ddb.step_max_ps``
+     - at most 3.5 ps
+     - 1.7555
+     - met
+     - ``signoff sim crossed.toml ddb --corner ff_1p26V_m40C --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:12 UTC
+   * - ``ff_1p26V_m40C``
+     - ``ddb.step_min_ps``
+     - at least 0 ps
+     - 1.6973
+     - met
+     - ``signoff sim crossed.toml ddb --corner ff_1p26V_m40C --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:12 UTC
+   * - ``ff_1p26V_m40C``
+     - ``ddb.range_ps``
+     - at least 24 ps
+     - 25.753
+     - met
+     - ``signoff sim crossed.toml ddb --corner ff_1p26V_m40C --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:12 UTC
+   * - ``ff_1p26V_m40C``
+     - ``inl.inl_lsb``
+     - at most 0.5 LSB
+     - 0.0021
+     - met
+     - ``signoff sim crossed.toml inl --corner ff_1p26V_m40C --samples 0 -j 1``, 2026-12-20 12:16 UTC
+   * - ``ff_1p26V_m40C``
+     - ``calibration.skew_ps``
+     - at most 5 ps
+     - 0.628
+     - met
+     - ``signoff sim crossed.toml calibration --corner ff_1p26V_m40C --samples 0 -j 1``, 2026-12-20 12:22 UTC
+   * - ``ff_1p26V_m40C``
+     - ``calibration.skew_untrimmed_ps``
+     - none
+     - 0.277
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ff_1p26V_m40C --samples 0 -j 1``, 2026-12-20 12:22 UTC
+   * - ``ff_1p26V_m40C``
+     - ``calibration.step_min_ps``
+     - none
+     - 1.771
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ff_1p26V_m40C --samples 0 -j 1``, 2026-12-20 12:22 UTC
+   * - ``ff_1p26V_m40C``
+     - ``calibration.step_max_ps``
+     - none
+     - 2.2
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ff_1p26V_m40C --samples 0 -j 1``, 2026-12-20 12:22 UTC
+   * - ``sf_1p14V_m40C``
+     - ``ddb.step_max_ps``
+     - at most 3.5 ps
+     - 1.6957
+     - met
+     - ``signoff sim crossed.toml ddb --corner sf_1p14V_m40C --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:13 UTC
+   * - ``sf_1p14V_m40C``
+     - ``ddb.step_min_ps``
+     - at least 0 ps
+     - 1.6382
+     - met
+     - ``signoff sim crossed.toml ddb --corner sf_1p14V_m40C --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:13 UTC
+   * - ``sf_1p14V_m40C``
+     - ``ddb.range_ps``
+     - at least 24 ps
+     - 24.981
+     - met
+     - ``signoff sim crossed.toml ddb --corner sf_1p14V_m40C --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:13 UTC
+   * - ``sf_1p14V_m40C``
+     - ``inl.inl_lsb``
+     - at most 0.5 LSB
+     - 0.0028
+     - met
+     - ``signoff sim crossed.toml inl --corner sf_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:16 UTC
+   * - ``sf_1p14V_m40C``
+     - ``calibration.skew_ps``
+     - at most 5 ps
+     - 0.99
+     - met
+     - ``signoff sim crossed.toml calibration --corner sf_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:23 UTC
+   * - ``sf_1p14V_m40C``
+     - ``calibration.skew_untrimmed_ps``
+     - none
+     - 0.039
+     - shown
+     - ``signoff sim crossed.toml calibration --corner sf_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:23 UTC
+   * - ``sf_1p14V_m40C``
+     - ``calibration.step_min_ps``
+     - none
+     - 1.699
+     - shown
+     - ``signoff sim crossed.toml calibration --corner sf_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:23 UTC
+   * - ``sf_1p14V_m40C``
+     - ``calibration.step_max_ps``
+     - none
+     - 2.138
+     - shown
+     - ``signoff sim crossed.toml calibration --corner sf_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:23 UTC
+   * - ``sf_1p14V_85C``
+     - ``ddb.step_max_ps``
+     - at most 3.5 ps
+     - 1.911
+     - met
+     - ``signoff sim crossed.toml ddb --corner sf_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:13 UTC
+   * - ``sf_1p14V_85C``
+     - ``ddb.step_min_ps``
+     - at least 0 ps
+     - 1.7965
+     - met
+     - ``signoff sim crossed.toml ddb --corner sf_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:13 UTC
+   * - ``sf_1p14V_85C``
+     - ``ddb.range_ps``
+     - at least 24 ps
+     - 27.77
+     - met
+     - ``signoff sim crossed.toml ddb --corner sf_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:13 UTC
+   * - ``sf_1p14V_85C``
+     - ``inl.inl_lsb``
+     - at most 0.5 LSB
+     - 0.0038
+     - met
+     - ``signoff sim crossed.toml inl --corner sf_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:17 UTC
+   * - ``sf_1p14V_85C``
+     - ``calibration.skew_ps``
+     - at most 5 ps
+     - 1.359
+     - met
+     - ``signoff sim crossed.toml calibration --corner sf_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:28 UTC
+   * - ``sf_1p14V_85C``
+     - ``calibration.skew_untrimmed_ps``
+     - none
+     - 0.039
+     - shown
+     - ``signoff sim crossed.toml calibration --corner sf_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:28 UTC
+   * - ``sf_1p14V_85C``
+     - ``calibration.step_min_ps``
+     - none
+     - 1.699
+     - shown
+     - ``signoff sim crossed.toml calibration --corner sf_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:28 UTC
+   * - ``sf_1p14V_85C``
+     - ``calibration.step_max_ps``
+     - none
+     - 2.138
+     - shown
+     - ``signoff sim crossed.toml calibration --corner sf_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:28 UTC
+   * - ``fs_1p14V_m40C``
+     - ``ddb.step_max_ps``
+     - at most 3.5 ps
+     - 1.7946
+     - met
+     - ``signoff sim crossed.toml ddb --corner fs_1p14V_m40C --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:14 UTC
+   * - ``fs_1p14V_m40C``
+     - ``ddb.step_min_ps``
+     - at least 0 ps
+     - 1.7478
+     - met
+     - ``signoff sim crossed.toml ddb --corner fs_1p14V_m40C --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:14 UTC
+   * - ``fs_1p14V_m40C``
+     - ``ddb.range_ps``
+     - at least 24 ps
+     - 26.542
+     - met
+     - ``signoff sim crossed.toml ddb --corner fs_1p14V_m40C --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:14 UTC
+   * - ``fs_1p14V_m40C``
+     - ``inl.inl_lsb``
+     - at most 0.5 LSB
+     - 0.0025
+     - met
+     - ``signoff sim crossed.toml inl --corner fs_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:17 UTC
+   * - ``fs_1p14V_m40C``
+     - ``calibration.skew_ps``
+     - at most 5 ps
+     - 0.863
+     - met
+     - ``signoff sim crossed.toml calibration --corner fs_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:29 UTC
+   * - ``fs_1p14V_m40C``
+     - ``calibration.skew_untrimmed_ps``
+     - none
+     - 0.29
+     - shown
+     - ``signoff sim crossed.toml calibration --corner fs_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:29 UTC
+   * - ``fs_1p14V_m40C``
+     - ``calibration.step_min_ps``
+     - none
+     - 1.759
+     - shown
+     - ``signoff sim crossed.toml calibration --corner fs_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:29 UTC
+   * - ``fs_1p14V_m40C``
+     - ``calibration.step_max_ps``
+     - none
+     - 2.15
+     - shown
+     - ``signoff sim crossed.toml calibration --corner fs_1p14V_m40C --samples 0 -j 1``, 2026-12-20 12:29 UTC
+   * - ``fs_1p14V_85C``
+     - ``ddb.step_max_ps``
+     - at most 3.5 ps
+     - 1.9976
+     - met
+     - ``signoff sim crossed.toml ddb --corner fs_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:14 UTC
+   * - ``fs_1p14V_85C``
+     - ``ddb.step_min_ps``
+     - at least 0 ps
+     - 1.854
+     - met
+     - ``signoff sim crossed.toml ddb --corner fs_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:14 UTC
+   * - ``fs_1p14V_85C``
+     - ``ddb.range_ps``
+     - at least 24 ps
+     - 28.91
+     - met
+     - ``signoff sim crossed.toml ddb --corner fs_1p14V_85C --samples 0 --at temp=85 -j 1``, 2026-12-20 12:14 UTC
+   * - ``fs_1p14V_85C``
+     - ``inl.inl_lsb``
+     - at most 0.5 LSB
+     - 0.0026
+     - met
+     - ``signoff sim crossed.toml inl --corner fs_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:17 UTC
+   * - ``fs_1p14V_85C``
+     - ``calibration.skew_ps``
+     - at most 5 ps
+     - 1.133
+     - met
+     - ``signoff sim crossed.toml calibration --corner fs_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:34 UTC
+   * - ``fs_1p14V_85C``
+     - ``calibration.skew_untrimmed_ps``
+     - none
+     - 0.29
+     - shown
+     - ``signoff sim crossed.toml calibration --corner fs_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:34 UTC
+   * - ``fs_1p14V_85C``
+     - ``calibration.step_min_ps``
+     - none
+     - 1.759
+     - shown
+     - ``signoff sim crossed.toml calibration --corner fs_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:34 UTC
+   * - ``fs_1p14V_85C``
+     - ``calibration.step_max_ps``
+     - none
+     - 2.15
+     - shown
+     - ``signoff sim crossed.toml calibration --corner fs_1p14V_85C --samples 0 -j 1``, 2026-12-20 12:34 UTC
+   * - ``ss_1p14V_m40C_bcs``
+     - ``ddb.step_max_ps``
+     - at most 3.5 ps
+     - 1.7266
+     - met
+     - ``signoff sim crossed.toml ddb --corner ss_1p14V_m40C_bcs --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:15 UTC
+   * - ``ss_1p14V_m40C_bcs``
+     - ``ddb.step_min_ps``
+     - at least 0 ps
+     - 1.6342
+     - met
+     - ``signoff sim crossed.toml ddb --corner ss_1p14V_m40C_bcs --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:15 UTC
+   * - ``ss_1p14V_m40C_bcs``
+     - ``ddb.range_ps``
+     - at least 24 ps
+     - 25.2
+     - met
+     - ``signoff sim crossed.toml ddb --corner ss_1p14V_m40C_bcs --samples 0 --at temp=-40 -j 1``, 2026-12-20 12:15 UTC
+   * - ``ss_1p14V_m40C_bcs``
+     - ``inl.inl_lsb``
+     - at most 0.5 LSB
+     - 0.0029
+     - met
+     - ``signoff sim crossed.toml inl --corner ss_1p14V_m40C_bcs --samples 0 -j 1``, 2026-12-20 12:17 UTC
+   * - ``ss_1p14V_m40C_bcs``
+     - ``calibration.skew_ps``
+     - at most 5 ps
+     - 0.168
+     - met
+     - ``signoff sim crossed.toml calibration --corner ss_1p14V_m40C_bcs --samples 0 -j 1``, 2026-12-20 12:34 UTC
+   * - ``ss_1p14V_m40C_bcs``
+     - ``calibration.skew_untrimmed_ps``
+     - none
+     - 0.837
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ss_1p14V_m40C_bcs --samples 0 -j 1``, 2026-12-20 12:34 UTC
+   * - ``ss_1p14V_m40C_bcs``
+     - ``calibration.step_min_ps``
+     - none
+     - 1.651
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ss_1p14V_m40C_bcs --samples 0 -j 1``, 2026-12-20 12:34 UTC
+   * - ``ss_1p14V_m40C_bcs``
+     - ``calibration.step_max_ps``
+     - none
+     - 2.224
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ss_1p14V_m40C_bcs --samples 0 -j 1``, 2026-12-20 12:34 UTC
+   * - ``ff_1p26V_85C_wcs``
+     - ``ddb.step_max_ps``
+     - at most 3.5 ps
+     - 1.8422
+     - met
+     - ``signoff sim crossed.toml ddb --corner ff_1p26V_85C_wcs --samples 0 --at temp=85 -j 1``, 2026-12-20 12:15 UTC
+   * - ``ff_1p26V_85C_wcs``
+     - ``ddb.step_min_ps``
+     - at least 0 ps
+     - 1.7609
+     - met
+     - ``signoff sim crossed.toml ddb --corner ff_1p26V_85C_wcs --samples 0 --at temp=85 -j 1``, 2026-12-20 12:15 UTC
+   * - ``ff_1p26V_85C_wcs``
+     - ``ddb.range_ps``
+     - at least 24 ps
+     - 27.002
+     - met
+     - ``signoff sim crossed.toml ddb --corner ff_1p26V_85C_wcs --samples 0 --at temp=85 -j 1``, 2026-12-20 12:15 UTC
+   * - ``ff_1p26V_85C_wcs``
+     - ``inl.inl_lsb``
+     - at most 0.5 LSB
+     - 0.002
+     - met
+     - ``signoff sim crossed.toml inl --corner ff_1p26V_85C_wcs --samples 0 -j 1``, 2026-12-20 12:17 UTC
+   * - ``ff_1p26V_85C_wcs``
+     - ``calibration.skew_ps``
+     - at most 5 ps
+     - 1.837
+     - met
+     - ``signoff sim crossed.toml calibration --corner ff_1p26V_85C_wcs --samples 0 -j 1``, 2026-12-20 12:39 UTC
+   * - ``ff_1p26V_85C_wcs``
+     - ``calibration.skew_untrimmed_ps``
+     - none
+     - 0.257
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ff_1p26V_85C_wcs --samples 0 -j 1``, 2026-12-20 12:39 UTC
+   * - ``ff_1p26V_85C_wcs``
+     - ``calibration.step_min_ps``
+     - none
+     - 1.802
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ff_1p26V_85C_wcs --samples 0 -j 1``, 2026-12-20 12:39 UTC
+   * - ``ff_1p26V_85C_wcs``
+     - ``calibration.step_max_ps``
+     - none
+     - 2.148
+     - shown
+     - ``signoff sim crossed.toml calibration --corner ff_1p26V_85C_wcs --samples 0 -j 1``, 2026-12-20 12:39 UTC
+
+Not run
+-------
+
+- ``pd``, ``dac``, ``power`` and ``trim_loop`` at these corners.
+- Mismatch samples: every run here is nominal, so the ``inl`` row's 10 samples and the ``skew`` row's 5 were not
+  run at these corners.
+- ``ddb`` at the other temperatures of its row's ``at`` list; each corner ran at its own temperature only.
+- ``calibration.sfdr_dbc`` and ``calibration.trim_gain_db``: the bench prints neither.
+- The signoff corners themselves, and any layout or extracted view.
