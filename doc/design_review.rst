@@ -109,8 +109,9 @@ fix, and the test or run that covers it. A run named "not built yet" has an entr
      - The front end launches the cell data from a falling-edge rank after its last rising-edge rank, with no
        logic between. The ``dac`` bench moves the data on the edges of a kit flip-flop toggling on the falling
        clock edge, so the launch carries the corner's clock-to-output delay.
-     - ``dac`` at three corners (``convert``). The margins against the group clocks at trim codes 0 and 15 and the
-       cells' 0.25 ns data delay are not built yet.
+     - ``dac`` at three corners (``convert``, ``data_after_switch_ps``, ``data_before_clock_ps`` over every cell at
+       trim codes 0 and 15, and the latency check). The cells' data delay is 0.18 ns at typical, because 0.25 ns
+       left the data less than 300 ps before the next group clock.
    * - F5
      - moderate
      - CI took 57 minutes, because the ``dac`` runs started last and ``pd`` cost 14.5 CPU minutes a run.

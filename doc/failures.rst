@@ -171,8 +171,8 @@ above the trip point (0.543 V), so both pump stacks were held off. The output st
 differential-to-rail stage (NMOS pair, PMOS and NMOS mirrors) that flips at the differential zero and swings nearly
 rail to rail.
 
-Detector slicer delay follows the step size (open)
---------------------------------------------------
+Detector slicer delay follows the step size
+-------------------------------------------
 
 The differential-to-rail slicer starts each edge from a rail, and its output current follows the input amplitude,
 so its delay follows the step size. The binary group's step is 6% smaller than a thermometer step, so the binary
@@ -180,6 +180,46 @@ flip point moves by -0.8 ps to +1.7 ps at four scratch points and by -4.6 ps at 
 runs, final sizing), which breaks the binary lead or lag case at some corners. Resizing only moves the error between
 corners. A slicer whose delay does not depend on its input amplitude (limiting stages that saturate first, or a
 cross-coupled slicer fed by both outputs) is the next attempt. The affected ``pd`` rows stay in ``signoff/pending``.
+
+The detector was then redesigned (attempt 3 for ``pd_lag``). Its mirror slicer integrated the current difference on
+a high-impedance node and still added 1 ps to 1.4 ps per 6% of amplitude behind extra limiting stages (scratch runs
+at typical and at the slow corner, 85 C). The input pairs now feed a chain of resistor-loaded stages that limit
+(three 10u stages at 1.25 mA), then a 1.2 kohm stage and a 940 ohm drive stage into a 1.5u/1.5u inverter with a dummy
+on the other side. An 800 ohm drive stage first left the reference amplifier stuck at the slow corner and 85 C,
+because its low level (0.46 V to 0.48 V) sat at the inverter's threshold. The 940 ohm drive reaches 0.31 V to 0.40 V.
+``pd_lag`` is now met at all nine points (see the README for the run).
+
+Binary flip point from ideal steps understated the real one
+-----------------------------------------------------------
+
+The first detector's binary flip point was -0.8 ps from ideal steps but -3.4 ps from real cells (thermometer +0.15 ps,
+scratch run at typical), because the binary step starts later and rises faster than the replica's, and about 80 ps
+of linear delay ahead of the slicer weighs that late start. The ``pd`` bench now measures both flip points from real
+cells on the array in both polarities of one detector. With the redesigned detector the binary flip point still lies
+0.7 ps to 1.7 ps from the thermometer step's at the nine points, and more than 1.5 ps from zero at five of them. Part
+of it is the binary edge seen through 40 ps to 90 ps of linear delay (a filter model of recorded outputs gives 0.5 ps
+for 40 ps and 1.0 ps for 80 ps), and the rest is the binary group's 6% smaller step and its different common-mode
+edge, which the single-ended inverter does not reject. A 2.5 mA first stage gained only 0.1 ps to 0.3 ps. Open.
+
+Detector start-up longer than the pd bench's hold
+--------------------------------------------------
+
+The first detector's tail bias took about 35 ns to settle (125 uA into about 5 pF), and its input bias sat at 1.08 V
+while powered down, so the binary lag case read lead at the slow corner and 85 C. The tail mirror now carries 500 uA,
+a PMOS switch opens the top of the input-bias divider while powered down, and a high-value divider holds the input
+bias near its level. Start-up is 20.5 ns to 30.9 ns at the nine points, and the bench releases ``pd_reset`` 40.5 ns
+after ``pd_en``.
+
+Detector fails with mismatch (open)
+-----------------------------------
+
+In the one mismatch sample that completed (``pd --samples 5`` at typical 27 C and at the slow corner -40 C, sample 1),
+the ideal-step 200-cycle windows read the wrong sign (1000 cycles), and one real-cell case read -68 ps in one
+polarity and -1.4 ps in the other. The input-referred offset after the polarity switch, including the first stage's
+load resistors, is estimated at about 3 mV of sigma, a quarter of the 12.5 mV step, and in that sample it reached
+0.2 V at the sixth stage on a 0.5 V swing, which moved one transition by +64 ps and the other by -46 ps. The
+polarity swap cancels only the linear part. Coupling inside the chain, an offset-tolerant converter, or larger load
+resistors and second pair are the next attempts.
 
 Bias kicked by the cells' first switching
 -----------------------------------------
@@ -297,15 +337,6 @@ and 85 C by 0.7 ps, the trapezoidal rule at 1e-4 by 0.65 ps, and reltol 5e-4 wit
 deck now runs gear with reltol 2e-4, abstol 1e-10 and KLU, which moved the flip points by at most 0.16 ps (typical,
 and the slow corner at -40 C and 85 C) and took 9.5 CPU minutes at typical (``signoff sim`` of ``pd``, 2026-12-20).
 
-Detector start-up longer than the pd bench's hold when cold (open)
-------------------------------------------------------------------
-
-At the slow corner and -40 C the ``pd`` bench prints ``startup_ns`` of 95 ns, while it releases ``pd_reset`` 75.5 ns
-after ``pd_en``. In a scratch run the input bias still sat about 22 mV above its settled value at the release and
-settled with a time constant of about 26 ns, so the window opens during start-up there. The rows still pass at that
-point (45 cycles for a lead). The calibration logic waits 100 ns, which covers 95 ns with little margin. A longer
-hold in the bench costs about 7% more CPU time and is not made yet.
-
 Trim loop bench over its CPU budget at trtol 1
 ----------------------------------------------
 
@@ -324,3 +355,28 @@ modelled the front end's clock-to-output as 0.35 ns, changed the cell data 1.35 
 model's delay to 1 ps made the Icarus shim report time reversals, which void the run. The benches keep the 1 ns
 delay, which is exactly one period at 1 GS/s, so the data keep the launch flip-flop's phase and arrive one cycle
 later. At any other clock rate this delay would move the launch.
+
+Cell data too late with a 0.25 ns data delay
+--------------------------------------------
+
+The first data delay (0.4 um channels, 0.26 ns at typical and 0.30 ns at the slow corner) brought the data 294 ps
+(typical) and 277 ps (slow) before the next group clock at trim code 0, against 300 ps (short ``dac`` runs to 28 ns).
+The bench's launch path (kit flip-flop, bridge and kit buffer) delivers the data about 0.30 ns to 0.42 ns after the
+falling edge, later than the 0.14 ns to 0.30 ns of the Liberty corners. The delay now has 0.25 um channels and
+equal edges, 0.18 ns at typical, and both margins hold at every corner.
+
+dac bench read a latency of 4 at the fast corner
+------------------------------------------------
+
+The latency count ran to the sample instant, half a period after the switching. At the fast corner the cells
+switch 0.54 ns after ``clk``, so the sample fell just before the next edge. The count now runs to the first ``clk``
+edge after the switching, and reads 5 at every corner.
+
+Flip-flop missed a clock after a trim change
+--------------------------------------------
+
+With an intermediate delay buffer the group clock's low phase at code 15 was about 190 ps at the slow corner.
+Changing the trim code during a high phase stretched it and left a runt, which the flip-flop missed, so one cell had
+no output crossing in two cycles of the margin window. The ``dac`` bench now starts the code 15 window at cycle 17,
+after the change has settled; with the final buffer the low phase is about 400 ps.
+

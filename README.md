@@ -27,32 +27,55 @@ cell (MSB0) during production calibration, so the skew can be trimmed out.
 
 ## Results
 
-Every figure below is on transistors (schematic netlists with junction areas and `cap_cpara` wire estimates; nothing
-is drawn yet) and comes from run A, the CI run of 2026-12-20 on a clean clone (`signoff run signoff/sulvane.toml`).
-Rows that are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
+The macro's figures below are on transistors, with schematic netlists (junction areas and `cap_cpara` wire estimates)
+for every block, the source and switch array included. The array is also drawn (`layout/sulvane_array.tcl`), and its
+own configuration judges the extracted array, but the macro's benches do not simulate the extracted array yet.
+Every figure comes from run B, the CI run of 2026-12-20 on a clean clone (`signoff run` on both configurations),
+except where a row names another run. Rows that are not met, or whose bench is not built yet, stand in
+`signoff/pending` with their reason.
 
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.4 (tt), 49.1 (ss), 51.4 (ff) dBc, every trim code at 8 | met |
-| `ramp` 256-code ramp | 0 reversals | 0 at every corner | met |
-| `trim_one` one cell trimmed by the loop | at most 5 ps | 0.75 ps after the loop stepped from code 8 and settled on 6 | met |
-| `power` with the detector off | at most 30 mW | 18.1 mW, every one of 30 gate-level codes right | met |
-| `inl` INL before trim | at most 0.5 LSB | 0.08 to 0.29 LSB, 10 samples at each corner | met |
-| `skew` residual skew after trim | at most 5 ps | 1.9 to 2.7 ps (tt), 2.3 to 3.3 ps (ff), 5.8 to 9.4 ps (ss) | unmet at ss |
-| `pd_lead` detector, 3 ps lead | at most 200 cycles | 0 to 45 cycles at all 9 points | met |
-| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 to 22 cycles at 8 points; binary lag reads lead at ss 85 C | unmet at ss 85 C |
-| `ddb_step` largest buffer step | at most 3.5 ps | 1.99 to 2.53 ps | met |
-| `ddb_monotonic` smallest step | at least 0 | 1.92 to 2.36 ps | met |
-| `ddb_range` buffer range | at least 24 ps | 29.3 to 36.7 ps | met |
-| `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | open |
+| Row | Limit | Result | View | Status |
+|---|---|---|---|---|
+| `convert` 64-sample sine, bin 31 | at least 48 dBc | 52.1 (tt), 51.7 (ss), 51.8 (ff) dBc, every trim code at 8 | schematic | met |
+| `ramp` 256-code ramp | 0 reversals | 0 at every corner | schematic | met |
+| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.67 ps after the loop settled | schematic | met |
+| `power` with the detector off | at most 30 mW | 27.4 mW, every one of 30 gate-level codes right | schematic | met |
+| `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.08 to 0.29 LSB, 10 samples at each corner | schematic | met |
+| `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner | extracted | met |
+| array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught | layout | met |
+| `skew` residual skew after production trim | at most 5 ps | 1.16 to 1.98 ps (tt), 2.42 to 4.68 ps (ss), 1.43 to 2.04 ps (ff), 5 samples, codes kept from 27 C and 1.20 V | schematic | met |
+| `pd_lead` detector, 3 ps lead | at most 200 cycles | 1 to 44 cycles at all 9 points | schematic | met |
+| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 to 17 cycles at all 9 points | schematic | met |
+| `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps | schematic | met |
+| `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps | schematic | met |
+| `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps | schematic | met |
+| `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | | open |
 
-The detector flip points printed by the `pd` bench in run A lie between -0.11 and 0.00 ps for a thermometer step, and
-between -6.7 and +1.3 ps for the binary group's step. The untrimmed spread of the 17 groups (`calibration`) is 11 to
-28 ps over corners and samples.
+The bench figures that the rows do not judge, from the same run:
+
+| Figure | Result |
+|---|---|
+| `dac.data_after_switch_ps`, `dac.data_before_clock_ps` over every cell at trim codes 0 and 15 | at least 411 ps and 418 ps (limits 150 ps and 300 ps), all three corners |
+| `dac.latency_cycles` (the bench fails on any other value) | 5 at every corner |
+| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 7.5 to 12.5 ps (design target 4.5 ps, open) |
+| `calibration.step_max_ps` with mismatch | 2.24 to 2.61 ps (design target 2.8 ps) |
+| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | -1.6 to +4.6 ps |
+| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells on the array | thermometer -0.17 to -1.15 ps, binary -1.18 to -2.35 ps (targets 1.5 ps from zero and 0.7 ps apart, open) |
+
+The drawn array is 130.8 um by 197.5 um (`sulvane_array.area_um2`, 25,836 um2): 271 units in a grid with a ring of
+dummy units, each 16-unit group in four quads placed point-symmetric about the centre, the switch pairs in a row
+above it, and the binary output tree on the upper metals. The picture is made by `scripts/render_array.py` from the
+GDS that `make layout` writes.
+
+![Drawn source and switch array](doc/sulvane_array.png)
+
+The shortest bench of each block was also run once at nine corners that cross the signoff corners (slow and fast
+at the other temperature or supply, sf and fs, and swapped passives). Every figure met its limit there; the table is
+in `doc/corners.rst`.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45 with Icarus co-simulation (`d_cosim`), Icarus
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, Magic, KLayout, ngspice 45 with Icarus co-simulation (`d_cosim`), Icarus
 Verilog, Yosys, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `signoff run` prints a
 verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list.
@@ -69,10 +92,13 @@ Run the tests:
 make test
 ```
 
-`.ci/run` installs what it needs, builds everything from source, runs the tests and then `signoff run` on every
-configuration in `signoff/`. Run A took 28.5 minutes on 8 cores and 213 CPU minutes, and ended `SIGNOFF OPEN` with
-50 tests passed. In single-bench runs of the same day, on a loaded machine, a `dac` run took 27.5 to 32.7 CPU
-minutes, `trim_loop` 24.9 and a `pd` run 7.9 to 9.5.
+`.ci/run` installs what it needs, builds everything from source, draws the array, runs the tests and then
+`signoff run` on every configuration in `signoff/`. Run B took 51 minutes on 8 cores and 370 CPU minutes, with 79
+tests passed. `sulvane_array` ended `SIGNOFF PASS`. `sulvane` met every built row but ended `SIGNOFF FAIL`, because
+the planted delay-buffer fault no longer applied to the resized schematic. The patch was carried over afterwards, and
+with it applied to a clean clone `signoff sim` of `ddb` misses `ddb_monotonic` at all three corners (-11.7 to -12.9
+ps). The full CI was not run again after that change. A `dac`
+run takes 34 to 39 CPU minutes a corner, over the 30-minute target, `trim_loop` 21 and a `pd` point 6.4 to 9.2.
 
 ## Files
 
@@ -83,7 +109,8 @@ minutes, `trim_loop` 24.9 and a `pd` run 7.9 to 9.5.
 | `rtl/` | front end, calibration search and their common top (SystemVerilog) |
 | `benches/` | ngspice decks and the logic they co-simulate, one for each bench of the limits |
 | `sulvane/` | measurements (INL, switching times and skew, SFDR, ramp steps) and the calibration bench |
-| `scripts/` | front-end synthesis onto the kit's cells and its conversion to SPICE |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `layout/` | the Magic script that draws the source and switch array |
+| `scripts/` | front-end synthesis onto the kit's cells and its conversion to SPICE, the array's picture |
+| `signoff/` | the macro's and the array's configurations, the locked limits and the pending list |
+| `doc/` | design review, design failures, crossed corners, the array's picture |
 | `tests/` | known-answer tests of the measurements, planted faults |
