@@ -9,7 +9,7 @@ CALIBRATION := rtl/sulvane_calibration.sv
 STIMULI := build/vvp/dac_stimulus.vvp build/vvp/power_stimulus.vvp build/vvp/trim_loop_logic.vvp \
 	build/vvp/calibration_search.vvp
 
-.PHONY: all netlists stimuli gates layout test signoff clean
+.PHONY: all netlists stimuli gates layout extracted test signoff clean
 
 all: netlists stimuli gates
 
@@ -68,6 +68,18 @@ build/layout/sulvane_array.gds: layout/sulvane_array.tcl
 	@echo "draw $@"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/sulvane_array.log 2>&1
 	@grep -q '^wrote $@' build/layout/sulvane_array.log || { tail -20 build/layout/sulvane_array.log; rm -f $@; exit 1; }
+
+# Extract the drawn array for the macro's benches, without its shorted dummies
+# Run after make all and make layout: signoff extract matches the layout against the schematic netlists.
+extracted: build/extracted/sulvane_array_active.spice
+
+build/extracted/sulvane_array_active.spice: build/layout/sulvane_array.gds scripts/drop_dummies.py \
+		spice/sulvane_array.spice spice/sulvane_switch_matrix.spice $(NETLISTS)
+	@mkdir -p build/extracted
+	@echo "extract sulvane_array"
+	@signoff extract signoff/sulvane_array.toml sulvane_array > build/extracted/extract.log 2>&1 \
+		|| { cat build/extracted/extract.log; exit 1; }
+	@python3 scripts/drop_dummies.py build/extracted/sulvane_array.spice $@
 
 test:
 	python3 -m pytest -v tests
