@@ -99,6 +99,11 @@ save v(xdac.t1_p) v(xdac.t1_n) v(xdac.t2_p) v(xdac.t2_n) v(xdac.t3_p) v(xdac.t3_
 + v(xdac.t9_p) v(xdac.t9_n) v(xdac.t10_p) v(xdac.t10_n) v(xdac.t11_p) v(xdac.t11_n) v(xdac.t12_p) v(xdac.t12_n)
 + v(xdac.t13_p) v(xdac.t13_n) v(xdac.t14_p) v(xdac.t14_n) v(xdac.t15_p) v(xdac.t15_n) v(xdac.b0_p) v(xdac.b0_n)
 + v(xdac.b1_p) v(xdac.b1_n) v(xdac.b2_p) v(xdac.b2_n) v(xdac.b3_p) v(xdac.b3_n) v(xdac.m0_p) v(xdac.m0_n)
+save v(xdac.xarray.t1_common) v(xdac.xarray.t2_common) v(xdac.xarray.t3_common) v(xdac.xarray.t4_common)
++ v(xdac.xarray.t5_common) v(xdac.xarray.t6_common) v(xdac.xarray.t7_common) v(xdac.xarray.t8_common)
++ v(xdac.xarray.t9_common) v(xdac.xarray.t10_common) v(xdac.xarray.t11_common) v(xdac.xarray.t12_common)
++ v(xdac.xarray.t13_common) v(xdac.xarray.t14_common) v(xdac.xarray.t15_common) v(xdac.xarray.b0_common)
++ v(xdac.xarray.b1_common) v(xdac.xarray.b2_common) v(xdac.xarray.b3_common) v(xdac.xarray.m0_common)
 * Pause after the toggling cycles and write the group clocks, latch data inputs and driver differences in the
 * order that dac_post reads them, so the file holds 27 ns and not the whole run.
 stop when time > 27n
@@ -119,6 +124,12 @@ wrdata margins.txt
 + v(xdac.t9_p)-v(xdac.t9_n) v(xdac.t10_p)-v(xdac.t10_n) v(xdac.t11_p)-v(xdac.t11_n) v(xdac.t12_p)-v(xdac.t12_n)
 + v(xdac.t13_p)-v(xdac.t13_n) v(xdac.t14_p)-v(xdac.t14_n) v(xdac.t15_p)-v(xdac.t15_n) v(xdac.b0_p)-v(xdac.b0_n)
 + v(xdac.b1_p)-v(xdac.b1_n) v(xdac.b2_p)-v(xdac.b2_n) v(xdac.b3_p)-v(xdac.b3_n) v(xdac.m0_p)-v(xdac.m0_n)
+* Write the common nodes, cell by cell in the same order
+wrdata commons.txt v(xdac.xarray.t1_common) v(xdac.xarray.t2_common) v(xdac.xarray.t3_common) v(xdac.xarray.t4_common)
++ v(xdac.xarray.t5_common) v(xdac.xarray.t6_common) v(xdac.xarray.t7_common) v(xdac.xarray.t8_common)
++ v(xdac.xarray.t9_common) v(xdac.xarray.t10_common) v(xdac.xarray.t11_common) v(xdac.xarray.t12_common)
++ v(xdac.xarray.t13_common) v(xdac.xarray.t14_common) v(xdac.xarray.t15_common) v(xdac.xarray.b0_common)
++ v(xdac.xarray.b1_common) v(xdac.xarray.b2_common) v(xdac.xarray.b3_common) v(xdac.xarray.m0_common)
 delete all
 resume
 wrdata dac.txt v(outp)-v(outn)

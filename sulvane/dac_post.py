@@ -27,6 +27,7 @@ GROUPS = [f"t{slot}" for slot in range(1, 16)] + ["b", "m0"]
 CELLS = [(f"t{slot}", f"t{slot}") for slot in range(1, 16)] + [(f"b{bit}", "b") for bit in range(4)] + [("m0", "m0")]
 DATA_AFTER_SWITCH_MIN = 150e-12
 DATA_BEFORE_CLOCK_MIN = 300e-12
+BINARY_CELLS = [f"b{bit}" for bit in range(4)]
 
 
 def clock_edges(time, clock, level):
@@ -154,6 +155,51 @@ def read_margins(path):
     return table[:, 0], group_clocks, data, drivers
 
 
+def common_dips(time, commons, group_clocks, edges, level):
+    """{cell: (largest dip, instant)} of each cell's common node over the trim windows.
+
+    In each cycle between two of its group clock edges a cell switches once. Its common node is settled at both
+    edges, at the level that the side then on sets; the dip is how far the node falls below the lower of the two
+    within the cycle, as it does while both switches are nearly off. A rise is not counted: the node follows the
+    outputs, which swing with the toggling cells.
+    """
+    dips = {}
+    for cell, group in CELLS:
+        rising = crossings(time, group_clocks[group], level, +1)
+        worst = (0.0, None)
+        for _, first, last in TRIM_WINDOWS:
+            clock_edges = group_edges(edges, rising, first, last)
+            for start, end in zip(clock_edges[:-1], clock_edges[1:]):
+                inside = (time >= start) & (time <= end)
+                if np.count_nonzero(inside) < 3:
+                    raise WaveformError(f"cell {cell}: fewer than 3 common-node points between {1e9 * start:.3f} "
+                                        f"and {1e9 * end:.3f} ns")
+                settled = min(np.interp(start, time, commons[cell]), np.interp(end, time, commons[cell]))
+                lowest = np.argmin(np.where(inside, commons[cell], np.inf))
+                worst = max(worst, (settled - commons[cell][lowest], time[lowest]), key=lambda pair: pair[0])
+        dips[cell] = worst
+    return dips
+
+
+def read_commons(path, rows):
+    """The common nodes from the deck's commons file, on the margins file's time axis."""
+    table = read_columns(path, columns=2 * len(CELLS), min_rows=100)
+    if table.shape[1] != 2 * len(CELLS):
+        raise WaveformError(f"{path}: {table.shape[1]} columns, expected {2 * len(CELLS)}")
+    if table.shape[0] != rows:
+        raise WaveformError(f"{path}: {table.shape[0]} rows, the margins file has {rows}")
+    return table[:, 0], dict(zip([cell for cell, _ in CELLS], table[:, 1::2].T))
+
+
+def common_figures(dips):
+    """(name, dip, cell) of the worst thermometer-sized cell (T1 to T15, MSB0) and of each binary cell."""
+    thermometer = max(((dip, cell) for cell, (dip, _) in dips.items() if cell not in BINARY_CELLS),
+                      key=lambda pair: pair[0])
+    figures = [("thermometer", *thermometer)]
+    figures += [(cell, dips[cell][0], cell) for cell in BINARY_CELLS]
+    return figures
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     print(f"dac: reading {folder}/dac.txt and clock.txt", file=sys.stderr)
@@ -165,7 +211,13 @@ def main():
     levels = ramp_levels(output[:, 0], output[:, 1], edges, sample_latency, offset)
     latency = latency_cycles(sample_latency, offset)
     print(f"dac: reading {folder}/margins.txt", file=sys.stderr)
-    margins = data_margins(*read_margins(os.path.join(folder, "margins.txt")), edges, level)
+    time, group_clocks, data, drivers = read_margins(os.path.join(folder, "margins.txt"))
+    margins = data_margins(time, group_clocks, data, drivers, edges, level)
+    print(f"dac: reading {folder}/commons.txt", file=sys.stderr)
+    common_time, commons = read_commons(os.path.join(folder, "commons.txt"), time.size)
+    if not np.array_equal(common_time, time):
+        raise WaveformError("commons.txt and margins.txt have different time axes")
+    dips = common_dips(time, commons, group_clocks, edges, level)
     for code, (after, after_cell, before, before_cell) in margins.items():
         print(f"dac: trim code {code}: data {1e12 * after:.1f} ps after the output crossing ({after_cell}), "
               f"{1e12 * before:.1f} ps before the group clock ({before_cell})", file=sys.stderr)
@@ -175,6 +227,10 @@ def main():
     print(f"sample_offset_ns = {1e9 * offset:.3f}")
     print(f"data_after_switch_ps = {1e12 * after:.1f}")
     print(f"data_before_clock_ps = {1e12 * before:.1f}")
+    for name, dip, cell in common_figures(dips):
+        print(f"dac: common node of {cell} dips {1e3 * dip:.1f} mV at {1e9 * dips[cell][1]:.3f} ns"
+              if dips[cell][1] is not None else f"dac: common node of {cell} never dips", file=sys.stderr)
+        print(f"common_dip_{name}_mv = {1e3 * dip:.1f}")
     print(f"ramp_reversals = {ramp.reversals(levels)}")
     print(f"full_scale_mv = {1e3 * (levels[-1] - levels[0]):.3f}")
     print(f"sfdr_dbc = {sine_sfdr(output[:, 0], output[:, 1], edges):.3f}")

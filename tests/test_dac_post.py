@@ -226,6 +226,9 @@ def bench_folder(folder, delay=SWITCH_DELAY, data_delays=None):
     np.savetxt(folder / "dac.txt", np.column_stack([time, output]))
     np.savetxt(folder / "clock.txt", np.column_stack([time, clock]))
     write_margins(folder / "margins.txt", *margin_waveforms(data_delays)[:4])
+    time, commons, _, _ = common_waveforms({"t9": 0.012, "b3": 0.027})
+    table = np.column_stack([column for cell, _ in dac_post.CELLS for column in (time, commons[cell])])
+    np.savetxt(folder / "commons.txt", table, fmt="%.6e")
 
 
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
@@ -234,8 +237,13 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     dac_post.main()
     printed = capsys.readouterr().out
     for figure in ("latency_cycles = 5", "data_after_switch_ps = 300.0", "data_before_clock_ps = 400.0",
-                   "ramp_reversals = 0", "sfdr_dbc = "):
+                   "ramp_reversals = 0", "sfdr_dbc = ", "common_dip_thermometer_mv = 12.0",
+                   "common_dip_b0_mv = 0.0", "common_dip_b3_mv = 27.0"):
         assert figure in printed
+    (tmp_path / "commons.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        dac_post.main()
+    bench_folder(tmp_path)
     (tmp_path / "margins.txt").unlink()
     with pytest.raises(FileNotFoundError):
         dac_post.main()
@@ -258,6 +266,72 @@ def test_main_fails_on_a_short_margin(tmp_path, monkeypatch, cell, delays, messa
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match=message):
         dac_post.main()
+
+
+# Common-node dips
+LOW_SIDE, HIGH_SIDE = 0.48, 0.50   # the common node's settled levels with one side on, then the other
+
+
+def common_waveforms(depths=None, stop=28.5e-9, step=2e-12):
+    """Common nodes that step between two levels at every output crossing, with a dip of the cell's depth there.
+
+    The dip is a triangle 60 ps wide at its base, below the lower of the two levels.
+    """
+    depths = depths or {}
+    time, group_clocks, data, drivers, edges = margin_waveforms(stop=stop, step=step)
+    switches = dac_post.both_ways(time, drivers["t1"], 0.0)
+    commons = {}
+    for cell, _ in dac_post.CELLS:
+        level = toggle(time, switches, LOW_SIDE, HIGH_SIDE)
+        depth = depths.get(cell, 0.0)
+        dip = np.zeros_like(time)
+        for instant in switches:
+            dip = np.maximum(dip, depth * np.clip(1 - np.abs(time - instant) / 30e-12, 0, None))
+        commons[cell] = np.where(dip > 0, np.minimum(level, LOW_SIDE - dip), level)
+    return time, commons, group_clocks, edges
+
+
+def test_flat_common_nodes_do_not_dip():
+    dips = dac_post.common_dips(*common_waveforms(), 0.6)
+    assert all(dip == pytest.approx(0.0, abs=1e-9) for dip, _ in dips.values())
+
+
+@pytest.mark.parametrize("first, second", [("t3", "m0"), ("m0", "t3"), ("b1", "b2"), ("b2", "b1")])
+def test_dips_are_measured_per_cell_and_the_worst_is_picked(first, second):
+    # 20 mV at the first cell and 45 mV at the second, in whichever order the cells are listed; the level step of
+    # 20 mV between the sides does not count
+    time, commons, group_clocks, edges = common_waveforms({first: 0.020, second: 0.045})
+    dips = dac_post.common_dips(time, commons, group_clocks, edges, 0.6)
+    assert dips[first][0] == pytest.approx(0.020, abs=0.5e-3)
+    assert dips[second][0] == pytest.approx(0.045, abs=0.5e-3)
+    figures = {name: (dip, cell) for name, dip, cell in dac_post.common_figures(dips)}
+    if first.startswith("b"):
+        assert figures[first] == (pytest.approx(0.020, abs=0.5e-3), first)
+        assert figures[second] == (pytest.approx(0.045, abs=0.5e-3), second)
+        assert figures["thermometer"][0] == pytest.approx(0.0, abs=1e-9)
+    else:
+        assert figures["thermometer"] == (pytest.approx(0.045, abs=0.5e-3), second)
+        assert all(figures[cell][0] == pytest.approx(0.0, abs=1e-9) for cell in dac_post.BINARY_CELLS)
+
+
+def test_a_rise_is_not_a_dip():
+    time, commons, group_clocks, edges = common_waveforms()
+    commons["t5"] = commons["t5"] + 0.030 * np.exp(-((time - 11.5e-9) / 20e-12) ** 2)
+    assert dac_post.common_dips(time, commons, group_clocks, edges, 0.6)["t5"][0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_commons_file_round_trip_and_bad_files(tmp_path):
+    time, commons, group_clocks, edges = common_waveforms({"b0": 0.035})
+    table = np.column_stack([column for cell, _ in dac_post.CELLS for column in (time, commons[cell])])
+    np.savetxt(tmp_path / "commons.txt", table, fmt="%.6e")
+    read_time, read_commons = dac_post.read_commons(tmp_path / "commons.txt", time.size)
+    dips = dac_post.common_dips(read_time, read_commons, group_clocks, edges, 0.6)
+    assert dips["b0"][0] == pytest.approx(0.035, abs=0.5e-3)
+    with pytest.raises(WaveformError, match="rows"):
+        dac_post.read_commons(tmp_path / "commons.txt", time.size + 1)
+    np.savetxt(tmp_path / "short.txt", table[:, :-2], fmt="%.6e")
+    with pytest.raises(WaveformError, match="columns"):
+        dac_post.read_commons(tmp_path / "short.txt", time.size)
 
 
 # Power bench code check
