@@ -23,6 +23,9 @@ SWEEP_START = 6.1e-9      # code k takes effect 0.6 ns after the edge before, on
 PRODUCTION = {"temp": 27.0, "vdd": 1.20, "dvdd": 1.20}
 NAMES = [f"T{index}" for index in range(1, 16)] + ["B", "MSB0"]
 SKEW_SAMPLES = 5          # the skew row's mismatch samples; later ones serve only the trim-gain model row
+ARRAY_GROUPS = [f"t{index}" for index in range(1, 16)] + [f"b{bit}" for bit in range(4)] + ["m0"]
+ARRAY_CELLS = ("sulvane_array", "sulvane_switch_matrix")
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def log(message):
@@ -64,6 +67,61 @@ def trim_sources(codes):
     return "\n".join(lines)
 
 
+def capacitance(word):
+    """A SPICE capacitance such as 7.26e-14, 72.6f or 72.6fF, in farads."""
+    match = re.fullmatch(r"([-+0-9.eE]+?)([afpnum]?)f?", word.strip().lower())
+    if not match:
+        raise WaveformError(f"not a capacitance: {word!r}")
+    try:
+        value = float(match[1])
+    except ValueError:
+        raise WaveformError(f"not a capacitance: {word!r}") from None
+    return value * SUFFIXES.get(match[2], 1.0)
+
+
+def array_loads(text):
+    """{net: farads} on each group's common node and switch gates, from the array's netlist.
+
+    The extracted array gives plain capacitors, the schematic array cparasitic estimates in its switch matrix. A
+    capacitor between two of the array's nets counts fully on both, as if the other side stood still.
+    """
+    text = re.sub(r"\n\+", " ", text)
+    bodies = {name: body for name, body in re.findall(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text)}
+    if "sulvane_array" not in bodies:
+        raise WaveformError("the netlist holds no sulvane_array")
+    totals = {}
+    for name in ARRAY_CELLS:
+        for line in bodies.get(name, "").splitlines():
+            words = line.split()
+            if not words or words[0][0] in "*":
+                continue
+            if words[0][0] in "cC":
+                nodes, value = words[1:3], capacitance(words[3])
+            elif words[0][0] in "xX" and "cparasitic" in words:
+                assignment = [word for word in words if word.lower().startswith("c=")]
+                if len(assignment) != 1:
+                    raise WaveformError(f"cparasitic without one C=: {line.strip()}")
+                nodes, value = words[1:3], capacitance(assignment[0][2:])
+            else:
+                continue
+            for node in nodes:
+                totals[node] = totals.get(node, 0.0) + value
+    loads = {}
+    for group in ARRAY_GROUPS:
+        if totals.get(f"{group}_common", 0.0) <= 0:
+            raise WaveformError(f"the array's netlist has no capacitance on {group}_common")
+        for side in ("common", "p", "n"):
+            loads[f"{group}_{side}"] = totals.get(f"{group}_{side}", 0.0)
+    return loads
+
+
+def load_parameters(loads):
+    """.param lines that hand each slice its group's array capacitances."""
+    words = [f"{kind}_load_{group}={loads[f'{group}_{side}']:.4g}"
+             for group in ARRAY_GROUPS for kind, side in (("common", "common"), ("gate_p", "p"), ("gate_n", "n"))]
+    return "\n".join(".param " + " ".join(words[index:index + 6]) for index in range(0, len(words), 6))
+
+
 def deck(root, header, netlist, levels, codes, stop, output):
     groups = (root / "benches" / "calibration_groups.sp").read_text().replace("$ROOT", str(root))
     differences = " ".join(f"v(out{group}_p)-v(out{group}_n)" for group in range(GROUPS))
@@ -73,9 +131,11 @@ def deck(root, header, netlist, levels, codes, stop, output):
         "* Sulvane calibration bench run",
         header,
         "* Trapezoidal rule and KLU: about half the CPU time of gear, group timing within 0.25 ps of it",
+        "* Keep reltol 1e-4: 2e-4 saved 17% but moved group times by up to 0.5 ps (typical, no mismatch)",
         ".option method=trap klu",
         f".include {netlist}",
         f".param avdd_level={levels[0]:g} dvdd_level={levels[1]:g}",
+        load_parameters(array_loads(Path(netlist).read_text())),
         groups,
         trim_sources(codes),
         ".control",

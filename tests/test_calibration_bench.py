@@ -115,3 +115,52 @@ def test_trim_loop_main_needs_cal_done(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(WaveformError):
         trim_loop_post.main()
+
+
+# Array capacitances handed to the slices
+def array_netlist(lines, name="sulvane_array"):
+    return f".subckt {name} outp outn vss\n" + "\n".join(lines) + "\n.ends\n"
+
+
+def all_commons(value="20f", skip=()):
+    return [f"Cw_{group} {group}_common vss {value}" for group in bench.ARRAY_GROUPS if group not in skip]
+
+
+@pytest.mark.parametrize("word, farads", [("7.26e-14", 7.26e-14), ("72.6f", 72.6e-15), ("72.6fF", 72.6e-15),
+                                          ("1.5p", 1.5e-12), ("3", 3.0)])
+def test_capacitance_reads_spice_numbers(word, farads):
+    assert bench.capacitance(word) == pytest.approx(farads, rel=1e-9)
+
+
+@pytest.mark.parametrize("word", ["", "abc", "1.2.3f", "nan(ind)"])
+def test_capacitance_refuses_garbage(word):
+    with pytest.raises(WaveformError):
+        bench.capacitance(word)
+
+
+def test_extracted_capacitors_add_up_on_both_nets():
+    # t3's common node: 30 fF to ground and 5 fF to t4's; t4's: 40 fF to ground; the coupling counts on both
+    lines = all_commons("20f", skip=("t3", "t4")) + [
+        "Cw1 t3_common vss 3e-14", "Cw2 t3_common t4_common 5e-15", "Cw3 t4_common 0 40f",
+        "+ ", "Cw4 b2_p vss 2.3e-15", "X1 t3_common t3_p t3_common vss sg13_lv_nmos w=12u l=0.13u"]
+    loads = bench.array_loads(array_netlist(lines))
+    assert loads["t3_common"] == pytest.approx(35e-15, rel=1e-9)
+    assert loads["t4_common"] == pytest.approx(45e-15, rel=1e-9)
+    assert loads["b2_p"] == pytest.approx(2.3e-15, rel=1e-9)
+    assert loads["t3_p"] == 0.0
+    assert "common_load_t3=3.5e-14" in bench.load_parameters(loads)
+    assert "gate_p_load_b2=2.3e-15" in bench.load_parameters(loads)
+
+
+def test_schematic_estimates_are_read_from_the_switch_matrix():
+    matrix = array_netlist([f"X{group} {group}_common vss cparasitic C=20f" for group in bench.ARRAY_GROUPS],
+                           "sulvane_switch_matrix")
+    loads = bench.array_loads(array_netlist(["xmatrix outp outn vss sulvane_switch_pairs"]) + matrix)
+    assert loads["m0_common"] == pytest.approx(20e-15, rel=1e-9)
+
+
+def test_a_group_without_common_capacitance_fails():
+    with pytest.raises(WaveformError, match="b1_common"):
+        bench.array_loads(array_netlist(all_commons(skip=("b1",))))
+    with pytest.raises(WaveformError, match="no sulvane_array"):
+        bench.array_loads(array_netlist(all_commons(), "other_cell"))
