@@ -14,9 +14,10 @@ Xreplica_n_termination_a avdd replica_n vss rppd w=20u l=3.58u b=0 m=1
 Xreplica_n_termination_b avdd replica_n vss rppd w=20u l=3.58u b=0 m=1
 
 * replica pad capacitance
-* 792 fF matches 860 fF on each output at mid code (pad, output tree and 19 switch drains) less
-* the replica wire and its one switch drain, so MSB0 sees the same 25 ohm time constant as a cell.
-Xreplica_p_pad replica_p vss cap_cmim w=22.93u l=22.93u m=1
-Xreplica_n_pad replica_n vss cap_cmim w=22.93u l=22.93u m=1
+* 1039 fF puts MSB0's replica step on a thermometer cell's output step at typical, with the extracted array
+* (board pad, 255 fF of output tree and the drains of 19 switches drawn as single fingers): 917 fF left the
+* output 2.1 ps late (pd bench, real cells, nominal).
+Xreplica_p_pad replica_p vss cap_cmim w=26.27u l=26.27u m=1
+Xreplica_n_pad replica_n vss cap_cmim w=26.27u l=26.27u m=1
 
 .ends sulvane_load
