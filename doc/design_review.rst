@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second
 review of the plan added three more cases (R10 to R12). The first cut was reviewed with its netlists, benches and CI
-waveforms, and the rows F1 to F6 below come from that review, with F8 from the second review of the plan. Each row gives the failing case, its severity, the
+waveforms, and the rows F1 to F6 below come from that review, with F7 to F11 from the second review of the plan. Each row gives the failing case, its severity, the
 fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
 
 .. list-table::
@@ -127,10 +127,55 @@ fix, and the test or run that covers it. A run named "not built yet" has an entr
      - ``calibration`` at three corners with five samples: ``skew_ps``, ``skew_untrimmed_ps``, ``step_max_ps``
        and ``drift_max_ps``. The spread is now 7.5 ps to 12.5 ps, still above the 4.5 ps target
        (``signoff/pending``).
+   * - F3
+     - moderate
+     - The switch driver crossed near 0.82 V while the common node sat at 0.45 V to 0.50 V, so both switches
+       were nearly off together, and the unit current pulled the common node down at every transition.
+     - The driver was resized so that its outputs cross at about 1.05 V at typical.
+     - ``dac`` at three corners prints ``common_dip_thermometer_mv`` (worst of T1 to T15 and MSB0) and
+       ``common_dip_b0_mv`` to ``common_dip_b3_mv``: the fall of each common node below both its settled levels,
+       over every transition at trim codes 0 and 15, on the extracted array. Design target 30 mV at the slow
+       corner; see the README for the run.
+   * - F4
+     - moderate
+     - The ``pd`` bench fed the detector ideal ramps, which understated the binary flip-point error.
+     - The ``pd`` bench times a real thermometer cell, the binary group and MSB0 on the array (the extracted one
+       since the array was drawn), with ``sulvane_load`` and the board load, in both polarities of one detector.
+       The ``calibration`` bench does not yet decide with these flip points.
+     - ``pd`` at nine points (``flip_thermometer_ps``, ``flip_binary_ps``); ``pd --samples 5``. The targets and
+       the detector's offset with mismatch are open (``signoff/pending``).
    * - F6
      - moderate
      - The ``calibration`` bench timed each group behind a one-stage clock branch into a load of its own, so
        neither the macro's clock tree nor the shared outputs reached the skew.
-     - The bench now builds the macro's clock tree, with each group on its own branch as in the macro. The shared
-       outputs and the extracted array are not in it yet.
-     - ``calibration`` (``skew_ps``); the rest is in ``signoff/pending``.
+     - The bench builds the macro's clock tree, with each group on its own branch as in the macro, and each
+       group's common node and switch gates carry that group's capacitance, read from the extracted array's
+       netlist (72 fF to 81 fF on a thermometer common node, 15 fF to 40 fF on a binary one). Each group still
+       drives an output load of its own.
+     - ``calibration`` (``skew_ps``); the shared outputs are in ``signoff/pending``.
+   * - F7
+     - serious
+     - A falling-edge last rank in the front end would leave the decoder and multiplexer half a cycle, about
+       -0.4 ns of setup slack at the slow Liberty corner.
+     - The decoder and multiplexer stay between rising-edge ranks; the falling-edge rank follows the last one with
+       no logic between (``rtl/sulvane_frontend.sv``), adding half a cycle of latency.
+     - ``dac`` fails unless the latency is 5 cycles; ``flow_setup`` is not built yet.
+   * - F9
+     - serious
+     - The CPU budgets sat below the measured rates; real-cell detector cases over 200-cycle windows would cost
+       about 35 CPU minutes a point.
+     - Real-cell flip points come from short runs that time both amplifiers' edges; the 200-cycle windows use
+       ideal steps. The macro's benches simulate the extracted array without its shorted dummy units.
+     - CI CPU and wall time in the README.
+   * - F10
+     - moderate
+     - The hold window of the cell data had the wrong sign at the fast Liberty corner.
+     - The flow's minimum output delay is the latest previous group clock edge plus the cell's hold time plus
+       0.1 ns.
+     - ``flow_hold``, not built yet.
+   * - F11
+     - moderate
+     - At the slow corner a cell's data input could toggle during its own switching edge.
+     - Each cell's data input has a fixed delay (``sulvane_data_delay``, 0.18 ns at typical).
+     - ``dac`` prints ``data_after_switch_ps`` and ``data_before_clock_ps`` over every cell at trim codes 0 and 15
+       (see F1).

@@ -380,3 +380,61 @@ Changing the trim code during a high phase stretched it and left a runt, which t
 no output crossing in two cycles of the margin window. The ``dac`` bench now starts the code 15 window at cycle 17,
 after the change has settled; with the final buffer the low phase is about 400 ps.
 
+
+Replica time constant set by a wire estimate
+--------------------------------------------
+
+The replica's MIM capacitors were sized against 150 fF of estimated output-tree wiring and 30 fF of replica wire.
+The extracted array has 255 fF on each output and 10 fF on each replica line, and it draws every switch as two
+single-finger devices, each with a whole drain on the output, so the outputs carry more junction capacitance than
+the two-finger schematic switch. Resized for the wiring alone (917 fF), the replica still left a thermometer cell's
+output step 2.1 ps behind MSB0's replica step, and the ``trim_loop`` search walked from code 8 down past code 6
+without finding its flip inside the run. The MIM capacitors are now 26.27 um square (1039 fF): the output step
+leads by 0.08 ps on the rising and 0.8 ps on the falling transition, and the thermometer flip point is -0.60 ps
+(``signoff sim`` of ``pd`` at ``tt_1p20V_27C``, 27 C, real cells, no mismatch).
+
+Extracted array nearly doubled the detector bench's CPU time
+------------------------------------------------------------
+
+Each real-cell case of the ``pd`` bench holds its own array, and Magic's extraction has 832 transistors where the
+nominal view had 40, 206 of them shorted dummies. Three ``pd`` points at typical took about 17 minutes of wall time in parallel on a full machine, against 6.4 to
+9.2 CPU minutes a point before.
+The macro's benches now simulate the array without the shorted dummies (``make extracted``), which moved no
+switching instant by more than 0.01 ps in a 60 ns ``dac`` run and cut a ``pd`` point to 11.8 CPU minutes (three
+points at typical, 2131 CPU seconds). That is still over the 10-minute budget; see ``signoff/pending``.
+
+Untrimmed spread, third attempt: restoring inverter split
+----------------------------------------------------------
+
+A scratch bench of 32 groups with mismatch in one block at a time (typical, 27 C, code 8) put about 2.2 ps of the
+2.5 ps of sigma per group in the delay buffer, 0.67 ps in the flip-flop and driver, 0.39 ps in the leaf and 0.38 ps
+in the tree. Within the buffer, one 2 nm length error of the restoring PMOS (M17, one device of four fingers) moved
+a group by 1.67 ps, because its trip point sits on the starved, slow ramp. Splitting M17 into eight 0.25u devices of
+the same total size cut that term to about 0.6 ps and kept ``ddb_range`` at 25.2 ps at the slow corner, -40 C. The
+untrimmed spread fell from 9.4 to 12.7 ps to 7.0 to 11.4 ps at the slow corner (``calibration``, five samples), but
+the skew after production trim rose from 2.3 to 4.4 ps to 3.2 to 4.8 ps there, 0.2 ps from its 5 ps limit, so the
+split was not taken. Longer or wider restoring and drive devices cut the spread further but took the range below
+24 ps at the slow corner, -40 C (22.6 ps with M17 at 0.2 um). More range margin (trim loads, or the starving bias)
+comes first. The target stays open in ``signoff/pending``.
+
+Detector with mismatch, second attempt
+--------------------------------------
+
+Measured in sample 1 at typical, 27 C, the offset that the polarity switch does not cancel is spread over the first
+stage's load resistors and the second to fourth pairs, 0.5 mV to 3 mV each, with a gain of only 2.3 to 7.8 in front
+of each limiting pair. With the committed detector, samples 1 and 2 both read the wrong sign (``pd --samples 2`` at
+27 C). In a trial, every stage up to the drive stage was AC-coupled (0.5 pF, 40 kohm) and the polarity switch was
+moved behind the amplifiers, to choose between two slicers. The chains then matched within 0.3 ps up to the drive
+stage, but the slicers and the inverters after them, which sit behind the switch, still left 2 ps to 7 ps between
+the input and reference chains, and every one of five samples failed. The trial also broke the binary case at
+85 C without mismatch, because the drive stage's low level reached the slicer threshold. It was not taken. A
+slicer with its threshold at mid-swing, or a differential slicer ahead of the polarity switch, is the next attempt.
+
+Trim loop bench timed out with the extracted array
+--------------------------------------------------
+
+The extracted array is most of the ``trim_loop`` deck's transistors, and the run took about 60 CPU minutes for its
+1020 ns where it took 21 with the nominal array view. With the replica matched to the extracted outputs, the search
+now starts two codes from its flip, as the bench's extra 2 fF on T1's leaf intends, and takes five decisions. The
+run hit its 60-minute limit 45 ns before the end. The limit is now 90 minutes; the CPU time is over its budget
+(``signoff/pending``).

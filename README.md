@@ -80,10 +80,11 @@ Verilog, Yosys, Python 3 with numpy and pytest, and `signoff`, the project's sig
 verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list.
 
-Set up the build and run the main job, the whole macro converting a ramp and a sine at the typical corner:
+Set up the build (netlists, the drawn array and its extraction) and run the main job, the whole macro converting a
+ramp and a sine at the typical corner:
 
 ```
-make all && signoff sim signoff/sulvane.toml dac --corner tt_1p20V_27C
+make all layout extracted && signoff sim signoff/sulvane.toml dac --corner tt_1p20V_27C
 ```
 
 Run the tests:
