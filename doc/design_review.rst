@@ -125,8 +125,8 @@ fix, and the test or run that covers it. A run named "not built yet" has an entr
        removed, and the stages on the clock edge are split into four devices, because the kit draws one length
        error for each device. The tree's leaves and branches were enlarged for sharper edges.
      - ``calibration`` at three corners with five samples: ``skew_ps``, ``skew_untrimmed_ps``, ``step_max_ps``
-       and ``drift_max_ps``. The spread is now 7.5 ps to 12.5 ps, still above the 4.5 ps target
-       (``signoff/pending``).
+       and ``drift_max_ps``. The spread is 7.4 ps to 12.7 ps in run C, still above the 4.5 ps target
+       after three attempts (``doc/failures.rst``, ``signoff/pending``).
    * - F3
      - moderate
      - The switch driver crossed near 0.82 V while the common node sat at 0.45 V to 0.50 V, so both switches
@@ -135,7 +135,8 @@ fix, and the test or run that covers it. A run named "not built yet" has an entr
      - ``dac`` at three corners prints ``common_dip_thermometer_mv`` (worst of T1 to T15 and MSB0) and
        ``common_dip_b0_mv`` to ``common_dip_b3_mv``: the fall of each common node below both its settled levels,
        over every transition at trim codes 0 and 15, on the extracted array. Design target 30 mV at the slow
-       corner; see the README for the run.
+       corner; run C gave 24.8 mV (thermometer) and 18.2 mV to 20.3 mV (binary) there, and 35.9 mV at the fast
+       corner. The binary dummies were left as they were, since the binary dips stay below the thermometer cell's.
    * - F4
      - moderate
      - The ``pd`` bench fed the detector ideal ramps, which understated the binary flip-point error.

@@ -27,40 +27,47 @@ cell (MSB0) during production calibration, so the skew can be trimmed out.
 
 ## Results
 
-The macro's figures below are on transistors, with schematic netlists (junction areas and `cap_cpara` wire estimates)
-for every block, the source and switch array included. The array is also drawn (`layout/sulvane_array.tcl`), and its
-own configuration judges the extracted array, but the macro's benches do not simulate the extracted array yet.
-Every figure comes from run B, the CI run of 2026-12-20 on a clean clone (`signoff run` on both configurations),
-except where a row names another run. Rows that are not met, or whose bench is not built yet, stand in
-`signoff/pending` with their reason.
+The macro's figures below are on transistors. The source and switch array is drawn (`layout/sulvane_array.tcl`),
+and every bench that holds it simulates its extracted netlist: Magic's capacitance-only extraction with the shorted
+dummy units left out (`make extracted`). The other blocks are schematic netlists with junction areas and
+`cap_cpara` wire estimates. The `calibration` bench times each group into a load of its own, with the group's
+common-node and switch-gate capacitance read from the extracted array. Every figure comes from run C, the CI run of
+2026-12-20 on a clean clone (`signoff run` on both configurations), except where a row names another run. Rows that
+are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
 
 | Row | Limit | Result | View | Status |
 |---|---|---|---|---|
-| `convert` 64-sample sine, bin 31 | at least 48 dBc | 52.1 (tt), 51.7 (ss), 51.8 (ff) dBc, every trim code at 8 | schematic | met |
-| `ramp` 256-code ramp | 0 reversals | 0 at every corner | schematic | met |
-| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.67 ps after the loop settled | schematic | met |
-| `power` with the detector off | at most 30 mW | 27.4 mW, every one of 30 gate-level codes right | schematic | met |
-| `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.08 to 0.29 LSB, 10 samples at each corner | schematic | met |
-| `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner | extracted | met |
+| `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.3 (tt), 51.4 (ss), 51.4 (ff) dBc, every trim code at 8 | extracted array | met |
+| `ramp` 256-code ramp | 0 reversals | 0 at every corner | extracted array | met |
+| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.88 ps after the loop settled (five decisions, done at 975 ns) | extracted array | met |
+| `power` with the detector off | at most 30 mW | 27.4 mW, every one of 30 gate-level codes right | extracted array | met |
+| `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner | extracted array | met |
+| `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner | extracted array | met |
 | array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught | layout | met |
-| `skew` residual skew after production trim | at most 5 ps | 1.16 to 1.98 ps (tt), 2.42 to 4.68 ps (ss), 1.43 to 2.04 ps (ff), 5 samples, codes kept from 27 C and 1.20 V | schematic | met |
-| `pd_lead` detector, 3 ps lead | at most 200 cycles | 1 to 44 cycles at all 9 points | schematic | met |
-| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 to 17 cycles at all 9 points | schematic | met |
+| `skew` residual skew after production trim | at most 5 ps | 1.02 to 1.93 ps (tt), 2.33 to 4.36 ps (ss), 1.21 to 2.59 ps (ff), 5 samples, codes kept from 27 C and 1.20 V | array loads from the extraction | met |
+| `pd_lead` detector, 3 ps lead | at most 200 cycles | 1 to 44 cycles at all 9 points | extracted array | met |
+| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 to 17 cycles at all 9 points | extracted array | met |
 | `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps | schematic | met |
 | `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps | schematic | met |
 | `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps | schematic | met |
 | `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | | open |
 
-The bench figures that the rows do not judge, from the same run:
+The two `inl` rows differ sample by sample because the macro's extraction leaves out the dummy units, so the seeded
+draws fall on other devices. The bench figures that the rows do not judge, from the same run:
 
 | Figure | Result |
 |---|---|
-| `dac.data_after_switch_ps`, `dac.data_before_clock_ps` over every cell at trim codes 0 and 15 | at least 411 ps and 418 ps (limits 150 ps and 300 ps), all three corners |
+| `dac.data_after_switch_ps`, `dac.data_before_clock_ps` over every cell at trim codes 0 and 15 | at least 412 ps and 418 ps (limits 150 ps and 300 ps), all three corners |
 | `dac.latency_cycles` (the bench fails on any other value) | 5 at every corner |
-| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 7.5 to 12.5 ps (design target 4.5 ps, open) |
-| `calibration.step_max_ps` with mismatch | 2.24 to 2.61 ps (design target 2.8 ps) |
-| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | -1.6 to +4.6 ps |
-| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells on the array | thermometer -0.17 to -1.15 ps, binary -1.18 to -2.35 ps (targets 1.5 ps from zero and 0.7 ps apart, open) |
+| `dac.common_dip_thermometer_mv`, largest common-node dip of T1 to T15 and MSB0 | 24.8 mV (ss), 30.3 mV (tt), 35.9 mV (ff); design target 30 mV at the slow corner |
+| `dac.common_dip_b0_mv` to `dac.common_dip_b3_mv` | 18.2 to 20.3 mV (ss), 23.1 to 25.5 mV (tt), 27.9 to 30.7 mV (ff) |
+| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 7.4 to 12.7 ps (design target 4.5 ps, open) |
+| `calibration.step_max_ps` with mismatch | 2.23 to 2.69 ps (design target 2.8 ps) |
+| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | -1.7 to +4.7 ps |
+| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells on the extracted array | thermometer -0.26 to -1.31 ps, binary -0.92 to -2.55 ps (targets 1.5 ps from zero and 0.7 ps apart, open) |
+
+The common-node dip is the fall of each cell's common node below both its settled levels, over every transition
+while all cells toggle at trim codes 0 and 15. It is largest at the fast corner.
 
 The drawn array is 130.8 um by 197.5 um (`sulvane_array.area_um2`, 25,836 um2): 271 units in a grid with a ring of
 dummy units, each 16-unit group in four quads placed point-symmetric about the centre, the switch pairs in a row
@@ -93,13 +100,15 @@ Run the tests:
 make test
 ```
 
-`.ci/run` installs what it needs, builds everything from source, draws the array, runs the tests and then
-`signoff run` on every configuration in `signoff/`. Run B took 51 minutes on 8 cores and 370 CPU minutes, with 79
-tests passed. `sulvane_array` ended `SIGNOFF PASS`. `sulvane` met every built row but ended `SIGNOFF FAIL`, because
-the planted delay-buffer fault no longer applied to the resized schematic. The patch was carried over afterwards, and
-with it applied to a clean clone `signoff sim` of `ddb` misses `ddb_monotonic` at all three corners (-11.7 to -12.9
-ps). The full CI was not run again after that change. A `dac`
-run takes 34 to 39 CPU minutes a corner, over the 30-minute target, `trim_loop` 21 and a `pd` point 6.4 to 9.2.
+`.ci/run` installs what it needs, builds everything from source, draws and extracts the array, runs the tests and
+then `signoff run` on every configuration in `signoff/`, the array's beside the macro's at low priority. Run C took
+59.8 minutes on 8 cores and 445 CPU minutes (`time` of the whole script), with 100 tests passed. `sulvane_array`
+ended `SIGNOFF PASS` and `sulvane` ended `SIGNOFF OPEN`: every built row was met, the planted delay-buffer fault was
+caught, and what failed is on the pending list. Each run had about a core to itself (the array's runs shared the
+cores at low priority for the first half hour), so its wall time stands roughly for its CPU time: a `dac` run took
+48 to 55 minutes, `trim_loop` 56 and a `pd` point 8 to 12. A `calibration` sample takes about 6 CPU minutes (378 CPU
+seconds in a `signoff sim` at typical without mismatch). `dac` and `trim_loop` are over their 30-minute budgets and
+the slower `pd` points over their 10-minute one (`signoff/pending`).
 
 ## Files
 
@@ -111,7 +120,7 @@ run takes 34 to 39 CPU minutes a corner, over the 30-minute target, `trim_loop` 
 | `benches/` | ngspice decks and the logic they co-simulate, one for each bench of the limits |
 | `sulvane/` | measurements (INL, switching times and skew, SFDR, ramp steps) and the calibration bench |
 | `layout/` | the Magic script that draws the source and switch array |
-| `scripts/` | front-end synthesis onto the kit's cells and its conversion to SPICE, the array's picture |
+| `scripts/` | front-end synthesis onto the kit's cells and its conversion to SPICE, the extraction without dummies, the array's picture |
 | `signoff/` | the macro's and the array's configurations, the locked limits and the pending list |
 | `doc/` | design review, design failures, crossed corners, the array's picture |
 | `tests/` | known-answer tests of the measurements, planted faults |
