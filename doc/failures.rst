@@ -388,8 +388,8 @@ The replica's MIM capacitors were sized against 150 fF of estimated output-tree 
 The extracted array has 255 fF on each output and 10 fF on each replica line, and it draws every switch as two
 single-finger devices, each with a whole drain on the output, so the outputs carry more junction capacitance than
 the two-finger schematic switch. Resized for the wiring alone (917 fF), the replica still left a thermometer cell's
-output step 2.1 ps behind MSB0's replica step, and the ``trim_loop`` search walked from code 8 down past code 6
-without finding its flip inside the run. The MIM capacitors are now 26.27 um square (1039 fF): the output step
+output step 2.1 ps behind MSB0's replica step, and the ``trim_loop`` search had read lag at codes 8, 7 and 6
+when that run was stopped at 633 ns, so its flip lay below code 6 and out of the run's reach. The MIM capacitors are now 26.27 um square (1039 fF): the output step
 leads by 0.08 ps on the rising and 0.8 ps on the falling transition, and the thermometer flip point is -0.60 ps
 (``signoff sim`` of ``pd`` at ``tt_1p20V_27C``, 27 C, real cells, no mismatch).
 
@@ -397,11 +397,11 @@ Extracted array nearly doubled the detector bench's CPU time
 ------------------------------------------------------------
 
 Each real-cell case of the ``pd`` bench holds its own array, and Magic's extraction has 832 transistors where the
-nominal view had 40, 206 of them shorted dummies. Three ``pd`` points at typical took about 17 minutes of wall time in parallel on a full machine, against 6.4 to
-9.2 CPU minutes a point before.
-The macro's benches now simulate the array without the shorted dummies (``make extracted``), which moved no
-switching instant by more than 0.01 ps in a 60 ns ``dac`` run and cut a ``pd`` point to 11.8 CPU minutes (three
-points at typical, 2131 CPU seconds). That is still over the 10-minute budget; see ``signoff/pending``.
+nominal view had 40, 206 of them shorted dummies. Three ``pd`` points at typical took about 17 minutes of wall time
+in parallel on a full machine, against 6.4 to 9.2 CPU minutes a point before. The macro's benches now simulate the
+array without the shorted dummies (``make extracted``). That moved the driver crossings of T1, B0, B3 and MSB0 by
+less than 0.01 ps in a 60 ns ``dac`` run, and cut a ``pd`` point to 11.8 CPU minutes (three points at typical, 2131
+CPU seconds), still over the 10-minute budget; see ``signoff/pending``.
 
 Untrimmed spread, third attempt: restoring inverter split
 ----------------------------------------------------------
