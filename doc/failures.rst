@@ -385,13 +385,14 @@ Replica time constant set by a wire estimate
 --------------------------------------------
 
 The replica's MIM capacitors were sized against 150 fF of estimated output-tree wiring and 30 fF of replica wire.
-The extracted array has 255 fF on each output and 10 fF on each replica line, and it draws every switch as two
-single-finger devices, each with a whole drain on the output, so the outputs carry more junction capacitance than
-the two-finger schematic switch. Resized for the wiring alone (917 fF), the replica still left a thermometer cell's
-output step 2.1 ps behind MSB0's replica step, and the ``trim_loop`` search had read lag at codes 8, 7 and 6
-when that run was stopped at 633 ns, so its flip lay below code 6 and out of the run's reach. The MIM capacitors are now 26.27 um square (1039 fF): the output step
-leads by 0.08 ps on the rising and 0.8 ps on the falling transition, and the thermometer flip point is -0.60 ps
-(``signoff sim`` of ``pd`` at ``tt_1p20V_27C``, 27 C, real cells, no mismatch).
+The extracted array has 255 fF on each output and 10 fF on each replica line. It also draws every switch as two
+single-finger devices, each with a whole drain on the output, which likely adds junction capacitance against the
+two-finger schematic switch (not measured apart from the wiring). Resized for the wiring alone (917 fF), the replica
+still left a thermometer cell's output step 2.1 ps behind MSB0's replica step, and the ``trim_loop`` search had read
+lag at codes 8, 7 and 6 when that run was stopped at 633 ns, so its flip lay below code 6. The MIM capacitors are
+now 26.27 um square (1039 fF): the output step leads by 0.08 ps on the rising and 0.8 ps on the falling transition,
+and the thermometer flip point is -0.60 ps (``signoff sim`` of ``pd`` at ``tt_1p20V_27C``, 27 C, real cells, no
+mismatch). In run C the search found the flip between codes 6 and 7, two codes from its start, as the bench intends.
 
 Extracted array nearly doubled the detector bench's CPU time
 ------------------------------------------------------------
