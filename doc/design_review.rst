@@ -131,7 +131,8 @@ fix, and the test or run that covers it. A run named "not built yet" has an entr
      - moderate
      - The switch driver crossed near 0.82 V while the common node sat at 0.45 V to 0.50 V, so both switches
        were nearly off together, and the unit current pulled the common node down at every transition.
-     - The driver was resized so that its outputs cross at about 1.05 V at typical.
+     - The driver was resized so that its outputs cross at about 1.05 V at typical (a scratch probe without
+       mismatch).
      - ``dac`` at three corners prints ``common_dip_thermometer_mv`` (worst of T1 to T15 and MSB0) and
        ``common_dip_b0_mv`` to ``common_dip_b3_mv``: the fall of each common node below both its settled levels,
        over every transition at trim codes 0 and 15, on the extracted array. Design target 30 mV at the slow

@@ -52,8 +52,8 @@ are not met, or whose bench is not built yet, stand in `signoff/pending` with th
 | `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps | schematic | met |
 | `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | | open |
 
-The two `inl` rows differ sample by sample because the macro's extraction leaves out the dummy units, so the seeded
-draws fall on other devices. The bench figures that the rows do not judge, from the same run:
+The two `inl` rows differ sample by sample, likely because the macro's extraction leaves out the dummy units, so
+the seeded draws fall on other devices (not checked). The bench figures that the rows do not judge, from the same run:
 
 | Figure | Result |
 |---|---|
