@@ -9,7 +9,7 @@ CALIBRATION := rtl/sulvane_calibration.sv
 STIMULI := build/vvp/dac_stimulus.vvp build/vvp/power_stimulus.vvp build/vvp/trim_loop_logic.vvp \
 	build/vvp/calibration_search.vvp
 
-.PHONY: all netlists stimuli gates layout extracted test signoff clean
+.PHONY: all netlists stimuli gates layout extracted test signoff crossed clean
 
 all: netlists stimuli gates
 
@@ -80,6 +80,27 @@ build/extracted/sulvane_array_active.spice: build/layout/sulvane_array.gds scrip
 	@signoff extract signoff/sulvane_array.toml sulvane_array > build/extracted/extract.log 2>&1 \
 		|| { cat build/extracted/extract.log; exit 1; }
 	@python3 scripts/drop_dummies.py build/extracted/sulvane_array.spice $@
+
+# Run each block's shortest bench once at the crossed corners, outside CI
+# Each run is one signoff sim on one core with its own folder; make -j sets how many run at once.
+CROSSED_CORNERS := ss_1p14V_85C ss_1p14V_m40C_bcs ff_1p14V_85C ff_1p26V_m40C ff_1p26V_85C_wcs \
+	sf_1p14V_m40C sf_1p14V_85C sf_1p26V_m40C sf_1p26V_85C fs_1p14V_m40C fs_1p14V_85C fs_1p26V_m40C fs_1p26V_85C
+CROSSED_DETECTOR := $(filter sf_% fs_%,$(CROSSED_CORNERS))
+CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,ddb inl calibration,build/crossed/$(corner)/$(bench).log)) \
+	$(foreach corner,$(CROSSED_DETECTOR),build/crossed/$(corner)/pd.log)
+
+crossed: $(CROSSED_RUNS)
+	@grep -H -E '^(row |[a-z_]+ [a-z0-9_]+ .*: )' $(CROSSED_RUNS) > build/crossed/figures.txt
+	@echo "crossed corners: figures in build/crossed/figures.txt"
+
+# Run ddb and pd at the corner's own temperature, the others as their rows ask
+build/crossed/%.log: all
+	@mkdir -p $(@D)
+	@corner=$(*D); bench=$(*F); temp=$$(echo $$corner | sed -E 's/.*_(m?[0-9]+)C.*/\1/; s/^m/-/'); \
+	at=""; case $$bench in ddb|pd) at="--at temp=$$temp" ;; esac; \
+	echo "crossed: $$bench at $$corner $$at"; \
+	signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 $$at --out build/crossed/$$corner/$$bench \
+		> $@.part 2>&1 && mv $@.part $@ || { tail -5 $@.part; exit 1; }
 
 test:
 	python3 -m pytest -v tests
