@@ -8,15 +8,14 @@ Sulvane lead-lag detector against MSB0: flip points from real cells, lead, lag a
 .include $ROOT/spice/sulvane_array_nominal.spice
 .include $ROOT/spice/sulvane_load.spice
 
-* The deck runs three times. The first two runs (windows = 0) hold the real-cell cases for 11 ns, with pd_swap low
-* and then high, the third (windows = 1) the ideal-step cases over whole 200-cycle windows. The control block
-* switches between them with alterparam and reset, which keep a mismatch sample's draws, so both polarities of a
-* real-cell case use the same detector and neither kind of run carries the other's devices.
-.param windows=0 polarity=0
+* The real-cell cases (windows = 0) run first, from the control block of benches/flip_cases.sp, then the
+* ideal-step cases over whole 200-cycle windows (windows = 1). The decks switch between them with alterparam and
+* reset, which keep a mismatch sample's draws, so both polarities of a real-cell case use the same detector and
+* neither kind of run carries the other's devices.
+.param windows=0
 
-* Cost: 6.4 to 9.2 CPU minutes a point (signoff sim of pd at the nine points, on a machine shared with other runs),
-* about a third of it in the real-cell run. With 16 ns real-cell runs and reltol 2e-4 throughout it took 11 to 12
-* at typical.
+* Cost: the real-cell cases took 2.4 CPU minutes at typical without mismatch (3.7 ns, then 9 ns from the settled
+* start).
 
 * supplies
 Vavdd avdd 0 {vdd}
@@ -24,95 +23,9 @@ Vdvdd dvdd 0 {dvdd}
 
 .if (windows == 0)
 
-* Flip points from real cells
-* A group's flip point is the skew, its output's switching time less MSB0's at the replica, at which the rising
-* edges of the two input amplifiers (in_rise and ref_rise) coincide. Each case times the group's and MSB0's
-* output crossings at the middle of their steps, and the amplifier edge that each crossing causes, so every edge
-* gives (group crossing less MSB0 crossing) less (group edge less MSB0 edge). sulvane.pd_post averages the edges
-* from 5 ns on in each polarity (pd_swap low, then high, from the same operating point, so both see the same
-* settling), then the two polarities, which stand for the two transitions. Positive means the group must be late
-* for the edges to meet.
-* Each case holds a timing group and MSB0 with their clock leaves, delay buffers at code 8, cells, the array,
-* sulvane_load, the board's 50 ohm to avdd and 300 fF per output, and its own bias and detector, with the
-* detector enabled from the operating point and its integrator held in reset.
-
-* thermometer cell T1 against MSB0, T2 to T8 on, T9 to T15 off, B at 0111
-.subckt thermometer_case clock_source data_source pd_en pd_reset pd_swap avdd dvdd vss
-iiref avdd iref dc 125.5u
-xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd vss sulvane_bias
-xclock_driver clock_root clock_source dvdd vss sg13g2_buf_8
-xclock_branch tree clock_root dvdd vss sg13g2_inv_8
-xwire_tree tree vss cparasitic C=30f
-xclock_leaf_group leaf_group tree dvdd vss sg13g2_inv_2
-xclock_leaf_m0 leaf_m0 tree dvdd vss sg13g2_inv_2
-xclock_leaf_other1 leaf_other1 tree dvdd vss sg13g2_inv_2
-xclock_leaf_other2 leaf_other2 tree dvdd vss sg13g2_inv_2
-xclock_leaf_other3 leaf_other3 tree dvdd vss sg13g2_inv_2
-xdelay_group leaf_group clock_group vss vss vss dvdd vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_m0 leaf_m0 clock_m0 vss vss vss dvdd vstarve_n vstarve_p dvdd vss sulvane_delay
-xdummy_group clock_group dvdd vss sulvane_clock_dummy
-xdummy_m0 clock_m0 dvdd vss sulvane_clock_dummy
-xbuffer_group data_group data_source dvdd vss sg13g2_buf_2
-xbuffer_m0 data_m0 data_source dvdd vss sg13g2_buf_2
-xcell_group data_group clock_group t1_p t1_n dvdd vss sulvane_cell
-xcell_m0 data_m0 clock_m0 m0_p m0_n dvdd vss sulvane_cell
-xarray outp outn replica_p replica_n
-+ t1_p t1_n vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd dvdd vss dvdd vss dvdd vss dvdd vss
-+ dvdd vss dvdd vss dvdd vss vss dvdd vss dvdd vss dvdd dvdd vss m0_p m0_n vsource vcascode vss sulvane_array
-xload outp outn replica_p replica_n avdd vss sulvane_load
-rboard_p outp avdd 50
-rboard_n outn avdd 50
-cpad_p outp vss 300f
-cpad_n outn vss 300f
-xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap lead vdetector avdd dvdd vss sulvane_detector
-clead lead vss 10f
-.ends thermometer_case
-
-* binary group's four cells on one delay buffer against MSB0, T1 to T8 on, T9 to T15 off
-.subckt binary_case clock_source data_source pd_en pd_reset pd_swap avdd dvdd vss
-iiref avdd iref dc 125.5u
-xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd vss sulvane_bias
-xclock_driver clock_root clock_source dvdd vss sg13g2_buf_8
-xclock_branch tree clock_root dvdd vss sg13g2_inv_8
-xwire_tree tree vss cparasitic C=30f
-xclock_leaf_group leaf_group tree dvdd vss sg13g2_inv_2
-xclock_leaf_m0 leaf_m0 tree dvdd vss sg13g2_inv_2
-xclock_leaf_other1 leaf_other1 tree dvdd vss sg13g2_inv_2
-xclock_leaf_other2 leaf_other2 tree dvdd vss sg13g2_inv_2
-xclock_leaf_other3 leaf_other3 tree dvdd vss sg13g2_inv_2
-xdelay_group leaf_group clock_group vss vss vss dvdd vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_m0 leaf_m0 clock_m0 vss vss vss dvdd vstarve_n vstarve_p dvdd vss sulvane_delay
-xdummy_m0 clock_m0 dvdd vss sulvane_clock_dummy
-xbuffer_b0 data_b0 data_source dvdd vss sg13g2_buf_2
-xbuffer_b1 data_b1 data_source dvdd vss sg13g2_buf_2
-xbuffer_b2 data_b2 data_source dvdd vss sg13g2_buf_2
-xbuffer_b3 data_b3 data_source dvdd vss sg13g2_buf_2
-xbuffer_m0 data_m0 data_source dvdd vss sg13g2_buf_2
-xcell_b0 data_b0 clock_group b0_p b0_n dvdd vss sulvane_cell
-xcell_b1 data_b1 clock_group b1_p b1_n dvdd vss sulvane_cell
-xcell_b2 data_b2 clock_group b2_p b2_n dvdd vss sulvane_cell
-xcell_b3 data_b3 clock_group b3_p b3_n dvdd vss sulvane_cell
-xcell_m0 data_m0 clock_m0 m0_p m0_n dvdd vss sulvane_cell
-xarray outp outn replica_p replica_n
-+ vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd vss dvdd dvdd vss dvdd vss dvdd vss dvdd vss
-+ dvdd vss dvdd vss dvdd vss b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n m0_p m0_n vsource vcascode vss sulvane_array
-xload outp outn replica_p replica_n avdd vss sulvane_load
-rboard_p outp avdd 50
-rboard_n outn avdd 50
-cpad_p outp vss 300f
-cpad_n outn vss 300f
-xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap lead vdetector avdd dvdd vss sulvane_detector
-clead lead vss 10f
-.ends binary_case
-
-* 1 GHz clock; data toggling every cycle, launched 0.65 ns after each rising edge as the falling-edge rank does
-vclock clock_source 0 pulse(0 {dvdd} 0.5n 30p 30p 0.47n 1n)
-vdata data_source 0 pulse(0 {dvdd} 1.15n 40p 40p 0.96n 2n)
-ven pd_en 0 {dvdd}
-vreset pd_reset 0 {dvdd}
-vswap pd_swap 0 {polarity * dvdd}
-xthermometer clock_source data_source pd_en pd_reset pd_swap avdd dvdd 0 thermometer_case
-xbinary clock_source data_source pd_en pd_reset pd_swap avdd dvdd 0 binary_case
+* Flip points from real cells, from the couplings' settled charge
+* The included cases run first, in both polarities, and write flip_cells.txt for sulvane.pd_post.
+.include $ROOT/benches/flip_cases.sp
 
 .else
 
@@ -143,7 +56,7 @@ Rrtlp rtlp_drive rtlp 25
 Crtlp rtlp 0 300f
 Rrtln rtln_drive rtln 25
 Crtln rtln 0 300f
-Xtl otlp otln rtlp rtln pd_en pd_reset pd_swap lead_tl vdetector avdd dvdd 0 sulvane_detector
+Xtl otlp otln rtlp rtln pd_en pd_reset pd_swap 0 lead_tl vdetector avdd dvdd 0 sulvane_detector
 Cltl lead_tl 0 10f
 
 * thermometer step, both transitions 3 ps late
@@ -159,7 +72,7 @@ Rrtgp rtgp_drive rtgp 25
 Crtgp rtgp 0 300f
 Rrtgn rtgn_drive rtgn 25
 Crtgn rtgn 0 300f
-Xtg otgp otgn rtgp rtgn pd_en pd_reset pd_swap lead_tg vdetector avdd dvdd 0 sulvane_detector
+Xtg otgp otgn rtgp rtgn pd_en pd_reset pd_swap 0 lead_tg vdetector avdd dvdd 0 sulvane_detector
 Cltg lead_tg 0 10f
 
 * binary step with its imbalance, 3 ps early
@@ -175,7 +88,7 @@ Rrblp rblp_drive rblp 25
 Crblp rblp 0 300f
 Rrbln rbln_drive rbln 25
 Crbln rbln 0 300f
-Xbl oblp obln rblp rbln pd_en pd_reset pd_swap lead_bl vdetector avdd dvdd 0 sulvane_detector
+Xbl oblp obln rblp rbln pd_en pd_reset pd_swap dvdd lead_bl vdetector avdd dvdd 0 sulvane_detector
 Clbl lead_bl 0 10f
 
 * binary step with its imbalance, 3 ps late
@@ -191,7 +104,7 @@ Rrbgp rbgp_drive rbgp 25
 Crbgp rbgp 0 300f
 Rrbgn rbgn_drive rbgn 25
 Crbgn rbgn 0 300f
-Xbg obgp obgn rbgp rbgn pd_en pd_reset pd_swap lead_bg vdetector avdd dvdd 0 sulvane_detector
+Xbg obgp obgn rbgp rbgn pd_en pd_reset pd_swap dvdd lead_bg vdetector avdd dvdd 0 sulvane_detector
 Clbg lead_bg 0 10f
 
 * thermometer step, rising transition 6 ps late, falling on time
@@ -207,35 +120,12 @@ Rrmxp rmxp_drive rmxp 25
 Crmxp rmxp 0 300f
 Rrmxn rmxn_drive rmxn 25
 Crmxn rmxn 0 300f
-Xmx omxp omxn rmxp rmxn pd_en pd_reset pd_swap lead_mx vdetector avdd dvdd 0 sulvane_detector
+Xmx omxp omxn rmxp rmxn pd_en pd_reset pd_swap 0 lead_mx vdetector avdd dvdd 0 sulvane_detector
 Clmx lead_mx 0 10f
 
 .endif
 
 .control
-* Real-cell cases in each polarity
-* Keep the 50 ps maximum step: 200 ps moved the first detector's binary flip point by 0.7 ps at the slow corner, 85 C.
-save v(xthermometer.outp) v(xthermometer.outn) v(xthermometer.replica_p) v(xthermometer.replica_n)
-+ v(xthermometer.xdetector.in_rise) v(xthermometer.xdetector.ref_rise)
-+ v(xbinary.outp) v(xbinary.outn) v(xbinary.replica_p) v(xbinary.replica_n)
-+ v(xbinary.xdetector.in_rise) v(xbinary.xdetector.ref_rise) v(dvdd)
-tran 10p 11.2n 0 50p
-wrdata pd_cells_low.txt v(xthermometer.outp)-v(xthermometer.outn) v(xthermometer.replica_p)-v(xthermometer.replica_n)
-+ v(xthermometer.xdetector.in_rise) v(xthermometer.xdetector.ref_rise)
-+ v(xbinary.outp)-v(xbinary.outn) v(xbinary.replica_p)-v(xbinary.replica_n)
-+ v(xbinary.xdetector.in_rise) v(xbinary.xdetector.ref_rise) v(dvdd)
-alterparam polarity=1
-reset
-save v(xthermometer.outp) v(xthermometer.outn) v(xthermometer.replica_p) v(xthermometer.replica_n)
-+ v(xthermometer.xdetector.in_rise) v(xthermometer.xdetector.ref_rise)
-+ v(xbinary.outp) v(xbinary.outn) v(xbinary.replica_p) v(xbinary.replica_n)
-+ v(xbinary.xdetector.in_rise) v(xbinary.xdetector.ref_rise) v(dvdd)
-tran 10p 11.2n 0 50p
-wrdata pd_cells_high.txt v(xthermometer.outp)-v(xthermometer.outn) v(xthermometer.replica_p)-v(xthermometer.replica_n)
-+ v(xthermometer.xdetector.in_rise) v(xthermometer.xdetector.ref_rise)
-+ v(xbinary.outp)-v(xbinary.outn) v(xbinary.replica_p)-v(xbinary.replica_n)
-+ v(xbinary.xdetector.in_rise) v(xbinary.xdetector.ref_rise) v(dvdd)
-
 * Ideal-step windows
 * Run them at reltol 5e-4: at typical 27 C that cut their CPU time from 6.4 to 5.1 minutes, moved the cycle counts
 * by one and the ideal-step flip points by 0.24 ps; the real-cell flip points keep 2e-4.
