@@ -439,3 +439,18 @@ The extracted array is most of the ``trim_loop`` deck's transistors, and the run
 now starts two codes from its flip, as the bench's extra 2 fF on T1's leaf intends, and takes five decisions. The
 run hit its 60-minute limit 45 ns before the end. The limit is now 90 minutes; the CPU time is over its budget
 (``signoff/pending``).
+
+Real-cell flip points timed before the input coupling settled
+-------------------------------------------------------------
+
+The ``pd`` bench timed its real-cell flip points on edges 5 ns to 11 ns after the operating point, while the
+detector's input coupling (a time constant of 6.2 ns at typical) still held part of its starting charge. In one
+41 ns scratch run of both cases from the operating point (typical, 27 C, no mismatch, the committed detector with
+``pd_binary`` left open), edges from 5 ns to 15 ns gave -0.28 ps for the thermometer cell and -1.09 ps for the
+binary group, and edges after 30 ns gave -0.57 ps and -1.77 ps. The centre of the coupled nodes' swing moved by
+3.0 mV to 3.2 mV over the early edges and by 0.06 mV after 30 ns. The unsettled edges therefore understated the
+binary group's difference from a thermometer step by 0.4 ps (-0.81 ps against -1.19 ps). The cases now sit in
+``benches/flip_cases.sp``, shared by ``pd`` and ``calibration``, and start each coupling at its settled charge. They
+give -0.573 ps and -1.752 ps from 9 ns of edges, within 0.02 ps of the settled edges of the long run, and the centre
+moves by 0.02 mV. A first cut of the settled start missed, because the operating point left some retiming latches in
+a state that changed between the two runs. Both runs now start every slave latch high.
