@@ -13,6 +13,7 @@ module calibration_search;
     logic [4:0]       cal_group;
     real              switching [GROUPS][CODES];
     real              flip [GROUPS];
+    real              flip_thermometer, flip_binary;
     int               file, status, windows;
     string            times_path, codes_path;
 
@@ -20,12 +21,12 @@ module calibration_search;
 
     always #5 cal_clk = ~cal_clk;
 
-    // Decide as the detector does: lead when the group switches before MSB0, shifted by its flip point
+    // Decide as the detector does: lead while the group's time less MSB0's is below its flip point
     always_comb begin
         pd_lead = 1'b0;
         if (cal_enable && cal_group >= 1 && cal_group <= 16)
-            pd_lead = switching[cal_group - 1][trim[cal_group - 1]] + flip[cal_group - 1]
-                      < switching[GROUPS - 1][trim[16]];
+            pd_lead = switching[cal_group - 1][trim[cal_group - 1]] - switching[GROUPS - 1][trim[16]]
+                      < flip[cal_group - 1];
     end
 
     // Count the detector windows
@@ -37,7 +38,15 @@ module calibration_search;
         if (!$value$plusargs("times=%s", times_path)) $fatal(1, "calibration_search: no +times= file");
         if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "calibration_search: no +codes= file");
         foreach (switching[group, code]) switching[group][code] = -1.0e9;
-        foreach (flip[group]) flip[group] = 0.0;
+
+        // Take the detector's flip points, thermometer for T1 to T15 and binary for B
+        if (!$value$plusargs("flip_thermometer=%f", flip_thermometer))
+            $fatal(1, "calibration_search: no +flip_thermometer= in picoseconds");
+        if (!$value$plusargs("flip_binary=%f", flip_binary))
+            $fatal(1, "calibration_search: no +flip_binary= in picoseconds");
+        foreach (flip[group]) flip[group] = group < 15 ? flip_thermometer : flip_binary;
+        flip[GROUPS - 1] = 0.0;
+
         file = $fopen(times_path, "r");
         if (file == 0) $fatal(1, "calibration_search: can't open %s", times_path);
         for (int line = 0; line < GROUPS * CODES; line++) begin
@@ -62,6 +71,8 @@ module calibration_search;
         file = $fopen(codes_path, "w");
         for (int group = 0; group < GROUPS; group++) $fwrite(file, "%0d %0d\n", group, trim[group]);
         $fclose(file);
+        $display("calibration_search: flip points %.3f ps (thermometer) and %.3f ps (binary)", flip_thermometer,
+                 flip_binary);
         $display("calibration_search: %0d windows, MSB0 at %0d, cal_error %0d", windows, trim[16], cal_error);
         $finish;
     end

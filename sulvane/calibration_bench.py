@@ -1,12 +1,14 @@
 """Calibration bench: switching times, the search, and skew after trim"""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import flip_points
 from .skew import drift_max, spread
 from .waveform import WaveformError, crossings, read_columns
 
@@ -149,11 +151,31 @@ def deck(root, header, netlist, levels, codes, stop, output):
         ""])
 
 
+def flip_deck(root, header):
+    """The detector's real-cell flip-point cases, whose own control block writes flip_cells.txt."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return "\n".join([
+        "* Sulvane calibration flip points",
+        header,
+        ".option method=gear reltol=2e-4 abstol=1e-10 klu",
+        f".include {netlist}",
+        f".include {root / 'spice' / 'sulvane_cell.spice'}",
+        f".include {root / 'spice' / 'sulvane_load.spice'}",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        (root / "benches" / "flip_cases.sp").read_text().replace("$ROOT", str(root)),
+        ".end",
+        ""])
+
+
 def simulate(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log(f"running {path.name}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{path.name} took {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} CPU seconds")
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     # A singular-matrix warning that gmin stepping recovers from is not a failure; an error or a stalled step is
     failed = re.search(r"(?im)^.*\b(error|timestep too small)\b.*$", done.stdout + done.stderr)
@@ -211,15 +233,17 @@ def static_times(time, outputs):
     return np.array([group_time(time, outputs[:, group], TOGGLE_EDGE) for group in range(GROUPS)])
 
 
-def search(root, folder, table):
-    """Run the calibration logic on the switching times and return the final codes."""
+def search(root, folder, table, flips):
+    """Run the calibration logic on the switching times and the detector's flip points in seconds, and return the
+    final codes."""
     times_path, codes_path = folder / "times.txt", folder / "codes.txt"
     with open(times_path, "w") as stream:
         for group in range(GROUPS):
             for code in range(CODES):
                 stream.write(f"{group} {code} {table[group, code] * 1e12:.4f}\n")
     program = root / "build" / "vvp" / "calibration_search.vvp"
-    done = subprocess.run(["vvp", "-n", str(program), f"+times={times_path}", f"+codes={codes_path}"],
+    arguments = [f"+flip_{name}={1e12 * value:.4f}" for name, value in flips.items()]
+    done = subprocess.run(["vvp", "-n", str(program), f"+times={times_path}", f"+codes={codes_path}"] + arguments,
                           cwd=folder, capture_output=True, text=True)
     (folder / "search.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "calibration_search:" not in done.stdout or "FATAL" in done.stdout.upper():
@@ -243,9 +267,14 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner_levels = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
 
-    # Time every group at mid-scale, then sweep every code, at the production condition
-    log(f"timing groups and sweeping codes at {PRODUCTION['temp']:g} C and {PRODUCTION['vdd']:g} V")
+    # Measure the detector's flip points with the sample's own detector, at the production condition
+    log(f"flip points, group timing and code sweep at {PRODUCTION['temp']:g} C and {PRODUCTION['vdd']:g} V")
     production = header_at(header, **PRODUCTION)
+    simulate(folder, "flip", flip_deck(root, production))
+    thermometer, binary = flip_points.report(folder / "flip_cells.txt")
+    flips = {"thermometer": thermometer, "binary": binary}
+
+    # Time every group at mid-scale, then sweep every code
     stop = SWEEP_EDGE + CODES * SWEEP_PERIODS * PERIOD
     simulate(folder, "sweep", deck(root, production, netlist, (PRODUCTION["vdd"], PRODUCTION["dvdd"]), None, stop,
                                    "sweep.txt"))
@@ -258,13 +287,16 @@ def main():
     print(f"step_max_ps = {1e12 * steps.max():.3f}")
     print(f"skew_untrimmed_ps = {1e12 * spread(table[:CONVERTING, MID_CODE]):.3f}")
 
-    # Search, then keep the codes
-    codes, error = search(root, folder, table)
+    # Search on the flip points, then keep the codes
+    codes, error = search(root, folder, table, flips)
     print(f"cal_error = {error}")
     print(f"msb0_code = {codes[MSB0]}")
     residual = table[np.arange(GROUPS), codes] - table[MSB0, codes[MSB0]]
     print(f"residual_min_ps = {1e12 * residual[:CONVERTING].min():.3f}")
     print(f"residual_max_ps = {1e12 * residual[:CONVERTING].max():.3f}")
+    beyond = residual[:CONVERTING] - np.array([thermometer] * 15 + [binary])
+    log("residual less flip point: " + " ".join(f"{NAMES[group]}={1e12 * beyond[group]:+.2f}"
+                                                 for group in range(CONVERTING)))
 
     # Measure with the kept codes at the corner's own supply and temperature
     simulate(folder, "trimmed", deck(root, header, netlist, corner_levels, codes, 5.6e-9, "trimmed.txt"))
