@@ -14,7 +14,7 @@ xclock_driver clock_root clock_source dvdd 0 sg13g2_buf_8
 
 * Build the macro's clock tree, so each group's branch and leaf mismatch reaches its time
 * Groups sit on the branches as in the macro: T1 to T4 and MSB0, T5 to T8, T9 to T12, T13 to T15 and B, with a
-* dummy leaf where a branch has four groups.
+* dummy leaf where a branch has four groups. The tracker slice below takes the dummy leaf's place on the second.
 xclock_root_first tree_a clock_root dvdd 0 sg13g2_inv_4
 xclock_root_second tree_b tree_a dvdd 0 sg13g2_inv_16
 xwire_root tree_b 0 cparasitic C=40f
@@ -26,10 +26,8 @@ xwire_branch_1 tree_c1 0 cparasitic C=30f
 xwire_branch_2 tree_c2 0 cparasitic C=30f
 xwire_branch_3 tree_c3 0 cparasitic C=30f
 xwire_branch_4 tree_c4 0 cparasitic C=30f
-xclock_leaf_d2 leaf_d2 tree_c2 dvdd 0 sg13g2_inv_4
 xclock_leaf_d3 leaf_d3 tree_c3 dvdd 0 sg13g2_inv_4
 xclock_leaf_d4 leaf_d4 tree_c4 dvdd 0 sg13g2_inv_4
-xdummy_d2 leaf_d2 0 cparasitic C=5f
 xdummy_d3 leaf_d3 0 cparasitic C=5f
 xdummy_d4 leaf_d4 0 cparasitic C=5f
 * The data toggles for two cycles, launched on the edges at 3.5 ns and 4.5 ns, then rests so the code sweep's
@@ -132,3 +130,10 @@ xgroup15 tree_c4 toggle trim15_0 trim15_1 trim15_2 trim15_3 out15_p out15_n vsou
 + gate_n_load0={gate_n_load_b0} gate_n_load1={gate_n_load_b1} gate_n_load2={gate_n_load_b2} gate_n_load3={gate_n_load_b3}
 xgroup16 tree_c1 toggle trim16_0 trim16_1 trim16_2 trim16_3 out16_p out16_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
 + common_load={common_load_m0} gate_p_load={gate_p_load_m0} gate_n_load={gate_n_load_m0}
+
+* Tracker: one more slice, held at code 8, whose clock delay in each step of the code sweep gives the drift that
+* every group shares while the biases settle after the operating point
+* Without it that drift, about 0.1 ps a nanosecond at typical, entered each code's step and so the comparison of
+* a group's code with MSB0's.
+xtracker tree_c2 toggle 0 0 0 dvdd tracker_p tracker_n vsource vcascode vstarve_n vstarve_p avdd dvdd 0 timing_slice
++ common_load={common_load_t1} gate_p_load={gate_p_load_t1} gate_n_load={gate_n_load_t1}

@@ -127,8 +127,9 @@ def load_parameters(loads):
 def deck(root, header, netlist, levels, codes, stop, output):
     groups = (root / "benches" / "calibration_groups.sp").read_text().replace("$ROOT", str(root))
     differences = " ".join(f"v(out{group}_p)-v(out{group}_n)" for group in range(GROUPS))
-    clocks = " ".join(f"v(xgroup{group}.group_clock)" for group in range(GROUPS))
+    clocks = " ".join(f"v(xgroup{group}.group_clock)" for group in range(GROUPS)) + " v(xtracker.group_clock)"
     saved = " ".join(f"v(out{group}_p) v(out{group}_n) v(xgroup{group}.group_clock)" for group in range(GROUPS))
+    saved += " v(xtracker.group_clock)"
     return "\n".join([
         "* Sulvane calibration bench run",
         header,
@@ -218,14 +219,18 @@ def sweep_times(time, outputs, clocks, level):
     """Switching time of every group at every code, in seconds.
 
     The switches are timed at mid-scale; the code sweep adds each group's own buffer delay change, read on its
-    group clock, since everything after the buffer sees the same edge whatever the code.
+    group clock, since everything after the buffer sees the same edge whatever the code. The last clock column is
+    the tracker's, held at mid-scale, and its change from step to step is taken off every group's.
     """
+    if clocks.shape[1] != GROUPS + 1:
+        raise WaveformError(f"expected {GROUPS} group clocks and the tracker's, found {clocks.shape[1]} columns")
+    edges = [SWEEP_EDGE + code * SWEEP_PERIODS * PERIOD for code in range(CODES)]
+    tracker = np.array([clock_delay(time, clocks[:, GROUPS], edge, level) for edge in edges])
     table = np.empty((GROUPS, CODES))
     for group in range(GROUPS):
         switching = group_time(time, outputs[:, group], TOGGLE_EDGE)
-        delays = [clock_delay(time, clocks[:, group], SWEEP_EDGE + code * SWEEP_PERIODS * PERIOD, level)
-                  for code in range(CODES)]
-        table[group] = switching + np.array(delays) - delays[MID_CODE]
+        delays = np.array([clock_delay(time, clocks[:, group], edge, level) for edge in edges]) - tracker
+        table[group] = switching + delays - delays[MID_CODE]
     return table
 
 
@@ -279,9 +284,9 @@ def main():
     simulate(folder, "sweep", deck(root, production, netlist, (PRODUCTION["vdd"], PRODUCTION["dvdd"]), None, stop,
                                    "sweep.txt"))
     time, outputs = read_groups(folder / "sweep.txt")
-    clock_time, clocks = read_groups(folder / "clocks_sweep.txt", columns=GROUPS)
-    table = sweep_times(time, outputs, np.column_stack([np.interp(time, clock_time, clocks[:, group])
-                                                        for group in range(GROUPS)]), PRODUCTION["dvdd"] / 2)
+    clock_time, clocks = read_groups(folder / "clocks_sweep.txt", columns=GROUPS + 1)
+    table = sweep_times(time, outputs, np.column_stack([np.interp(time, clock_time, clocks[:, column])
+                                                        for column in range(GROUPS + 1)]), PRODUCTION["dvdd"] / 2)
     steps = np.diff(table, axis=1)
     print(f"step_min_ps = {1e12 * steps.min():.3f}")
     print(f"step_max_ps = {1e12 * steps.max():.3f}")

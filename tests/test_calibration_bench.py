@@ -70,11 +70,33 @@ def test_sweep_times_add_each_buffer_step_to_the_mid_scale_timing():
     time, clock = clock_with_delays(delays)
     _, output = toggling(400e-12, 410e-12, stop=40e-9)
     outputs = np.repeat(output[:, None], bench.GROUPS, axis=1)
-    clocks = np.repeat(clock[:, None], bench.GROUPS, axis=1)
+    _, tracker = clock_with_delays(np.full(16, 200e-12 + 8 * 2.2e-12))
+    clocks = np.column_stack([np.repeat(clock[:, None], bench.GROUPS, axis=1), tracker])
     table = bench.sweep_times(time, outputs, clocks, 0.6)
     assert table[0, 8] == pytest.approx(405e-12, abs=0.3e-12)
     assert table[5, 0] == pytest.approx(405e-12 - 8 * 2.2e-12, abs=0.3e-12)
     assert np.diff(table[3]) == pytest.approx(np.full(15, 2.2e-12), abs=0.1e-12)
+
+
+def test_sweep_times_take_off_the_drift_that_the_tracker_shows():
+    # every clock, the tracker's too, drifts 0.3 ps a step; the steps must stay 2.2 ps and code 8 must not move
+    drift = 0.3e-12 * np.arange(16)
+    time, clock = clock_with_delays(200e-12 + 2.2e-12 * np.arange(16) + drift)
+    _, tracker = clock_with_delays(200e-12 + 8 * 2.2e-12 + drift)
+    _, output = toggling(400e-12, 410e-12, stop=40e-9)
+    clocks = np.column_stack([np.repeat(clock[:, None], bench.GROUPS, axis=1), tracker])
+    table = bench.sweep_times(time, np.repeat(output[:, None], bench.GROUPS, axis=1), clocks, 0.6)
+    assert np.diff(table[0]) == pytest.approx(np.full(15, 2.2e-12), abs=0.1e-12)
+    assert table[16, 8] == pytest.approx(405e-12, abs=0.3e-12)
+    assert table[16, 0] == pytest.approx(405e-12 - 8 * 2.2e-12, abs=0.3e-12)
+
+
+def test_sweep_times_without_the_tracker_fail():
+    time, clock = clock_with_delays(200e-12 + 2.2e-12 * np.arange(16))
+    _, output = toggling(400e-12, 410e-12, stop=40e-9)
+    with pytest.raises(WaveformError):
+        bench.sweep_times(time, np.repeat(output[:, None], bench.GROUPS, axis=1),
+                          np.repeat(clock[:, None], bench.GROUPS, axis=1), 0.6)
 
 
 def test_static_sources_carry_each_code():
