@@ -454,3 +454,23 @@ binary group's difference from a thermometer step by 0.4 ps (-0.81 ps against -1
 give -0.573 ps and -1.752 ps from 9 ns of edges, within 0.02 ps of the settled edges of the long run, and the centre
 moves by 0.02 mV. A first cut of the settled start missed, because the operating point left some retiming latches in
 a state that changed between the two runs. Both runs now start every slave latch high.
+
+Switching-time table drifted along the code sweep
+-------------------------------------------------
+
+At typical, where production and corner conditions are the same, the ``calibration`` bench's ``drift_max_ps`` read
+0.63 ps to 0.74 ps. The residual that the search's table predicted and the time measured with the final codes
+differed in proportion to the distance between a group's code and MSB0's, about 0.2 ps a code (samples 1 and 2 at
+``tt_1p20V_27C``). Two causes were checked in scratch runs of the timing-group deck at typical without mismatch.
+With every group toggling at code 8, every group's switching time moved by 1.8 ps between 3.5 ns and 19.5 ns after
+the operating point while the biases settled, but each group's time less MSB0's stayed within 0.02 ps. The sweep
+reads each code's clock delay one nanosecond after the previous code's, so the drift entered every step. With only
+T1 and MSB0 toggling, T1's time less MSB0's moved by 0.005 ps against all groups toggling, and B's by 0.065 ps, so
+the other groups' toggling is not the cause. The sweep now takes off, at each step, the change in the clock delay of
+a tracker slice held at code 8 (1.69 ps over the 15 steps in sample 2). Without mismatch, ``drift_max_ps`` now reads
+0.375 ps, all of it in B (two codes from MSB0), while the thermometer groups stay within 0.05 ps. B's four cells load
+their group clock more than one cell does, so the clock delay at half ``dvdd`` follows B's switching less closely.
+Timing the output at every code in place of the clock needs both transitions at each code and a quiet cycle for the
+code change, which would more than double the sweep's CPU time, so it was not taken. A first cut that timed one
+transition at each code, falling and rising in turn, read steps of 1.0 ps and 3.1 ps in turn, because the
+difference between the two transitions, taken at mid-scale before the sweep, did not hold along it.
