@@ -1,27 +1,19 @@
 * Sulvane real-cell flip-point cases
 
-* Each case holds a timing group and MSB0 with their clock leaves, delay buffers at code 8, cells, the array,
-* sulvane_load, the board's 50 ohm to avdd and 300 fF per output, and its own bias and detector. The detector is
-* enabled from the operating point and its integrator is held in reset. A group's flip point is the skew (its
-* output's switching time less MSB0's at the replica) at which the rising edges of in_rise and ref_rise coincide.
-* The includer supplies avdd, dvdd and the leaf cells, and reads flip_cells.txt.
-
-* Start every coupling capacitor at its settled charge
-* In the product the detector's couplings have held a 50% duty step for 30 ns or more when a window starts. A
-* first run of 3.7 ns from the operating point samples each coupling's differential voltage in the middle of three
-* quiet half-periods (1.6, 2.6 and 3.6 ns). With the sign of every second sample turned, the samples approach the
-* settled swing geometrically, so Aitken's extrapolation gives that swing and the ratio gives the time constant.
-* The coupling is linear, so a second run that starts the node higher by the first run's shortfall at 1.6 ns,
-* scaled back to 0 ns, is settled from there on. The cells' first clock edge leaves the operating point's state at
-* about 1 ns, and this start holds whatever that state was.
-* Keep the couplings in this list, in the .ic lines and in the control block in step with the detector's own
-* (tests/test_flip_cases.py).
-* Both runs start every cell's slave latch high, so the operating point can't leave a latch in another or a
-* metastable state, and the data's first low moves every output at about 1 ns in either run.
+* Start every coupling at its settled charge
+* In the product the couplings have carried the 50% duty step for 30 ns or more when a window starts. A first run
+* of 3.7 ns samples each coupling's differential voltage in three quiet half-periods (1.6, 2.6 and 3.6 ns), which
+* approach the settled swing geometrically. Aitken's extrapolation gives the swing and the samples' ratio the time
+* constant. The coupling is linear, so the second run starts each node offset by the first run's shortfall at
+* 1.6 ns, scaled back to 0 ns. Keep the couplings listed here, in the .ic lines and in the control block in step
+* with the detector's own (tests/test_flip_cases.py).
 .param settled=0
 .param ic_thermometer_in_gate_p=0 ic_thermometer_in_gate_n=0 ic_thermometer_ref_gate_p=0 ic_thermometer_ref_gate_n=0
 .param ic_binary_in_gate_p=0 ic_binary_in_gate_n=0 ic_binary_ref_gate_p=0 ic_binary_ref_gate_n=0
 
+* Start every slave latch high
+* Otherwise the operating point can leave a latch in another or a metastable state in each run. The data's first
+* low then moves every output at about 1 ns.
 .ic v(xthermometer.xcell_group.xlatch.slave)={dvdd} v(xthermometer.xcell_group.xlatch.slave_b)=0
 .ic v(xthermometer.xcell_m0.xlatch.slave)={dvdd} v(xthermometer.xcell_m0.xlatch.slave_b)=0
 .ic v(xbinary.xcell_b0.xlatch.slave)={dvdd} v(xbinary.xcell_b0.xlatch.slave_b)=0
@@ -40,6 +32,13 @@
 .ic v(xbinary.xdetector.ref_gate_p)={ic_binary_ref_gate_p}
 .ic v(xbinary.xdetector.ref_gate_n)={ic_binary_ref_gate_n}
 .endif
+
+* Cases
+* Each case holds a timing group and MSB0 with their clock leaves, delay buffers at code 8, cells, the array,
+* sulvane_load, the board's 50 ohm to avdd and 300 fF per output, and its own bias and detector. The detector is
+* enabled from the operating point and its integrator is held in reset. A group's flip point is the skew (its
+* output's switching time less MSB0's at the replica) at which the rising edges of in_rise and ref_rise coincide.
+* The including deck supplies avdd, dvdd and the leaf cells.
 
 * thermometer cell T1 against MSB0, T2 to T8 on, T9 to T15 off, B at 0111
 .subckt thermometer_case clock_source data_source pd_en pd_reset pd_swap pd_binary avdd dvdd vss
@@ -123,7 +122,7 @@ xthermometer clock_source data_source dvdd dvdd pd_swap 0 avdd dvdd 0 thermomete
 xbinary clock_source data_source dvdd dvdd pd_swap dvdd avdd dvdd 0 binary_case
 
 .control
-* Approach to the settled charge
+* Find each coupling's settled charge
 set couplings = ( gate )
 save v(xthermometer.xdetector.in_gate_p) v(xthermometer.xdetector.in_gate_n)
 + v(xthermometer.xdetector.ref_gate_p) v(xthermometer.xdetector.ref_gate_n)
@@ -159,7 +158,7 @@ foreach case thermometer binary
   end
 end
 
-* Both transitions from the settled start
+* Time both transitions from the settled start, for sulvane.flip_points
 * Keep the 50 ps maximum step: 200 ps moved the first detector's binary flip point by 0.7 ps at the slow corner, 85 C.
 alterparam settled = 1
 reset
