@@ -474,3 +474,31 @@ Timing the output at every code in place of the clock needs both transitions at 
 code change, which would more than double the sweep's CPU time, so it was not taken. A first cut that timed one
 transition at each code, falling and rising in turn, read steps of 1.0 ps and 3.1 ps in turn, because the
 difference between the two transitions, taken at mid-scale before the sweep, did not hold along it.
+
+Residual skew with the search at the detector's flip points
+-----------------------------------------------------------
+
+The ``calibration`` bench now decides the search at the flip points that the sample's own detector shows on real
+cells. With the committed detector (``pd_binary`` left open), ``skew_ps`` misses its 5 ps limit in mismatch sample 1
+at typical and at the slow corner and in sample 2 at the slow corner.
+
+============== ====== ===================== ================ ========= ============== ===========
+Corner         Sample flip_thermometer_ps   flip_binary_ps   skew_ps   drift_max_ps   cal_error
+============== ====== ===================== ================ ========= ============== ===========
+tt_1p20V_27C   none   -0.573                -1.752           0.769     0.375          0
+tt_1p20V_27C   1      -22.750               13.739           33.016    0.559          1
+tt_1p20V_27C   2      -3.697                -4.717           2.197     -0.196         0
+ss_1p14V_m40C  none   -0.329                -2.157           2.077     -0.625         0
+ss_1p14V_m40C  1      -21.125               13.345           29.010    2.723          1
+ss_1p14V_m40C  2      -3.474                -5.659           5.130     1.703          0
+============== ====== ===================== ================ ========= ============== ===========
+
+In sample 1 the detector's own offset puts the thermometer step's flip point 21 ps to 23 ps before MSB0 and the
+binary group's 13 ps after it, beyond the trim range, so every thermometer group ends at code 0 and the search
+asserts ``cal_error``. This is the committed detector's failure with mismatch (above). In sample 2 at the slow corner
+the search works and the skew comes from three terms. B's flip point lies 2.19 ps before the thermometer step's,
+against a budget of 0.7 ps, so B is trimmed about 2 ps early (-7.22 ps against -2.09 ps to -6.03 ps for the
+thermometer groups). The thermometer groups' residuals less their flip point spread over 1.54 ps at 27 C, within one
+step (2.64 ps at most). From 27 C and 1.20 V to the corner the groups drift by up to 1.70 ps, against 1.1 ps, from
+an untrimmed spread of 12.9 ps. B's flip-point difference is the first term to remove, with the redesigned detector's
+15/16 reference step, and the untrimmed spread the second.
