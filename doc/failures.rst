@@ -480,7 +480,7 @@ Residual skew with the search at the detector's flip points
 
 The ``calibration`` bench now decides the search at the flip points that the sample's own detector shows on real
 cells. With the committed detector (``pd_binary`` left open), ``skew_ps`` misses its 5 ps limit in mismatch sample 1
-at typical and at the slow corner and in sample 2 at the slow corner.
+at all three corners and in sample 2 at the slow corner.
 
 ============== ====== ===================== ================ ========= ============== ===========
 Corner         Sample flip_thermometer_ps   flip_binary_ps   skew_ps   drift_max_ps   cal_error
@@ -491,9 +491,12 @@ tt_1p20V_27C   2      -3.697                -4.717           2.197     -0.196   
 ss_1p14V_m40C  none   -0.329                -2.157           2.077     -0.625         0
 ss_1p14V_m40C  1      -21.125               13.345           29.010    2.723          1
 ss_1p14V_m40C  2      -3.474                -5.659           5.130     1.703          0
+ff_1p26V_85C   none   -0.570                -1.446           0.224     0.346          0
+ff_1p26V_85C   1      -26.382               13.233           31.245    0.510          1
+ff_1p26V_85C   2      -3.883                -4.390           1.916     -0.379         0
 ============== ====== ===================== ================ ========= ============== ===========
 
-In sample 1 the detector's own offset puts the thermometer step's flip point 21 ps to 23 ps before MSB0 and the
+In sample 1 the detector's own offset puts the thermometer step's flip point 21 ps to 26 ps before MSB0 and the
 binary group's 13 ps after it, beyond the trim range, so every thermometer group ends at code 0 and the search
 asserts ``cal_error``. This is the committed detector's failure with mismatch (above). In sample 2 at the slow corner
 the search works and the skew comes from three terms. B's flip point lies 2.19 ps before the thermometer step's,
