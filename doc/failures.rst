@@ -439,3 +439,69 @@ The extracted array is most of the ``trim_loop`` deck's transistors, and the run
 now starts two codes from its flip, as the bench's extra 2 fF on T1's leaf intends, and takes five decisions. The
 run hit its 60-minute limit 45 ns before the end. The limit is now 90 minutes; the CPU time is over its budget
 (``signoff/pending``).
+
+Real-cell flip points timed before the input coupling settled
+-------------------------------------------------------------
+
+The ``pd`` bench timed its real-cell flip points on edges 5 ns to 11 ns after the operating point, while the
+detector's input coupling (a time constant of 6.2 ns at typical) still held part of its starting charge. In one
+41 ns scratch run of both cases from the operating point (typical, 27 C, no mismatch, the committed detector with
+``pd_binary`` left open), edges from 5 ns to 15 ns gave -0.28 ps for the thermometer cell and -1.09 ps for the
+binary group, and edges after 30 ns gave -0.57 ps and -1.77 ps. The centre of the coupled nodes' swing moved by
+3.0 mV to 3.2 mV over the early edges and by 0.06 mV after 30 ns. The unsettled edges therefore understated the
+binary group's difference from a thermometer step by 0.4 ps (-0.81 ps against -1.19 ps). The cases now sit in
+``benches/flip_cases.sp``, shared by ``pd`` and ``calibration``, and start each coupling at its settled charge. They
+give -0.573 ps and -1.752 ps from 9 ns of edges, within 0.02 ps of the settled edges of the long run, and the centre
+moves by 0.02 mV. A first cut of the settled start missed, because the operating point left some retiming latches in
+a state that changed between the two runs. Both runs now start every slave latch high.
+
+Switching-time table drifted along the code sweep
+-------------------------------------------------
+
+At typical, where production and corner conditions are the same, the ``calibration`` bench's ``drift_max_ps`` read
+0.63 ps to 0.74 ps. The residual that the search's table predicted and the time measured with the final codes
+differed in proportion to the distance between a group's code and MSB0's, about 0.2 ps a code (samples 1 and 2 at
+``tt_1p20V_27C``). Two causes were checked in scratch runs of the timing-group deck at typical without mismatch.
+With every group toggling at code 8, every group's switching time moved by 1.8 ps between 3.5 ns and 19.5 ns after
+the operating point while the biases settled, but each group's time less MSB0's stayed within 0.02 ps. The sweep
+reads each code's clock delay one nanosecond after the previous code's, so the drift entered every step. With only
+T1 and MSB0 toggling, T1's time less MSB0's moved by 0.005 ps against all groups toggling, and B's by 0.065 ps, so
+the other groups' toggling is not the cause. The sweep now takes off, at each step, the change in the clock delay of
+a tracker slice held at code 8 (1.69 ps over the 15 steps in sample 2). Without mismatch, ``drift_max_ps`` now reads
+0.375 ps, all of it in B (two codes from MSB0), while the thermometer groups stay within 0.05 ps. B's four cells load
+their group clock more than one cell does, so the clock delay at half ``dvdd`` follows B's switching less closely.
+Timing the output at every code in place of the clock needs both transitions at each code and a quiet cycle for the
+code change, which would more than double the sweep's CPU time, so it was not taken. A first cut that timed one
+transition at each code, falling and rising in turn, read steps of 1.0 ps and 3.1 ps in turn, because the
+difference between the two transitions, taken at mid-scale before the sweep, did not hold along it.
+
+Residual skew with the search at the detector's flip points
+-----------------------------------------------------------
+
+The ``calibration`` bench now decides the search at the flip points that the sample's own detector shows on real
+cells. With the committed detector (``pd_binary`` left open), ``skew_ps`` misses its 5 ps limit in mismatch sample 1
+at all three corners and in sample 2 at the slow corner.
+
+============== ====== ===================== ================ ========= ============== ===========
+Corner         Sample flip_thermometer_ps   flip_binary_ps   skew_ps   drift_max_ps   cal_error
+============== ====== ===================== ================ ========= ============== ===========
+tt_1p20V_27C   none   -0.573                -1.752           0.769     0.375          0
+tt_1p20V_27C   1      -22.750               13.739           33.016    0.559          1
+tt_1p20V_27C   2      -3.697                -4.717           2.197     -0.196         0
+ss_1p14V_m40C  none   -0.329                -2.157           2.077     -0.625         0
+ss_1p14V_m40C  1      -21.125               13.345           29.010    2.723          1
+ss_1p14V_m40C  2      -3.474                -5.659           5.130     1.703          0
+ff_1p26V_85C   none   -0.570                -1.446           0.224     0.346          0
+ff_1p26V_85C   1      -26.382               13.233           31.245    0.510          1
+ff_1p26V_85C   2      -3.883                -4.390           1.916     -0.379         0
+============== ====== ===================== ================ ========= ============== ===========
+
+In sample 1 the detector's own offset puts the thermometer step's flip point 21 ps to 26 ps before MSB0 and the
+binary group's 13 ps after it, beyond the trim range, so every thermometer group ends at code 0 and the search
+asserts ``cal_error``. This is the committed detector's failure with mismatch (above). In sample 2 at the slow corner
+the search works and the skew comes from three terms. B's flip point lies 2.19 ps before the thermometer step's,
+against a budget of 0.7 ps, so B is trimmed about 2 ps early (-7.22 ps against -2.09 ps to -6.03 ps for the
+thermometer groups). The thermometer groups' residuals less their flip point spread over 1.54 ps at 27 C, within one
+step (2.64 ps at most). From 27 C and 1.20 V to the corner the groups drift by up to 1.70 ps, against 1.1 ps, from
+an untrimmed spread of 12.9 ps. B's flip-point difference is the first term to remove, with the redesigned detector's
+15/16 reference step, and the untrimmed spread the second.

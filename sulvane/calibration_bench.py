@@ -1,12 +1,14 @@
 """Calibration bench: switching times, the search, and skew after trim"""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import flip_points
 from .skew import drift_max, spread
 from .waveform import WaveformError, crossings, read_columns
 
@@ -125,8 +127,9 @@ def load_parameters(loads):
 def deck(root, header, netlist, levels, codes, stop, output):
     groups = (root / "benches" / "calibration_groups.sp").read_text().replace("$ROOT", str(root))
     differences = " ".join(f"v(out{group}_p)-v(out{group}_n)" for group in range(GROUPS))
-    clocks = " ".join(f"v(xgroup{group}.group_clock)" for group in range(GROUPS))
+    clocks = " ".join(f"v(xgroup{group}.group_clock)" for group in range(GROUPS)) + " v(xtracker.group_clock)"
     saved = " ".join(f"v(out{group}_p) v(out{group}_n) v(xgroup{group}.group_clock)" for group in range(GROUPS))
+    saved += " v(xtracker.group_clock)"
     return "\n".join([
         "* Sulvane calibration bench run",
         header,
@@ -149,11 +152,31 @@ def deck(root, header, netlist, levels, codes, stop, output):
         ""])
 
 
+def flip_deck(root, header):
+    """The detector's real-cell flip-point cases, whose own control block writes flip_cells.txt."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return "\n".join([
+        "* Sulvane calibration flip points",
+        header,
+        ".option method=gear reltol=2e-4 abstol=1e-10 klu",
+        f".include {netlist}",
+        f".include {root / 'spice' / 'sulvane_cell.spice'}",
+        f".include {root / 'spice' / 'sulvane_load.spice'}",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        (root / "benches" / "flip_cases.sp").read_text().replace("$ROOT", str(root)),
+        ".end",
+        ""])
+
+
 def simulate(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log(f"running {path.name}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{path.name} took {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} CPU seconds")
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     # A singular-matrix warning that gmin stepping recovers from is not a failure; an error or a stalled step is
     failed = re.search(r"(?im)^.*\b(error|timestep too small)\b.*$", done.stdout + done.stderr)
@@ -196,14 +219,18 @@ def sweep_times(time, outputs, clocks, level):
     """Switching time of every group at every code, in seconds.
 
     The switches are timed at mid-scale; the code sweep adds each group's own buffer delay change, read on its
-    group clock, since everything after the buffer sees the same edge whatever the code.
+    group clock, since everything after the buffer sees the same edge whatever the code. The last clock column is
+    the tracker's, held at mid-scale, and its change from step to step is taken off every group's.
     """
+    if clocks.shape[1] != GROUPS + 1:
+        raise WaveformError(f"expected {GROUPS} group clocks and the tracker's, found {clocks.shape[1]} columns")
+    edges = [SWEEP_EDGE + code * SWEEP_PERIODS * PERIOD for code in range(CODES)]
+    tracker = np.array([clock_delay(time, clocks[:, GROUPS], edge, level) for edge in edges])
     table = np.empty((GROUPS, CODES))
     for group in range(GROUPS):
         switching = group_time(time, outputs[:, group], TOGGLE_EDGE)
-        delays = [clock_delay(time, clocks[:, group], SWEEP_EDGE + code * SWEEP_PERIODS * PERIOD, level)
-                  for code in range(CODES)]
-        table[group] = switching + np.array(delays) - delays[MID_CODE]
+        delays = np.array([clock_delay(time, clocks[:, group], edge, level) for edge in edges]) - tracker
+        table[group] = switching + delays - delays[MID_CODE]
     return table
 
 
@@ -211,15 +238,17 @@ def static_times(time, outputs):
     return np.array([group_time(time, outputs[:, group], TOGGLE_EDGE) for group in range(GROUPS)])
 
 
-def search(root, folder, table):
-    """Run the calibration logic on the switching times and return the final codes."""
+def search(root, folder, table, flips):
+    """Run the calibration logic on the switching times and the detector's flip points in seconds, and return the
+    final codes."""
     times_path, codes_path = folder / "times.txt", folder / "codes.txt"
     with open(times_path, "w") as stream:
         for group in range(GROUPS):
             for code in range(CODES):
                 stream.write(f"{group} {code} {table[group, code] * 1e12:.4f}\n")
     program = root / "build" / "vvp" / "calibration_search.vvp"
-    done = subprocess.run(["vvp", "-n", str(program), f"+times={times_path}", f"+codes={codes_path}"],
+    arguments = [f"+flip_{name}={1e12 * value:.4f}" for name, value in flips.items()]
+    done = subprocess.run(["vvp", "-n", str(program), f"+times={times_path}", f"+codes={codes_path}"] + arguments,
                           cwd=folder, capture_output=True, text=True)
     (folder / "search.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "calibration_search:" not in done.stdout or "FATAL" in done.stdout.upper():
@@ -243,28 +272,36 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner_levels = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
 
-    # Time every group at mid-scale, then sweep every code, at the production condition
-    log(f"timing groups and sweeping codes at {PRODUCTION['temp']:g} C and {PRODUCTION['vdd']:g} V")
+    # Measure the detector's flip points with the sample's own detector, at the production condition
+    log(f"flip points, group timing and code sweep at {PRODUCTION['temp']:g} C and {PRODUCTION['vdd']:g} V")
     production = header_at(header, **PRODUCTION)
+    simulate(folder, "flip", flip_deck(root, production))
+    thermometer, binary = flip_points.report(folder / "flip_cells.txt")
+    flips = {"thermometer": thermometer, "binary": binary}
+
+    # Time every group at mid-scale, then sweep every code
     stop = SWEEP_EDGE + CODES * SWEEP_PERIODS * PERIOD
     simulate(folder, "sweep", deck(root, production, netlist, (PRODUCTION["vdd"], PRODUCTION["dvdd"]), None, stop,
                                    "sweep.txt"))
     time, outputs = read_groups(folder / "sweep.txt")
-    clock_time, clocks = read_groups(folder / "clocks_sweep.txt", columns=GROUPS)
-    table = sweep_times(time, outputs, np.column_stack([np.interp(time, clock_time, clocks[:, group])
-                                                        for group in range(GROUPS)]), PRODUCTION["dvdd"] / 2)
+    clock_time, clocks = read_groups(folder / "clocks_sweep.txt", columns=GROUPS + 1)
+    table = sweep_times(time, outputs, np.column_stack([np.interp(time, clock_time, clocks[:, column])
+                                                        for column in range(GROUPS + 1)]), PRODUCTION["dvdd"] / 2)
     steps = np.diff(table, axis=1)
     print(f"step_min_ps = {1e12 * steps.min():.3f}")
     print(f"step_max_ps = {1e12 * steps.max():.3f}")
     print(f"skew_untrimmed_ps = {1e12 * spread(table[:CONVERTING, MID_CODE]):.3f}")
 
-    # Search, then keep the codes
-    codes, error = search(root, folder, table)
+    # Search on the flip points, then keep the codes
+    codes, error = search(root, folder, table, flips)
     print(f"cal_error = {error}")
     print(f"msb0_code = {codes[MSB0]}")
     residual = table[np.arange(GROUPS), codes] - table[MSB0, codes[MSB0]]
     print(f"residual_min_ps = {1e12 * residual[:CONVERTING].min():.3f}")
     print(f"residual_max_ps = {1e12 * residual[:CONVERTING].max():.3f}")
+    beyond = residual[:CONVERTING] - np.array([thermometer] * 15 + [binary])
+    log("residual less flip point: " + " ".join(f"{NAMES[group]}={1e12 * beyond[group]:+.2f}"
+                                                 for group in range(CONVERTING)))
 
     # Measure with the kept codes at the corner's own supply and temperature
     simulate(folder, "trimmed", deck(root, header, netlist, corner_levels, codes, 5.6e-9, "trimmed.txt"))
