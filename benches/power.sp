@@ -9,15 +9,18 @@
 .include $ROOT/spice/sulvane_dac.spice
 .include $ROOT/build/gates/sulvane_frontend.spice
 
-* Supplies of the macro and front end, and of the bench's own drivers
+* Supplies of the macro and front end, and of the bench's own data drivers
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vbench bench 0 {dvdd}
 iiref avdd iref dc 125.5u
 
-* Clock through a kit buffer, 30 ps edges
+* Clock from a 50 ohm source with 30 ps edges
+* The kit buffer that drives clk sits on the measured dvdd, so the macro's clock input and the front end's clock
+* pins (41 flip-flops, and 20 inverters that clock its falling-edge rank) are counted with the rest.
 vclock clock_source 0 pulse(0 {dvdd} 0.5n 30p 30p 0.47n 1n)
-xclock_driver clk clock_source bench 0 sg13g2_buf_8
+rclock_source clock_source clock_pad 50
+xclock_driver clk clock_pad dvdd 0 sg13g2_buf_8
 
 * Codes from Icarus through kit buffers
 aclock [clk] [clock_digital] clock_bridge
