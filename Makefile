@@ -6,7 +6,8 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 FRONTEND := rtl/sulvane_frontend.sv
 CALIBRATION := rtl/sulvane_calibration.sv
-STIMULI := build/vvp/dac_stimulus.vvp build/vvp/power_stimulus.vvp build/vvp/trim_loop_logic.vvp \
+DAC_PARTS := ramp_low ramp_high sine
+STIMULI := $(patsubst %,build/vvp/dac_%.vvp,$(DAC_PARTS)) build/vvp/power_stimulus.vvp build/vvp/trim_loop_logic.vvp \
 	build/vvp/calibration_search.vvp
 
 .PHONY: all netlists stimuli gates layout extracted test signoff clean
@@ -29,10 +30,27 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # Compile the benches' logic for d_cosim
-build/vvp/dac_stimulus.vvp: benches/dac_stimulus.sv $(FRONTEND)
+# Each part of the dac bench plays its own piece of the record, after its own settling
+DAC_RAMP_LOW :=
+DAC_RAMP_HIGH := -Pdac_stimulus.TOGGLE_STOP=0 -Pdac_stimulus.COPY_STOP=0 -Pdac_stimulus.RAMP_FIRST=127 \
+	-Pdac_stimulus.HOLD_CODE=127
+DAC_SINE := -Pdac_stimulus.TOGGLE_STOP=0 -Pdac_stimulus.COPY_STOP=0 -Pdac_stimulus.SINE_START=24 \
+	-Pdac_stimulus.HOLD_CODE=128
+
+build/vvp/dac_ramp_low.vvp: benches/dac_stimulus.sv $(FRONTEND)
 	@mkdir -p build/vvp
 	@echo "compile $@"
-	@iverilog -g2012 -o $@ $^
+	@iverilog -g2012 $(DAC_RAMP_LOW) -o $@ $^
+
+build/vvp/dac_ramp_high.vvp: benches/dac_stimulus.sv $(FRONTEND)
+	@mkdir -p build/vvp
+	@echo "compile $@"
+	@iverilog -g2012 $(DAC_RAMP_HIGH) -o $@ $^
+
+build/vvp/dac_sine.vvp: benches/dac_stimulus.sv $(FRONTEND)
+	@mkdir -p build/vvp
+	@echo "compile $@"
+	@iverilog -g2012 $(DAC_SINE) -o $@ $^
 
 build/vvp/power_stimulus.vvp: benches/power_stimulus.sv
 	@mkdir -p build/vvp

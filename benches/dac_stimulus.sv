@@ -4,6 +4,9 @@ module dac_stimulus #(
     parameter int TOGGLE_START = 1,
     parameter int TOGGLE_STOP = 22,
     parameter int RAMP_START = 24,
+    parameter int RAMP_FIRST = 0,
+    parameter int HOLD_CODE = 0,
+    parameter int COPY_STOP = 28,
     parameter int SINE_START = 24 + 256,
     parameter int SINE_SAMPLES = 64,
     parameter int SINE_BIN = 31
@@ -37,11 +40,11 @@ module dac_stimulus #(
             phase = 2.0 * 3.14159265358979 * SINE_BIN * (cycle - SINE_START) / SINE_SAMPLES;
             data <= #0.05 8'($rtoi(127.5 + 127.5 * $sin(phase) + 0.5));
         end else if (cycle >= RAMP_START) begin
-            data <= #0.05 8'(cycle - RAMP_START);
+            data <= #0.05 8'(RAMP_FIRST + cycle - RAMP_START);
         end else if (cycle >= TOGGLE_START && cycle < TOGGLE_STOP) begin
             data <= #0.05 (cycle % 2) ? 8'd255 : 8'd0;
         end else begin
-            data <= #0.05 8'd0;
+            data <= #0.05 8'(HOLD_CODE);
         end
     end
 
@@ -51,8 +54,9 @@ module dac_stimulus #(
 
     // Toggle MSB0 with T1 until the ramp
     // MSB0 rests at 0 outside calibration, so the bench copies T1 into it while every cell toggles. T1 is 0 from
-    // the end of the toggling until ramp code 16, so the hand-over is seamless.
-    wire ref_data = (cycle < RAMP_START + 4) ? therm[1] : ref_cell;
+    // the end of the toggling until ramp code 16, so the hand-over at COPY_STOP is seamless. A record that does not
+    // toggle sets COPY_STOP to 0 and keeps MSB0 at rest.
+    wire ref_data = (cycle < COPY_STOP) ? therm[1] : ref_cell;
 
     // Move the cell data on each edge of the launch flip-flop
     // The deck toggles one kit flip-flop on the falling clock edge, so its edges carry the corner's own

@@ -7,34 +7,35 @@ import numpy as np
 from . import ramp, spectrum
 from .waveform import WaveformError, crossings, read_columns, resample
 
-RAMP_START = 24         # cycle of the first ramp code, as in the stimulus; the bias settles before it
-SINE_START = 24 + 256   # cycle of the first sine code
+# Every part of the record runs in its own simulation and starts its codes 24 cycles in, once the bias has settled
+# from the first clock edges. The low ramp ends on code 127 and the high ramp starts on it, so every step of the
+# ramp lies within one simulation.
+RAMP_START = 24         # cycle of each ramp part's first code
+RAMP_PARTS = (("ramp_low", 0, 128), ("ramp_high", 127, 129))   # part, first code, codes
+SINE_START = 24         # cycle of the first sine code in the sine part
 SINE_SAMPLES = 64
 SINE_BIN = 31
 LATENCY = 5             # stimulus edge to the first clk edge after the switch: front end, falling-edge rank, cell
 SETTLED = 0.45e-9       # after the switching instant, half a period before the next one
-SINE_SETTLE = 8         # cycles dropped after the ramp ends
+SINE_SETTLE = 16        # cycles of the sine dropped before the phase, latency and spectrum are taken
 OVERSAMPLING = 32
 PERIOD = 1e-9
-
-# Cell data timing
-# Each window is a range of clk cycles k, from first to last, in which every cell toggles and the group clock edges
-# k and k + 1 both come at the window's trim code, as the deck's trim sources and the stimulus set them. The window
-# at code 15 starts two cycles after the change: a code that changes while a group clock is high can stretch that
-# high phase and leave a runt low phase, which the flip-flop may miss.
-TRIM_WINDOWS = ((0, 6, 14), (15, 17, 25))   # trim code, first cycle, last cycle (excluded)
-GROUPS = [f"t{slot}" for slot in range(1, 16)] + ["b", "m0"]
-CELLS = [(f"t{slot}", f"t{slot}") for slot in range(1, 16)] + [(f"b{bit}", "b") for bit in range(4)] + [("m0", "m0")]
-DATA_AFTER_SWITCH_MIN = 150e-12
-DATA_BEFORE_CLOCK_MIN = 300e-12
-BINARY_CELLS = [f"b{bit}" for bit in range(4)]
+MAX_LATENCY = 6
 
 
-def clock_edges(time, clock, level):
+def clock_edges(time, clock, level, needed):
     edges = crossings(time, clock, level, +1)
-    if edges.size < SINE_START + LATENCY + SINE_SETTLE + SINE_SAMPLES + 1:
-        raise WaveformError(f"the clock has {edges.size} rising edges, too few for the ramp and the sine")
+    if edges.size < needed:
+        raise WaveformError(f"the clock has {edges.size} rising edges, {needed} needed")
     return edges
+
+
+def sine_edges_needed():
+    return SINE_START + SINE_SETTLE + SINE_SAMPLES + MAX_LATENCY + 1
+
+
+def ramp_edges_needed(codes):
+    return RAMP_START + codes + MAX_LATENCY + 1
 
 
 def sampling(time, output, edges):
@@ -56,7 +57,7 @@ def sampling(time, output, edges):
     codes = spectrum.sine_codes(SINE_SAMPLES, SINE_BIN)
     cycles = SINE_START + SINE_SETTLE + np.arange(SINE_SAMPLES)
     best = None
-    for latency in range(1, 7):
+    for latency in range(1, MAX_LATENCY + 1):
         levels = np.interp(edges[cycles + latency] + offset, time, output)
         fit = np.corrcoef(levels, codes[(cycles - SINE_START) % SINE_SAMPLES])[0, 1]
         if best is None or fit > best[0]:
@@ -76,9 +77,20 @@ def latency_cycles(latency, offset):
     return latency if offset < SETTLED else latency + 1
 
 
-def ramp_levels(time, output, edges, latency, offset):
-    instants = edges[RAMP_START + latency + np.arange(256)] + offset
+def ramp_levels(time, output, edges, latency, offset, codes):
+    instants = edges[RAMP_START + latency + np.arange(codes)] + offset
+    if instants[-1] > time[-1]:
+        raise WaveformError(f"the ramp's last sample at {1e9 * instants[-1]:.3f} ns lies past the record")
     return np.interp(instants, time, output)
+
+
+def ramp_figures(low, high):
+    """(reversals, full scale, seam) of a ramp played in two parts that share one code.
+
+    The seam is the shared code's level in the high part less its level in the low part.
+    """
+    reversals = ramp.reversals(low) + ramp.reversals(high)
+    return reversals, high[-1] - low[0], high[0] - low[-1]
 
 
 def sine_sfdr(time, output, edges):
@@ -86,6 +98,19 @@ def sine_sfdr(time, output, edges):
     start, stop = edges[first], edges[first + SINE_SAMPLES]
     record = resample(time, output, start, stop, SINE_SAMPLES * OVERSAMPLING)
     return spectrum.sfdr_dbc(record, SINE_BIN, first_zone_bins=SINE_SAMPLES // 2)
+
+
+# Cell data timing
+# Each window is a range of clk cycles k, from first to last, in which every cell toggles and the group clock edges
+# k and k + 1 both come at the window's trim code, as the deck's trim sources and the stimulus set them. The window
+# at code 15 starts two cycles after the change: a code that changes while a group clock is high can stretch that
+# high phase and leave a runt low phase, which the flip-flop may miss.
+TRIM_WINDOWS = ((0, 6, 14), (15, 17, 25))   # trim code, first cycle, last cycle (excluded)
+GROUPS = [f"t{slot}" for slot in range(1, 16)] + ["b", "m0"]
+CELLS = [(f"t{slot}", f"t{slot}") for slot in range(1, 16)] + [(f"b{bit}", "b") for bit in range(4)] + [("m0", "m0")]
+DATA_AFTER_SWITCH_MIN = 150e-12
+DATA_BEFORE_CLOCK_MIN = 300e-12
+BINARY_CELLS = [f"b{bit}" for bit in range(4)]
 
 
 def group_edges(edges, group_rising, first, last):
@@ -200,29 +225,46 @@ def common_figures(dips):
     return figures
 
 
+def read_part(folder, part, needed):
+    """Time, output difference and clock edges of one part of the record."""
+    print(f"dac: reading {folder}/{part}.txt and {part}_clock.txt", file=sys.stderr)
+    output = read_columns(os.path.join(folder, f"{part}.txt"), min_rows=1000)
+    clock = read_columns(os.path.join(folder, f"{part}_clock.txt"), min_rows=1000)
+    level = 0.5 * (clock[:, 1].max() + clock[:, 1].min())
+    return output[:, 0], output[:, 1], clock_edges(clock[:, 0], clock[:, 1], level, needed), level
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    print(f"dac: reading {folder}/dac.txt and clock.txt", file=sys.stderr)
-    output = read_columns(os.path.join(folder, "dac.txt"), min_rows=1000)
-    clock = read_columns(os.path.join(folder, "clock.txt"), min_rows=1000)
-    level = 0.5 * (clock[:, 1].max() + clock[:, 1].min())
-    edges = clock_edges(clock[:, 0], clock[:, 1], level)
-    sample_latency, offset = sampling(output[:, 0], output[:, 1], edges)
-    levels = ramp_levels(output[:, 0], output[:, 1], edges, sample_latency, offset)
+
+    # Take the switching phase and latency from the sine, then read both ramp parts with them
+    time, output, edges, _ = read_part(folder, "sine", sine_edges_needed())
+    sample_latency, offset = sampling(time, output, edges)
     latency = latency_cycles(sample_latency, offset)
+    sfdr = sine_sfdr(time, output, edges)
+    levels = {}
+    for part, _, codes in RAMP_PARTS:
+        part_time, part_output, part_edges, level = read_part(folder, part, ramp_edges_needed(codes))
+        levels[part] = ramp_levels(part_time, part_output, part_edges, sample_latency, offset, codes)
+        if part == "ramp_low":
+            low_edges, low_level = part_edges, level
+    reversals, full_scale, seam = ramp_figures(levels["ramp_low"], levels["ramp_high"])
+
+    # Time the cell data and the common nodes in the low ramp's toggling cycles
     print(f"dac: reading {folder}/margins.txt", file=sys.stderr)
     time, group_clocks, data, drivers = read_margins(os.path.join(folder, "margins.txt"))
-    margins = data_margins(time, group_clocks, data, drivers, edges, level)
+    margins = data_margins(time, group_clocks, data, drivers, low_edges, low_level)
     print(f"dac: reading {folder}/commons.txt", file=sys.stderr)
     common_time, commons = read_commons(os.path.join(folder, "commons.txt"), time.size)
     if not np.array_equal(common_time, time):
         raise WaveformError("commons.txt and margins.txt have different time axes")
-    dips = common_dips(time, commons, group_clocks, edges, level)
+    dips = common_dips(time, commons, group_clocks, low_edges, low_level)
     for code, (after, after_cell, before, before_cell) in margins.items():
         print(f"dac: trim code {code}: data {1e12 * after:.1f} ps after the output crossing ({after_cell}), "
               f"{1e12 * before:.1f} ps before the group clock ({before_cell})", file=sys.stderr)
     after = min(result[0] for result in margins.values())
     before = min(result[2] for result in margins.values())
+
     print(f"latency_cycles = {latency}")
     print(f"sample_offset_ns = {1e9 * offset:.3f}")
     print(f"data_after_switch_ps = {1e12 * after:.1f}")
@@ -231,9 +273,10 @@ def main():
         print(f"dac: common node of {cell} dips {1e3 * dip:.1f} mV at {1e9 * dips[cell][1]:.3f} ns"
               if dips[cell][1] is not None else f"dac: common node of {cell} never dips", file=sys.stderr)
         print(f"common_dip_{name}_mv = {1e3 * dip:.1f}")
-    print(f"ramp_reversals = {ramp.reversals(levels)}")
-    print(f"full_scale_mv = {1e3 * (levels[-1] - levels[0]):.3f}")
-    print(f"sfdr_dbc = {sine_sfdr(output[:, 0], output[:, 1], edges):.3f}")
+    print(f"ramp_reversals = {reversals}")
+    print(f"full_scale_mv = {1e3 * full_scale:.3f}")
+    print(f"ramp_seam_mv = {1e3 * seam:.3f}")
+    print(f"sfdr_dbc = {sfdr:.3f}")
     failures = []
     if latency != LATENCY:
         failures.append(f"latency {latency} cycles, designed {LATENCY}")

@@ -10,26 +10,34 @@ FIRST_EDGE = 0.52e-9
 SWITCH_DELAY = 0.4e-9
 
 
-def codes_played(total):
-    """Codes of the stimulus, by cycle: zeros, the ramp, then the sine."""
-    codes = np.zeros(total, int)
-    codes[dac_post.RAMP_START:dac_post.SINE_START] = np.arange(256)
-    cycles = np.arange(dac_post.SINE_START, total) - dac_post.SINE_START
-    codes[dac_post.SINE_START:] = spectrum.sine_codes(dac_post.SINE_SAMPLES, dac_post.SINE_BIN)[cycles % 64]
+PART_CYCLES = {"ramp_low": 160, "ramp_high": 161, "sine": 112}
+
+
+def codes_played(part, total):
+    """Codes of one part's stimulus, by cycle: a held code, then its ramp or the sine."""
+    if part == "sine":
+        codes = np.full(total, 128)
+        cycles = np.arange(dac_post.SINE_START, total) - dac_post.SINE_START
+        codes[dac_post.SINE_START:] = spectrum.sine_codes(dac_post.SINE_SAMPLES, dac_post.SINE_BIN)[cycles % 64]
+        return codes
+    first = dict((name, code) for name, code, _ in dac_post.RAMP_PARTS)[part]
+    codes = np.full(total, first)
+    codes[dac_post.RAMP_START:] = np.clip(first + np.arange(total - dac_post.RAMP_START), 0, 255)
     return codes
 
 
-def bench_waveforms(level_of_code, total=380, step=5e-12, delay=SWITCH_DELAY):
+def bench_waveforms(level_of_code, part="sine", step=5e-12, delay=SWITCH_DELAY):
     """A clock and a zero-order-hold output with the bench's latency.
 
     Each code switches the output delay after the clk edge that comes one before its latency edge.
     """
+    total = PART_CYCLES[part]
     time = np.arange(0, total * PERIOD, step)
     clock = ((time - FIRST_EDGE) % PERIOD < PERIOD / 2).astype(float) * 1.2
     clock[time < FIRST_EDGE] = 0.0
-    codes = codes_played(total)
+    codes = codes_played(part, total)
     cycle = np.floor((time - FIRST_EDGE - delay) / PERIOD).astype(int) - (dac_post.LATENCY - 1)
-    output = np.where(cycle >= 0, level_of_code(codes[np.clip(cycle, 0, total - 1)]), level_of_code(0))
+    output = np.where(cycle >= 0, level_of_code(codes[np.clip(cycle, 0, total - 1)]), level_of_code(codes[0]))
     return time, clock, output
 
 
@@ -37,56 +45,88 @@ def ideal(code):
     return 1.5625e-3 * (np.asarray(code) - 127.5)
 
 
+def sine_sampling(level_of_code, delay=SWITCH_DELAY):
+    time, clock, output = bench_waveforms(level_of_code, "sine", delay=delay)
+    edges = dac_post.clock_edges(time, clock, 0.6, dac_post.sine_edges_needed())
+    return dac_post.sampling(time, output, edges)
+
+
+def ramp_parts(level_of_code, latency, offset, delay=SWITCH_DELAY, parts=None):
+    """{part: levels} of both ramp parts, each part's level function taken from parts where given."""
+    levels = {}
+    for part, _, codes in dac_post.RAMP_PARTS:
+        time, clock, output = bench_waveforms((parts or {}).get(part, level_of_code), part, delay=delay)
+        edges = dac_post.clock_edges(time, clock, 0.6, dac_post.ramp_edges_needed(codes))
+        levels[part] = dac_post.ramp_levels(time, output, edges, latency, offset, codes)
+    return levels
+
+
 def test_ideal_dac_has_no_reversal_and_full_scale():
-    time, clock, output = bench_waveforms(ideal)
-    edges = dac_post.clock_edges(time, clock, 0.6)
-    latency, offset = dac_post.sampling(time, output, edges)
+    latency, offset = sine_sampling(ideal)
     assert (latency, dac_post.latency_cycles(latency, offset)) == (dac_post.LATENCY - 1, dac_post.LATENCY)
     assert offset == pytest.approx(SWITCH_DELAY + dac_post.SETTLED, abs=20e-12)
-    levels = dac_post.ramp_levels(time, output, edges, latency, offset)
-    assert levels[-1] - levels[0] == pytest.approx(255 * 1.5625e-3, rel=1e-6)
-    assert dac_post.ramp.reversals(levels) == 0
+    levels = ramp_parts(ideal, latency, offset)
+    assert levels["ramp_low"].size == 128 and levels["ramp_high"].size == 129
+    reversals, full_scale, seam = dac_post.ramp_figures(levels["ramp_low"], levels["ramp_high"])
+    assert reversals == 0
+    assert full_scale == pytest.approx(255 * 1.5625e-3, rel=1e-6)
+    assert seam == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("delay", [0.10e-9, 0.54e-9, 0.67e-9, 0.90e-9])
 def test_latency_holds_for_any_switching_phase(delay):
     # The sample moves into the next cycle once the switch comes later than half a period; the latency does not
-    time, clock, output = bench_waveforms(ideal, delay=delay)
-    edges = dac_post.clock_edges(time, clock, 0.6)
-    latency, offset = dac_post.sampling(time, output, edges)
+    latency, offset = sine_sampling(ideal, delay=delay)
     assert latency == (dac_post.LATENCY - 1 if delay < PERIOD - dac_post.SETTLED else dac_post.LATENCY)
     assert dac_post.latency_cycles(latency, offset) == dac_post.LATENCY
-    assert dac_post.ramp.reversals(dac_post.ramp_levels(time, output, edges, latency, offset)) == 0
+    levels = ramp_parts(ideal, latency, offset, delay=delay)
+    assert dac_post.ramp_figures(levels["ramp_low"], levels["ramp_high"])[0] == 0
 
 
 def test_a_switching_delay_past_the_next_edge_moves_the_latency():
-    time, clock, output = bench_waveforms(ideal, delay=1.02e-9)
-    edges = dac_post.clock_edges(time, clock, 0.6)
-    latency, offset = dac_post.sampling(time, output, edges)
+    latency, offset = sine_sampling(ideal, delay=1.02e-9)
     assert (latency, offset) == (dac_post.LATENCY, pytest.approx(0.02e-9 + dac_post.SETTLED, abs=20e-12))
     assert dac_post.latency_cycles(latency, offset) == dac_post.LATENCY + 1
-    assert dac_post.ramp.reversals(dac_post.ramp_levels(time, output, edges, latency, offset)) == 0
+    levels = ramp_parts(ideal, latency, offset, delay=1.02e-9)
+    assert dac_post.ramp_figures(levels["ramp_low"], levels["ramp_high"])[0] == 0
 
 
 def test_a_code_captured_a_cycle_early_is_one_cycle_short():
-    time, clock, output = bench_waveforms(ideal, delay=-0.3e-9)
-    edges = dac_post.clock_edges(time, clock, 0.6)
-    assert dac_post.latency_cycles(*dac_post.sampling(time, output, edges)) == dac_post.LATENCY - 1
+    assert dac_post.latency_cycles(*sine_sampling(ideal, delay=-0.3e-9)) == dac_post.LATENCY - 1
 
 
-def test_one_missing_code_is_one_reversal():
+@pytest.mark.parametrize("missing", [100, 127, 128, 200])
+def test_one_missing_code_is_one_reversal_in_either_part(missing):
     def faulty(code):
         code = np.asarray(code)
-        return ideal(np.where(code == 100, 99, code))
-    time, clock, output = bench_waveforms(faulty)
-    edges = dac_post.clock_edges(time, clock, 0.6)
-    latency, offset = dac_post.sampling(time, output, edges)
-    assert dac_post.ramp.reversals(dac_post.ramp_levels(time, output, edges, latency, offset)) == 1
+        return ideal(np.where(code == missing, missing - 1, code))
+    latency, offset = sine_sampling(ideal)
+    levels = ramp_parts(faulty, latency, offset)
+    assert dac_post.ramp_figures(levels["ramp_low"], levels["ramp_high"])[0] == 1
+
+
+@pytest.mark.parametrize("shift", [0.4e-3, -0.9e-3])
+def test_the_seam_is_the_high_part_less_the_low_part(shift):
+    # The high part sits shift above the low part; neither part reverses on its own, so only the seam shows it
+    latency, offset = sine_sampling(ideal)
+    levels = ramp_parts(ideal, latency, offset, parts={"ramp_high": lambda code: ideal(code) + shift})
+    reversals, full_scale, seam = dac_post.ramp_figures(levels["ramp_low"], levels["ramp_high"])
+    assert reversals == 0
+    assert seam == pytest.approx(shift, abs=1e-9)
+    assert full_scale == pytest.approx(255 * 1.5625e-3 + shift, rel=1e-6)
+
+
+def test_a_ramp_sample_past_the_record_fails():
+    time, clock, output = bench_waveforms(ideal, "ramp_high")
+    short = time < 150 * PERIOD
+    edges = dac_post.crossings(time, clock, 0.6, +1)
+    with pytest.raises(WaveformError, match="past the record"):
+        dac_post.ramp_levels(time[short], output[short], edges, 4, 0.85e-9, 129)
 
 
 def test_sfdr_of_the_ideal_record_is_the_quantisation_floor():
     time, clock, output = bench_waveforms(ideal)
-    edges = dac_post.clock_edges(time, clock, 0.6)
+    edges = dac_post.clock_edges(time, clock, 0.6, dac_post.sine_edges_needed())
     expected = spectrum.sfdr_dbc(np.repeat(ideal(spectrum.sine_codes(64, 31)), dac_post.OVERSAMPLING), 31,
                                  first_zone_bins=32)
     assert dac_post.sine_sfdr(time, output, edges) == pytest.approx(expected, abs=0.3)
@@ -94,15 +134,15 @@ def test_sfdr_of_the_ideal_record_is_the_quantisation_floor():
 
 def test_bowed_transfer_loses_sfdr():
     time, clock, output = bench_waveforms(lambda code: ideal(code) + 2e-6 * (np.asarray(code) - 127.5) ** 2)
-    edges = dac_post.clock_edges(time, clock, 0.6)
+    edges = dac_post.clock_edges(time, clock, 0.6, dac_post.sine_edges_needed())
     assert dac_post.sine_sfdr(time, output, edges) < 40
 
 
 def test_short_record_fails():
     time, clock, _ = bench_waveforms(ideal)
-    short = time < 200 * PERIOD
-    with pytest.raises(WaveformError):
-        dac_post.clock_edges(time[short], clock[short], 0.6)
+    short = time < 100 * PERIOD
+    with pytest.raises(WaveformError, match="rising edges"):
+        dac_post.clock_edges(time[short], clock[short], 0.6, dac_post.sine_edges_needed())
 
 
 # Cell data timing
@@ -222,9 +262,10 @@ def test_margins_file_round_trip_and_garbled_files(tmp_path):
 
 
 def bench_folder(folder, delay=SWITCH_DELAY, data_delays=None):
-    time, clock, output = bench_waveforms(ideal, delay=delay)
-    np.savetxt(folder / "dac.txt", np.column_stack([time, output]))
-    np.savetxt(folder / "clock.txt", np.column_stack([time, clock]))
+    for part in PART_CYCLES:
+        time, clock, output = bench_waveforms(ideal, part, delay=delay)
+        np.savetxt(folder / f"{part}.txt", np.column_stack([time, output]))
+        np.savetxt(folder / f"{part}_clock.txt", np.column_stack([time, clock]))
     write_margins(folder / "margins.txt", *margin_waveforms(data_delays)[:4])
     time, commons, _, _ = common_waveforms({"t9": 0.012, "b3": 0.027})
     table = np.column_stack([column for cell, _ in dac_post.CELLS for column in (time, commons[cell])])
@@ -237,9 +278,14 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     dac_post.main()
     printed = capsys.readouterr().out
     for figure in ("latency_cycles = 5", "data_after_switch_ps = 300.0", "data_before_clock_ps = 400.0",
-                   "ramp_reversals = 0", "sfdr_dbc = ", "common_dip_thermometer_mv = 12.0",
-                   "common_dip_b0_mv = 0.0", "common_dip_b3_mv = 27.0"):
+                   "ramp_reversals = 0", "full_scale_mv = 398.438", "ramp_seam_mv = 0.000", "sfdr_dbc = ",
+                   "common_dip_thermometer_mv = 12.0", "common_dip_b0_mv = 0.0", "common_dip_b3_mv = 27.0"):
         assert figure in printed
+    for part in PART_CYCLES:
+        bench_folder(tmp_path)
+        (tmp_path / f"{part}.txt").unlink()
+        with pytest.raises(FileNotFoundError):
+            dac_post.main()
     (tmp_path / "commons.txt").unlink()
     with pytest.raises(FileNotFoundError):
         dac_post.main()

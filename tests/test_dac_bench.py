@@ -1,0 +1,57 @@
+"""The dac bench's decks and its handling of failed simulations"""
+import os
+import stat
+
+import pytest
+
+from sulvane import dac_bench
+from sulvane.waveform import WaveformError
+
+FAKE_NGSPICE = """#!/bin/sh
+case "$2" in
+  *{failing}*) echo "{message}"; exit {code} ;;
+esac
+echo "Note: Simulation executed from .control section"
+"""
+
+
+def fake_ngspice(folder, monkeypatch, failing="none", code=0, message="Error: timestep too small"):
+    tool = folder / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(FAKE_NGSPICE.format(failing=failing, code=code, message=message))
+    (tool / "ngspice").chmod(stat.S_IRWXU)
+    monkeypatch.setenv("PATH", f"{tool}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_each_part_plays_its_own_piece_of_the_record():
+    decks = {part: dac_bench.deck(dac_bench.Path.cwd(), "* header", "cells.spice", part, stop)
+             for part, stop in dac_bench.PARTS}
+    assert "dac_ramp_low.vvp" in decks["ramp_low"] and "dac_sine.vvp" in decks["sine"]
+    assert "wrdata margins.txt" in decks["ramp_low"]
+    assert all("margins.txt" not in decks[part] for part in ("ramp_high", "sine"))
+    assert "pwl(0 0 15.25n 0 15.35n {dvdd}" in decks["ramp_low"]
+    assert "vtrim_high trim_high 0 dc {dvdd}" in decks["sine"]
+    assert "tran 20p 1.6e-07" in decks["ramp_high"]
+    for part, text in decks.items():
+        assert f"wrdata {part}.txt v(outp)-v(outn)" in text and f"wrdata {part}_clock.txt v(clk)" in text
+        assert "$ROOT" not in text and "$PART" not in text
+
+
+def test_parts_that_run_clean_report_their_time(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    usage = dac_bench.run_parts(tmp_path, {"ramp_low": "* a\n.end\n", "sine": "* b\n.end\n"})
+    assert set(usage) == {"ramp_low", "sine"}
+    assert all(cpu >= 0 and wall >= 0 for cpu, wall in usage.values())
+
+
+@pytest.mark.parametrize("code", [0, 1])
+def test_a_part_that_fails_fails_the_bench(tmp_path, monkeypatch, code):
+    fake_ngspice(tmp_path, monkeypatch, failing="sine", code=code)
+    with pytest.raises(WaveformError, match="sine: Error: timestep too small"):
+        dac_bench.run_parts(tmp_path, {"ramp_low": "* a\n.end\n", "sine": "* b\n.end\n"})
+
+
+def test_a_part_that_crashes_silently_fails_the_bench(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, failing="ramp_high", code=139, message="")
+    with pytest.raises(WaveformError, match="ramp_high: exit 139"):
+        dac_bench.run_parts(tmp_path, {"ramp_high": "* a\n.end\n", "sine": "* b\n.end\n"})
