@@ -15,10 +15,13 @@ vdvdd dvdd 0 {dvdd}
 iiref avdd iref dc 125.5u
 xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd 0 sulvane_bias
 
-* Clocks through kit buffers: 1 GHz and an unrelated 100 MHz cal_clk
+* Clocks through kit buffers: 1 GHz and an unrelated cal_clk
+* cal_clk runs at 200 MHz, twice the product's rate, so each of the logic's holds (start-up, reset, read) takes half
+* its product time. With 60-cycle windows this cut the run from about 56 to 21 to 28 CPU minutes at typical, with
+* the same five decisions. The holds must still cover the detector's start-up and its readout, which the pd bench measures.
 vclock clock_source 0 pulse(0 {dvdd} 0.5n 30p 30p 0.47n 1n)
 xclock_driver clk clock_source dvdd 0 sg13g2_buf_8
-vcal_clock cal_clock_source 0 pulse(0 {dvdd} 3.3n 100p 100p 4.9n 10n)
+vcal_clock cal_clock_source 0 pulse(0 {dvdd} 3.3n 100p 100p 2.4n 5n)
 xcal_clock_driver cal_clk cal_clock_source dvdd 0 sg13g2_buf_2
 
 * Clock branch and leaves as in the macro; three leaves are the branch's other loads
@@ -92,11 +95,18 @@ xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap pd_lead vdetector
 * Raise trtol for the A devices from 1 to 5; d_cosim alone makes ngspice drop it from its default of 7 to 1.
 * At tt that took 58 % of the iterations, read the same five decisions with the detector's sums within 0.2 mV
 * and moved the residual by 0.004 ps, though single transitions scatter by 0.15 ps against 0.03 ps at 1.
-* Stop 45 ns after cal_done (near 975 ns at tt), which leaves the post script 25 ns of toggling after its settle.
+* Stop 35 ns after cal_done, which leaves the post script 15 ns of toggling after its settle. A loop that never
+* ends runs to 1 us and fails in the post script.
 .control
 save v(outp) v(outn) v(replica_p) v(replica_n) v(cal_done)
 set xtrtol=5
-tran 50p 1020n
+stop when v(cal_done) > 0.6
+tran 50p 1000n
+let finish = time[length(time) - 1] + 35n
+delete all
+stop when time > $&finish
+resume
 wrdata trim_loop.txt v(outp)-v(outn) v(replica_p)-v(replica_n) v(cal_done)
+rusage time
 .endc
 .end

@@ -35,10 +35,11 @@ module trim_loop_logic #(
     );
 
     // Search one group with no offset removal, to keep the transistor run short
-    // Windows here are 100 clock cycles, half the product's, because the 200-cycle windows made this run about
-    // 50 CPU minutes against its 15-minute budget. The pd bench holds the detector to the 200-cycle window.
+    // Windows here are 60 clock cycles (six 200 MHz cal_clk cycles in each polarity) against the product's 200,
+    // because the transistor run must stay within its CPU budget. The pd bench holds the detector to the 200-cycle
+    // window. Start-up waits 40 ns, above the detector's 20.5 ns to 30.9 ns over the nine pd points.
     sulvane_calibration #(
-        .FIRST_GROUP(GROUP), .LAST_GROUP(GROUP), .REMOVE_OFFSET(1'b0), .HALF_WINDOW(5)
+        .FIRST_GROUP(GROUP), .LAST_GROUP(GROUP), .REMOVE_OFFSET(1'b0), .HALF_WINDOW(6), .STARTUP_CYCLES(8)
     ) calibration (
         .cal_clk, .rst_n, .start, .pd_lead, .trim, .cal_enable, .cal_group,
         .pd_en, .pd_reset, .pd_swap, .cal_done, .cal_error
