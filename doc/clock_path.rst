@@ -89,3 +89,8 @@ four cells, the one-cell groups' buffers can keep a smaller stage and the dummie
 3.6 mW and part of the 15 output stages. Any such change must keep the binary group switching within 1 ps of the
 thermometer groups at code 8 at typical (``calibration``), and must pass ``ddb`` for both buffers. It has not been
 made.
+
+One scratch run tried the extreme case at typical. With the 16 dummies removed and each one-cell group's output
+stage cut to one of its four devices, ``dvdd`` fell from 17.09 mW to 11.63 mW. The one-cell groups' clocks then
+rose 38 ps earlier against B's (scratch timing run of 16 ns at code 8, clocks timed at half the supply), so the
+stage that replaces the dummy must be sized by simulation rather than by the cell count.
