@@ -439,3 +439,40 @@ The extracted array is most of the ``trim_loop`` deck's transistors, and the run
 now starts two codes from its flip, as the bench's extra 2 fF on T1's leaf intends, and takes five decisions. The
 run hit its 60-minute limit 45 ns before the end. The limit is now 90 minutes; the CPU time is over its budget
 (``signoff/pending``).
+
+DAC bench over its 40-minute run budget
+---------------------------------------
+
+With the extracted array a ``dac`` run took 48 to 57 CPU minutes for its 365 ns record, and in CI-3 one run at the
+fast corner passed its 60-minute time-out on a loaded machine. The record ran as one simulation at about 9 CPU
+seconds per nanosecond, so no setting within the accuracy already tried could bring it under 40 minutes. The bench
+is now a command bench that runs three simulations of the whole macro side by side: the toggling windows at trim
+codes 0 and 15 with ramp codes 0 to 127, ramp codes 127 to 255, and the 64-sample sine. Each part holds its first
+code for 24 cycles, so the bias settles from the first clock edges in every part, and the sine's first 16 cycles are
+dropped. The two ramp parts share code 127, so every step of the ramp lies within one simulation, and
+``dac.ramp_seam_mv`` prints the difference of that code between them. At typical (``signoff sim`` of ``dac`` at
+``tt_1p20V_27C``) each ramp part took 19.4 CPU minutes and the sine 12.8, 51.6 in all, and the bench 20.2 minutes
+of wall time. The sine gave 51.56 dBc (51.3 dBc in run C), the ramp no reversal, the seam 0.034 mV, the latency 5
+cycles and the data margins 439 ps and 429 ps.
+
+Trim loop bench over its 35-minute budget
+-----------------------------------------
+
+With the extracted array ``trim_loop`` took about 56 to 60 CPU minutes for 1020 ns. Five decisions of 160 ns each
+(100-cycle window, 30 ns read delay, 20 ns reset) and 160 ns of start-up and reset took most of it. The bench now
+runs ``cal_clk`` at 200 MHz with the product's cycle counts, so every hold of the logic is half as long, integrates
+60 clock cycles a window (30 in each polarity), waits 40 ns for the detector's start-up, and stops 35 ns after
+``cal_done``. At typical the loop took the same five decisions as before (codes 8 and 7 lag, 6 lead, then 6 lead and
+7 lag), ended at 530 ns and left a residual of 1.86 ps (1.88 ps in run C). The same deck took 20.8 CPU minutes in
+plain ngspice and 28.1 in ``signoff sim`` of ``trim_loop`` at ``tt_1p20V_27C``, on this machine under different
+loads, so the time-out is 45 minutes. Windows of 40 cycles gave the same decisions, 1.89 ps and 16.9 CPU minutes,
+but were not taken, to keep more integration in each decision near the flip.
+
+Power bench left out the clock pins
+-----------------------------------
+
+The ``power`` bench drove ``clk`` from a kit buffer on the bench's own supply, so neither the macro's clock input nor
+the front end's clock pins (41 flip-flops and the 20 inverters that clock its falling-edge rank) reached the
+measured figure. That buffer now sits on the measured ``dvdd`` and takes the clock from a 50 ohm source. At typical
+the figure rose from 27.4 mW to 27.80 mW (``avdd`` 10.71 mW, ``dvdd`` 17.09 mW), under the 30 mW row but above the
+plan's 27 mW budget. The clock path's share by device is in ``doc/clock_path.rst``.
