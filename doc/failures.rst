@@ -453,7 +453,9 @@ dropped. The two ramp parts share code 127, so every step of the ramp lies withi
 ``dac.ramp_seam_mv`` prints the difference of that code between them. At typical (``signoff sim`` of ``dac`` at
 ``tt_1p20V_27C``) each ramp part took 19.4 CPU minutes and the sine 12.8, 51.6 in all, and the bench 20.2 minutes
 of wall time. The sine gave 51.56 dBc (51.3 dBc in run C), the ramp no reversal, the seam 0.034 mV, the latency 5
-cycles and the data margins 439 ps and 429 ps.
+cycles and the data margins 439 ps and 429 ps. At the slow corner the longest part took 16.2 CPU minutes (43.7 in
+all) and the sine gave 51.29 dBc, and at the fast corner 17.7 (47.7 in all) and 52.18 dBc, each with no reversal, a
+latency of 5 and the common-node dips of run C.
 
 Trim loop bench over its 35-minute budget
 -----------------------------------------
