@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from . import pd_window
 from .waveform import WaveformError, crossings, read_columns
 
 START = 5e-9         # first edge used; the two polarities settle alike from the operating point
@@ -93,6 +94,8 @@ def main():
     print(f"flip_binary_less_thermometer_ps = {1e12 * (binary - thermometer):.3f}")
     for case, value in means.items():
         print(f"flip_{case}_ps = {1e12 * value:.3f}")
+    for name, value in pd_window.measure(folder).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
