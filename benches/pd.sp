@@ -9,15 +9,15 @@ Sulvane lead-lag detector against MSB0: flip points from real cells, lead, lag a
 .include $ROOT/spice/sulvane_load.spice
 .include $ROOT/spice/sulvane_detector.spice
 
-* The deck runs three times. The first two runs (windows = 0) hold the real-cell cases for 11 ns, with pd_swap low
-* and then high, the third (windows = 1) the ideal-step cases over whole 200-cycle windows. The control block
-* switches between them with alterparam and reset, which keep a mismatch sample's draws, so both polarities of a
-* real-cell case use the same detector and neither kind of run carries the other's devices.
-.param windows=0 polarity=0 case=1 rising=-3p falling=-3p
+* The deck runs five times. The first two runs (windows = 0) hold the real-cell cases for 11 ns, with pd_swap low
+* and then high. The next three (windows = 1) hold the ideal-step windows of 200 cycles, first with the group 3 ps
+* early (case 1), then 3 ps late, then with only its rising transition 6 ps late (case 3, thermometer detector
+* alone). The control block switches between them with alterparam and reset, which keep a mismatch sample's draws,
+* so each detector meets every case of its own step and neither kind of run carries the other's devices.
+.param windows=0 polarity=0 case=1 rising=-3e-12 falling=-3e-12
 
-* Cost: 6.4 to 9.2 CPU minutes a point (signoff sim of pd at the nine points, on a machine shared with other runs),
-* about a third of it in the real-cell run. With 16 ns real-cell runs and reltol 2e-4 throughout it took 11 to 12
-* at typical.
+* Cost with the capacitor-coupled detector: about 11.5 CPU minutes at typical 27 C, 4.3 of them in the real-cell
+* runs and 2.7, 1.7 and 1.3 in the three windows.
 
 * supplies
 Vavdd avdd 0 {vdd}

@@ -49,13 +49,13 @@ C {lab_pin.sym} 2020 30 0 0 {name=l17 lab=reset_b}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=pd_reset}
 C {lab_pin.sym} 2020 -30 0 0 {name=l19 lab=dvdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l20 lab=dvdd}
-T {M5: drives three reset switches on 1.5 pF} 1940 50 0 0 0.2 0.2 {}
+T {M5: drives three reset switches on 2.5 pF} 1940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=M6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=l21 lab=reset_b}
 C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=pd_reset}
 C {lab_pin.sym} 2520 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 2520 0 0 0 {name=l24 lab=vss}
-T {M6: drives three reset switches on 1.5 pF} 2440 50 0 0 0.2 0.2 {}
+T {M6: drives three reset switches on 2.5 pF} 2440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M7 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 30 0 0 {name=l25 lab=swap_b}
 C {lab_pin.sym} 2980 0 0 0 {name=l26 lab=pd_swap}

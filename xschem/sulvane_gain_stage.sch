@@ -26,23 +26,23 @@ T {C2: 0.38 pF, ten times the pair gate} 440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R1 w=1u l=11u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l5 lab=gate_p}
 C {lab_pin.sym} 1000 30 0 0 {name=l6 lab=bias}
-T {R1: 15 k, 6 ns coupling blocks the stage before's offset} 940 50 0 0 0.2 0.2 {}
+T {R1: 15 k, 6 ns coupling blocks the offset of the stage before} 940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 0 0 0 {name=R2 w=1u l=11u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l7 lab=gate_n}
 C {lab_pin.sym} 1500 30 0 0 {name=l8 lab=bias}
-T {R2: 15 k, 6 ns coupling blocks the stage before's offset} 1440 50 0 0 0.2 0.2 {}
+T {R2: 15 k, 6 ns coupling blocks the offset of the stage before} 1440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M1 w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l9 lab=out_n}
 C {lab_pin.sym} 1980 0 0 0 {name=l10 lab=gate_p}
 C {lab_pin.sym} 2020 30 0 0 {name=l11 lab=source}
 C {lab_pin.sym} 2020 0 0 0 {name=l12 lab=vss}
-T {M1: fast pair, gain near 4, limits on 150 mV} 1940 50 0 0 0.2 0.2 {}
+T {M1: fast pair, gain near 3, limits from about 150 mV} 1940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=M2 w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=l13 lab=out_p}
 C {lab_pin.sym} 2480 0 0 0 {name=l14 lab=gate_n}
 C {lab_pin.sym} 2520 30 0 0 {name=l15 lab=source}
 C {lab_pin.sym} 2520 0 0 0 {name=l16 lab=vss}
-T {M2: fast pair, gain near 4, limits on 150 mV} 2440 50 0 0 0.2 0.2 {}
+T {M2: fast pair, gain near 3, limits from about 150 mV} 2440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=M3 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l17 lab=source}
 C {lab_pin.sym} 2980 0 0 0 {name=l18 lab=tail_bias}
@@ -52,11 +52,11 @@ T {M3: 40 units, 1.25 mA} 2940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3500 0 0 0 {name=R3 w=2u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 -30 0 0 {name=l21 lab=avdd}
 C {lab_pin.sym} 3500 30 0 0 {name=l22 lab=out_p}
-T {R3: 0.65 V swing when limiting} 3440 50 0 0 0.2 0.2 {}
+T {R3: 0.7 V swing when limiting, enough to switch the slicer fully} 3440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R4 w=2u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l23 lab=avdd}
 C {lab_pin.sym} 0 330 0 0 {name=l24 lab=out_n}
-T {R4: 0.65 V swing when limiting} -60 350 0 0 0.2 0.2 {}
+T {R4: 0.7 V swing when limiting, enough to switch the slicer fully} -60 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 270 0 0 {name=l25 lab=out_p}
 C {lab_pin.sym} 500 330 0 0 {name=l26 lab=vss}

@@ -52,11 +52,11 @@ T {M3: 40 units, 1.25 mA} 2940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3500 0 0 0 {name=R3 w=2u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 -30 0 0 {name=l21 lab=avdd}
 C {lab_pin.sym} 3500 30 0 0 {name=l22 lab=out_p}
-T {R3: linear load, gain near 5} 3440 50 0 0 0.2 0.2 {}
+T {R3: linear load, gain near 3.7 at 2 GHz} 3440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R4 w=2u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l23 lab=avdd}
 C {lab_pin.sym} 0 330 0 0 {name=l24 lab=out_n}
-T {R4: linear load, gain near 5} -60 350 0 0 0.2 0.2 {}
+T {R4: linear load, gain near 3.7 at 2 GHz} -60 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 270 0 0 {name=l25 lab=out_p}
 C {lab_pin.sym} 500 330 0 0 {name=l26 lab=vss}

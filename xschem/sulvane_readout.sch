@@ -18,13 +18,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=compare_a_n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sum_p}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=compare_a_s}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {M1: 8 um2 keeps its offset near 0.15 ps at 13 mV/ps} -60 50 0 0 0.2 0.2 {}
+T {M1: 8 um2, its 2 mV offset sigma is about 0.2 ps at 11 mV/ps} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=compare_a_p}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=sum_n}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=compare_a_s}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=vss}
-T {M2: 8 um2 keeps its offset near 0.15 ps at 13 mV/ps} 440 50 0 0 0.2 0.2 {}
+T {M2: 8 um2, its 2 mV offset sigma is about 0.2 ps at 11 mV/ps} 440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M3 w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=compare_a_s}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=pump_bias}
