@@ -16,8 +16,8 @@ Sulvane lead-lag detector against MSB0: flip points from real cells, lead, lag a
 * so each detector meets every case of its own step and neither kind of run carries the other's devices.
 .param windows=0 polarity=0 case=1 rising=-3e-12 falling=-3e-12
 
-* Cost with the capacitor-coupled detector: about 11.5 CPU minutes at typical 27 C, 4.3 of them in the real-cell
-* runs and 2.7, 1.7 and 1.3 in the three windows.
+* Cost with the capacitor-coupled detector: 13.6 CPU minutes at typical 27 C (signoff sim of pd, three runs at
+* once), 5.6 of them in the real-cell runs and 3.3, 3.3 and 1.5 in the three windows.
 
 * supplies
 Vavdd avdd 0 {vdd}

@@ -439,3 +439,49 @@ The extracted array is most of the ``trim_loop`` deck's transistors, and the run
 now starts two codes from its flip, as the bench's extra 2 fF on T1's leaf intends, and takes five decisions. The
 run hit its 60-minute limit 45 ns before the end. The limit is now 90 minutes; the CPU time is over its budget
 (``signoff/pending``).
+
+Detector with mismatch, third attempt: coupled stages and exchange at rail level
+--------------------------------------------------------------------------------
+
+The detector was rebuilt as the plan now describes it. Each chain has an input stage behind 1 pF MIM couplings
+(40u/0.39u pair, gain about 3.7), two 20u/0.13u stages, each behind its own 0.38 pF coupling, and a mirror-loaded
+slicer. The polarity exchange (two inversions and pass gates with their own swap buffers) sits behind each slicer, and
+a switched 76 fF shunt on the replica's gates gives it B's 15/16 step (0.935 of the group's step in a scratch run at
+typical). Without mismatch it decides every case at typical 27 C (``pd``: lead 25 cycles, lag 0, mixed 0).
+
+Three parts did not behave as planned:
+
+- The pump's overlap could not be made 20 ps to 30 ps. With one inverter of delay the pulse gates gave runts, and
+  with the edges that the exchange delivers (about 45 ps from 10% to 90%) a whole pulse needs about 90 ps. The
+  integrator caps were raised to 2.5 pF to hold the common droop near 0.4 V, which leaves 4.0 mV (B) and 4.5 mV
+  (thermometer) of integrator per picosecond over a window instead of 13.
+- Each pulse first ended on the other chain's edge through its own three-inverter delay, so the two delays' mismatch
+  went straight into the flip point. In sample 2 at typical the thermometer lead case ended at -84.6 mV (about
+  -11 ps). Both pulses now end a common delay after the later edge, through a gate whose two NMOS stacks take the
+  inputs in opposite order, so that delay cancels. This halves the sensitivity, since only the leading pulse grows.
+- The pass gates first took ``swap`` and ``swap_b`` straight from the shared lines. Their channel charge kicked the
+  other chain's gates, and a 3 ps skew read as 1.7 ps with ``pd_swap`` low and 3.3 ps with it high. Each exchange now
+  buffers the line itself.
+
+With mismatch (``signoff sim`` of ``pd`` at ``tt_1p20V_27C``, 27 C, samples 1 and 2; samples 3 to 5 were stopped
+unfinished) both detectors of both samples miss:
+
+======  ============================  ============================  =============
+Sample  Flip points, windows          Flip points, real cells       Cycles
+        (thermometer, B)              (thermometer, B)              (lead, lag)
+======  ============================  ============================  =============
+none    -0.22 ps, 0.64 ps             -1.31 ps, -2.01 ps            25, 0
+1       -4.48 ps, 3.45 ps             -11.72 ps, 1.98 ps            1000, 1000
+2       -2.72 ps, 2.95 ps             -2.76 ps, 2.24 ps             214, 224
+======  ============================  ============================  =============
+
+Widening the exchange and slicer gates four times moved sample 1's thermometer integrator by only 0.5 mV. In a
+rerun of sample 1 with its own draws (the design before that widening), the skew that reaches the pump is -0.9 ps on
+average over both polarities for a -3.0 ps input: about 1.2 ps comes from the exchange gates, 0.5 ps from the
+slicers and up to 1.3 ps from the second-order term of the gain stages' offsets, which the couplings remove only
+where a stage is linear. The two halves of a window are also not weighed alike (the half with ``pd_swap`` high moves
+the integrator 7% more, and the second half of a window 5% to 20% more, in scratch runs without mismatch), so an
+offset ahead of the exchange cancels only in part. Start-up is 100.6 ns at typical, because the shared coupling bias
+recovers slowly from the stages' first kick, so it no longer fits the bench's 40.5 ns hold and only just the logic's
+100 ns wait. The next attempt is the exchange of whole chains (``pd_chop``) that the plan names, with a pump whose
+halves are weighed alike and a coupling bias of its own for each stage.
