@@ -463,8 +463,10 @@ Three parts did not behave as planned:
   other chain's gates, and a 3 ps skew read as 1.7 ps with ``pd_swap`` low and 3.3 ps with it high. Each exchange now
   buffers the line itself.
 
-With mismatch (``signoff sim`` of ``pd`` at ``tt_1p20V_27C``, 27 C, samples 1 and 2; samples 3 to 5 were stopped
-unfinished) both detectors of both samples miss:
+Without mismatch it also decides at the slow and fast corners at -40 C and 85 C (``signoff sim`` of ``pd``): lead 25,
+31, 19 and 19 cycles, lag and mixed 0, windows' flip points -0.17 ps to -0.33 ps (thermometer) and 0.57 ps to 0.65 ps
+(B), start-up 56 ns to 135 ns. With mismatch at typical 27 C (samples 1 and 2 from ``signoff sim``, samples 3 and 4
+from the same runs' decks, sample 5 not finished) at least one detector misses in every sample:
 
 ======  ============================  ============================  =============
 Sample  Flip points, windows          Flip points, real cells       Cycles
@@ -473,6 +475,8 @@ Sample  Flip points, windows          Flip points, real cells       Cycles
 none    -0.22 ps, 0.64 ps             -1.31 ps, -2.01 ps            25, 0
 1       -4.48 ps, 3.45 ps             -11.72 ps, 1.98 ps            1000, 1000
 2       -2.72 ps, 2.95 ps             -2.76 ps, 2.24 ps             214, 224
+3       0.97 ps, 5.29 ps              -8.34 ps, -6.35 ps            59, 1000
+4       -2.29 ps, -8.63 ps            10.39 ps, 2.78 ps             1000, 0
 ======  ============================  ============================  =============
 
 Widening the exchange and slicer gates four times moved sample 1's thermometer integrator by only 0.5 mV. In a
@@ -481,7 +485,7 @@ average over both polarities for a -3.0 ps input: about 1.2 ps comes from the ex
 slicers and up to 1.3 ps from the second-order term of the gain stages' offsets, which the couplings remove only
 where a stage is linear. The two halves of a window are also not weighed alike (the half with ``pd_swap`` high moves
 the integrator 7% more, and the second half of a window 5% to 20% more, in scratch runs without mismatch), so an
-offset ahead of the exchange cancels only in part. Start-up is 100.6 ns at typical, because the shared coupling bias
-recovers slowly from the stages' first kick, so it no longer fits the bench's 40.5 ns hold and only just the logic's
-100 ns wait. The next attempt is the exchange of whole chains (``pd_chop``) that the plan names, with a pump whose
+offset ahead of the exchange cancels only in part. Start-up is 100.6 ns at typical and up to 135 ns at the fast corner, -40 C, because the shared
+coupling bias recovers slowly from the stages' first kick, so it no longer fits the bench's 40.5 ns hold nor the
+logic's 100 ns wait. The next attempt is the exchange of whole chains (``pd_chop``) that the plan names, with a pump whose
 halves are weighed alike and a coupling bias of its own for each stage.
