@@ -479,13 +479,13 @@ none    -0.22 ps, 0.64 ps             -1.31 ps, -2.01 ps            25, 0
 4       -2.29 ps, -8.63 ps            10.39 ps, 2.78 ps             1000, 0
 ======  ============================  ============================  =============
 
-Widening the exchange and slicer gates four times moved sample 1's thermometer integrator by only 0.5 mV. In a
-rerun of sample 1 with its own draws (the design before that widening), the skew that reaches the pump is -0.9 ps on
+Widening the exchange and slicer gates four times moved sample 1's thermometer integrator by only 0.5 mV. In a rerun
+of sample 1 with its own draws (the design before that widening), the skew that reaches the pump is -0.9 ps on
 average over both polarities for a -3.0 ps input: about 1.2 ps comes from the exchange gates, 0.5 ps from the
 slicers and up to 1.3 ps from the second-order term of the gain stages' offsets, which the couplings remove only
 where a stage is linear. The two halves of a window are also not weighed alike (the half with ``pd_swap`` high moves
 the integrator 7% more, and the second half of a window 5% to 20% more, in scratch runs without mismatch), so an
-offset ahead of the exchange cancels only in part. Start-up is 100.6 ns at typical and up to 135 ns at the fast corner, -40 C, because the shared
-coupling bias recovers slowly from the stages' first kick, so it no longer fits the bench's 40.5 ns hold nor the
-logic's 100 ns wait. The next attempt is the exchange of whole chains (``pd_chop``) that the plan names, with a pump whose
-halves are weighed alike and a coupling bias of its own for each stage.
+offset ahead of the exchange cancels only in part. Start-up is 100.6 ns at typical and up to 135 ns at the fast
+corner, -40 C, because the shared coupling bias recovers slowly from the stages' first kick, so it no longer fits
+the bench's 40.5 ns hold nor the logic's 100 ns wait. The next attempt is the exchange of whole chains (``pd_chop``)
+that the plan names, with a pump whose halves are weighed alike and a coupling bias of its own for each stage.
