@@ -465,8 +465,8 @@ Three parts did not behave as planned:
 
 Without mismatch it also decides at the slow and fast corners at -40 C and 85 C (``signoff sim`` of ``pd``): lead 25,
 31, 19 and 19 cycles, lag and mixed 0, windows' flip points -0.17 ps to -0.33 ps (thermometer) and 0.57 ps to 0.65 ps
-(B), start-up 56 ns to 135 ns. With mismatch at typical 27 C (samples 1 and 2 from ``signoff sim``, samples 3 and 4
-from the same runs' decks, sample 5 not finished) at least one detector misses in every sample:
+(B), start-up 56 ns to 135 ns. With mismatch at typical 27 C (samples 1 and 2 from ``signoff sim``, samples 3 to 5
+from the same run's decks rerun with ngspice) at least one detector misses in every sample:
 
 ======  ============================  ============================  =============
 Sample  Flip points, windows          Flip points, real cells       Cycles
@@ -477,6 +477,7 @@ none    -0.22 ps, 0.64 ps             -1.31 ps, -2.01 ps            25, 0
 2       -2.72 ps, 2.95 ps             -2.76 ps, 2.24 ps             214, 224
 3       0.97 ps, 5.29 ps              -8.34 ps, -6.35 ps            59, 1000
 4       -2.29 ps, -8.63 ps            10.39 ps, 2.78 ps             1000, 0
+5       1.61 ps, -3.47 ps             -3.98 ps, -8.09 ps            1000, 61
 ======  ============================  ============================  =============
 
 Widening the exchange and slicer gates four times moved sample 1's thermometer integrator by only 0.5 mV. In a rerun
