@@ -9,7 +9,7 @@ module calibration_search;
     logic             start = 1'b0;
     logic             pd_lead;
     logic [16:0][3:0] trim;
-    logic             cal_enable, pd_en, pd_reset, pd_swap, cal_done, cal_error;
+    logic             cal_enable, pd_en, pd_reset, pd_swap, pd_binary, cal_done, cal_error;
     logic [4:0]       cal_group;
     real              switching [GROUPS][CODES];
     real              flip [GROUPS];

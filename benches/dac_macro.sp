@@ -65,7 +65,7 @@ xdac avdd dvdd 0 clk
 + trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
 + trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
 + trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
-+ 0 dvdd 0 pd_lead sulvane_dac
++ 0 dvdd 0 0 pd_lead sulvane_dac
 
 * Board side: 50 ohm to avdd and pad capacitance on each output
 rboard_p outp avdd 50

@@ -10,6 +10,10 @@
 .param settled=0
 .param ic_thermometer_in_gate_p=0 ic_thermometer_in_gate_n=0 ic_thermometer_ref_gate_p=0 ic_thermometer_ref_gate_n=0
 .param ic_binary_in_gate_p=0 ic_binary_in_gate_n=0 ic_binary_ref_gate_p=0 ic_binary_ref_gate_n=0
+.param ic_thermometer_in_couple1_p=0 ic_thermometer_in_couple1_n=0 ic_thermometer_ref_couple1_p=0 ic_thermometer_ref_couple1_n=0
+.param ic_thermometer_in_couple2_p=0 ic_thermometer_in_couple2_n=0 ic_thermometer_ref_couple2_p=0 ic_thermometer_ref_couple2_n=0
+.param ic_binary_in_couple1_p=0 ic_binary_in_couple1_n=0 ic_binary_ref_couple1_p=0 ic_binary_ref_couple1_n=0
+.param ic_binary_in_couple2_p=0 ic_binary_in_couple2_n=0 ic_binary_ref_couple2_p=0 ic_binary_ref_couple2_n=0
 
 * Start every slave latch high
 * Otherwise the operating point can leave a latch in another or a metastable state in each run. The data's first
@@ -31,6 +35,22 @@
 .ic v(xbinary.xdetector.in_gate_n)={ic_binary_in_gate_n}
 .ic v(xbinary.xdetector.ref_gate_p)={ic_binary_ref_gate_p}
 .ic v(xbinary.xdetector.ref_gate_n)={ic_binary_ref_gate_n}
+.ic v(xthermometer.xdetector.in_couple1_p)={ic_thermometer_in_couple1_p}
+.ic v(xthermometer.xdetector.in_couple1_n)={ic_thermometer_in_couple1_n}
+.ic v(xthermometer.xdetector.ref_couple1_p)={ic_thermometer_ref_couple1_p}
+.ic v(xthermometer.xdetector.ref_couple1_n)={ic_thermometer_ref_couple1_n}
+.ic v(xthermometer.xdetector.in_couple2_p)={ic_thermometer_in_couple2_p}
+.ic v(xthermometer.xdetector.in_couple2_n)={ic_thermometer_in_couple2_n}
+.ic v(xthermometer.xdetector.ref_couple2_p)={ic_thermometer_ref_couple2_p}
+.ic v(xthermometer.xdetector.ref_couple2_n)={ic_thermometer_ref_couple2_n}
+.ic v(xbinary.xdetector.in_couple1_p)={ic_binary_in_couple1_p}
+.ic v(xbinary.xdetector.in_couple1_n)={ic_binary_in_couple1_n}
+.ic v(xbinary.xdetector.ref_couple1_p)={ic_binary_ref_couple1_p}
+.ic v(xbinary.xdetector.ref_couple1_n)={ic_binary_ref_couple1_n}
+.ic v(xbinary.xdetector.in_couple2_p)={ic_binary_in_couple2_p}
+.ic v(xbinary.xdetector.in_couple2_n)={ic_binary_in_couple2_n}
+.ic v(xbinary.xdetector.ref_couple2_p)={ic_binary_ref_couple2_p}
+.ic v(xbinary.xdetector.ref_couple2_n)={ic_binary_ref_couple2_n}
 .endif
 
 * Cases
@@ -123,11 +143,15 @@ xbinary clock_source data_source dvdd dvdd pd_swap dvdd avdd dvdd 0 binary_case
 
 .control
 * Find each coupling's settled charge
-set couplings = ( gate )
+set couplings = ( gate couple1 couple2 )
 save v(xthermometer.xdetector.in_gate_p) v(xthermometer.xdetector.in_gate_n)
 + v(xthermometer.xdetector.ref_gate_p) v(xthermometer.xdetector.ref_gate_n)
 + v(xbinary.xdetector.in_gate_p) v(xbinary.xdetector.in_gate_n)
 + v(xbinary.xdetector.ref_gate_p) v(xbinary.xdetector.ref_gate_n)
++ v(xthermometer.xdetector.in_couple1_p) v(xthermometer.xdetector.in_couple1_n) v(xthermometer.xdetector.ref_couple1_p) v(xthermometer.xdetector.ref_couple1_n)
++ v(xthermometer.xdetector.in_couple2_p) v(xthermometer.xdetector.in_couple2_n) v(xthermometer.xdetector.ref_couple2_p) v(xthermometer.xdetector.ref_couple2_n)
++ v(xbinary.xdetector.in_couple1_p) v(xbinary.xdetector.in_couple1_n) v(xbinary.xdetector.ref_couple1_p) v(xbinary.xdetector.ref_couple1_n)
++ v(xbinary.xdetector.in_couple2_p) v(xbinary.xdetector.in_couple2_n) v(xbinary.xdetector.ref_couple2_p) v(xbinary.xdetector.ref_couple2_n)
 tran 10p 3.7n 0 50p
 foreach case thermometer binary
   foreach chain in ref

@@ -52,7 +52,7 @@ xdac avdd dvdd 0 clk
 + 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd
 + 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd 0 0 0 dvdd
 + 0 0 0 dvdd
-+ 0 dvdd 0 pd_lead sulvane_dac
++ 0 dvdd 0 0 pd_lead sulvane_dac
 
 * Board side: 50 ohm to avdd and pad capacitance on each output
 rboard_p outp avdd 50

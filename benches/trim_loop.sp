@@ -8,6 +8,7 @@
 .include $ROOT/spice/sulvane_cell.spice
 .include $ROOT/spice/sulvane_array_nominal.spice
 .include $ROOT/spice/sulvane_load.spice
+.include $ROOT/spice/sulvane_detector.spice
 
 * Supplies and reference current
 vavdd avdd 0 {vdd}
@@ -89,8 +90,9 @@ rboard_n outn avdd 50
 cpad_p outp 0 300f
 cpad_n outn 0 300f
 
-* Detector
-xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap pd_lead vdetector avdd dvdd 0 sulvane_detector
+* Detector, with its reference at the full step for a thermometer cell
+rbinary pd_binary 0 1k
+xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap pd_binary pd_lead vdetector avdd dvdd 0 sulvane_detector
 
 * Raise trtol for the A devices from 1 to 5; d_cosim alone makes ngspice drop it from its default of 7 to 1.
 * At tt that took 58 % of the iterations, read the same five decisions with the detector's sums within 0.2 mV

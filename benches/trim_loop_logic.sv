@@ -37,12 +37,13 @@ module trim_loop_logic #(
     // Search one group with no offset removal, to keep the transistor run short
     // Windows here are 60 clock cycles (six 200 MHz cal_clk cycles in each polarity) against the product's 200,
     // because the transistor run must stay within its CPU budget. The pd bench holds the detector to the 200-cycle
-    // window. Start-up waits 40 ns, above the detector's 20.5 ns to 30.9 ns over the nine pd points.
+    // window. Start-up waits 110 ns, above the detector's 100.6 ns at typical (pd, startup_ns). The deck ties
+    // pd_binary low, since this bench trims a thermometer cell.
     sulvane_calibration #(
-        .FIRST_GROUP(GROUP), .LAST_GROUP(GROUP), .REMOVE_OFFSET(1'b0), .HALF_WINDOW(6), .STARTUP_CYCLES(8)
+        .FIRST_GROUP(GROUP), .LAST_GROUP(GROUP), .REMOVE_OFFSET(1'b0), .HALF_WINDOW(6), .STARTUP_CYCLES(22)
     ) calibration (
         .cal_clk, .rst_n, .start, .pd_lead, .trim, .cal_enable, .cal_group,
-        .pd_en, .pd_reset, .pd_swap, .cal_done, .cal_error
+        .pd_en, .pd_reset, .pd_swap, .pd_binary(), .cal_done, .cal_error
     );
 
     // Move the cell data on each edge of the launch flip-flop

@@ -1,7 +1,7 @@
 // Sulvane calibration search
 `timescale 1ns/1ps
 module sulvane_calibration #(
-    parameter int STARTUP_CYCLES = 10,  // detector start-up after pd_en, cal_clk cycles
+    parameter int STARTUP_CYCLES = 16,  // detector start-up after pd_en, cal_clk cycles
     parameter int RESET_CYCLES   = 6,   // coupling settles while pd_reset is held after a group change
     parameter int CODE_RESET_CYCLES = 2, // integrator reset after a code step
     parameter int HALF_WINDOW    = 10,  // 100 clk cycles in each polarity
@@ -22,6 +22,7 @@ module sulvane_calibration #(
     output logic            pd_en,
     output logic            pd_reset,
     output logic            pd_swap,
+    output logic            pd_binary,
     output logic            cal_done,
     output logic            cal_error
 );
@@ -63,6 +64,10 @@ module sulvane_calibration #(
     end
     wire [3:0] offset_move = (lowest > 4'd2) ? lowest - 4'd2 : 4'd0;
     wire [3:0] current = trim[group - 1];
+
+    // Scale the detector's reference to B's step while B is measured
+    // cal_group changes only while the detector is held in reset, so this decode never moves during a window.
+    assign pd_binary = cal_enable && cal_group == 5'd16;
 
     // Run the search
     always_ff @(posedge cal_clk or negedge rst_n)

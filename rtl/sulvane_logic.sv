@@ -14,6 +14,7 @@ module sulvane_logic (
     output logic             pd_en,
     output logic             pd_reset,
     output logic             pd_swap,
+    output logic             pd_binary,
     output logic             cal_done,
     output logic             cal_error
 );
@@ -26,6 +27,6 @@ module sulvane_logic (
 
     sulvane_calibration calibration (
         .cal_clk, .rst_n, .start(cal_start), .pd_lead, .trim, .cal_enable, .cal_group,
-        .pd_en, .pd_reset, .pd_swap, .cal_done, .cal_error
+        .pd_en, .pd_reset, .pd_swap, .pd_binary, .cal_done, .cal_error
     );
 endmodule

@@ -4,6 +4,7 @@
 * mismatch is drawn.
 .include sulvane_cell.spice
 .include sulvane_load.spice
+.include sulvane_detector.spice
 
 .subckt sulvane_dac avdd dvdd vss clk
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
@@ -17,7 +18,7 @@
 + trim_t13_0 trim_t13_1 trim_t13_2 trim_t13_3 trim_t14_0 trim_t14_1 trim_t14_2 trim_t14_3
 + trim_t15_0 trim_t15_1 trim_t15_2 trim_t15_3 trim_b_0 trim_b_1 trim_b_2 trim_b_3
 + trim_m0_0 trim_m0_1 trim_m0_2 trim_m0_3
-+ pd_en pd_reset pd_swap pd_lead
++ pd_en pd_reset pd_swap pd_binary pd_lead
 
 * Bias
 xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd vss sulvane_bias
@@ -134,5 +135,6 @@ xarray outp outn replica_p replica_n
 xload outp outn replica_p replica_n avdd vss sulvane_load
 
 * Phase detector
-xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap pd_lead vdetector avdd dvdd vss sulvane_detector
+xdetector outp outn replica_p replica_n pd_en pd_reset pd_swap pd_binary pd_lead vdetector avdd dvdd vss
++ sulvane_detector
 .ends sulvane_dac

@@ -162,6 +162,7 @@ def flip_deck(root, header):
         f".include {netlist}",
         f".include {root / 'spice' / 'sulvane_cell.spice'}",
         f".include {root / 'spice' / 'sulvane_load.spice'}",
+        f".include {root / 'spice' / 'sulvane_detector.spice'}",
         "vavdd avdd 0 {vdd}",
         "vdvdd dvdd 0 {dvdd}",
         (root / "benches" / "flip_cases.sp").read_text().replace("$ROOT", str(root)),
