@@ -2,20 +2,27 @@ Corners crossing the signoff corners
 ====================================
 
 The signoff corners are ``tt_1p20V_27C``, ``ss_1p14V_m40C`` with wcs resistors, capacitors and HBTs, and
-``ff_1p26V_85C`` with bcs ones. The nine corners below cross them: ss and ff transistors at the other temperature or
-supply, sf and fs transistors at 1.14 V at both temperature ends with typical passives, and ss or ff transistors
+``ff_1p26V_85C`` with bcs ones. The corners here cross them: ss and ff transistors at the other temperature or
+supply, sf and fs transistors at both supply and temperature ends with typical passives, and ss or ff transistors
 with the passives of the opposite end (names ending ``_bcs`` and ``_wcs``). Of the rest, ``ss_1p14V_85C`` takes wcs
 passives and the two other ff corners bcs. Each corner is a ``[[corner]]`` entry with ``params = {dvdd = ...}``
-equal to its vdd, in a configuration kept outside the project (``crossed.toml`` in the table) that includes
-``signoff/sulvane.toml`` and adds nothing else. The shortest bench of each block ran once at each corner with
-``signoff sim`` from the project's root, outside CI, on one core and with one ``--out`` folder per run (left out of
-the commands below): ``ddb`` at the corner's own temperature, ``inl`` and ``calibration``, all with ``--samples 0``
-and so without mismatch. Signoff judged the ``ddb`` rows itself. The ``inl`` and ``skew`` rows call for mismatch
-samples, so signoff judged neither, and their result below is the nominal value held against the row's limit.
-Signoff ran every cell on its schematic. The ``calibration`` bench sweeps the trim codes and trims at 27 C and 1.20
-V with the corner's models, then measures ``skew_ps`` at the corner's own supply and temperature. Its
-``step_min_ps``, ``step_max_ps`` and ``skew_untrimmed_ps`` come from that sweep and are shown without a limit, so
-corners that differ only in supply or temperature show the same three values.
+equal to its vdd in ``corners/crossed.toml``, which includes ``signoff/sulvane.toml`` and adds nothing else. It
+sits outside ``signoff/`` because CI runs every configuration there.
+
+You run the shortest bench of each block at every crossed corner with ``make -j N crossed``. Each run is one
+``signoff sim corners/crossed.toml BENCH --corner CORNER --samples 0`` on one core with its own folder under
+``build/crossed/``: ``ddb`` and ``pd`` at the corner's own temperature (``--at temp=...``), ``inl`` and
+``calibration`` as their rows ask, and ``pd`` only at the sf and fs corners, where the slicers' thresholds move most.
+The figures land in ``build/crossed/figures.txt``.
+
+The first table below comes from nine corners run before the configuration was committed, with the detector and
+the ``calibration`` bench of that time, as ``signoff sim crossed.toml ...`` with ``-j 1``. Signoff judged the
+``ddb`` rows itself. The ``inl`` and ``skew`` rows call for mismatch samples, so signoff judged neither, and their
+result below is the nominal value held against the row's limit. Signoff ran every cell on its schematic. The
+``calibration`` bench sweeps the trim codes and trims at 27 C and 1.20 V with the corner's models, then measures
+``skew_ps`` at the corner's own supply and temperature. Its ``step_min_ps``, ``step_max_ps`` and
+``skew_untrimmed_ps`` come from that sweep and are shown without a limit, so corners that differ only in supply or
+temperature show the same three values.
 
 .. list-table::
    :header-rows: 1

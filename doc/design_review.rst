@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second
 review of the plan added three more cases (R10 to R12). The first cut was reviewed with its netlists, benches and CI
-waveforms, and the rows F1 to F6 below come from that review, with F7 to F11 from the second review of the plan. Each row gives the failing case, its severity, the
-fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
+waveforms, and the rows F1 to F6 below come from that review, with F7 to F11 from the second review of the plan. The
+macro with its array drawn and extracted was reviewed with a clean-clone CI run (CI-3), which gave G1 to G10, and the
+revised plan for the detector and the trim once more, which gave P1 to P5. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,90 @@ fix, and the test or run that covers it. A run named "not built yet" has an entr
      - Each cell's data input has a fixed delay (``sulvane_data_delay``, 0.18 ns at typical).
      - ``dac`` prints ``data_after_switch_ps`` and ``data_before_clock_ps`` over every cell at trim codes 0 and 15
        (see F1).
+   * - G1
+     - serious
+     - The ``calibration`` bench decided the search at exactly zero skew while the detector flips B 0.7 ps to 2.3 ps
+       earlier than a thermometer step, and ``benches/calibration_search.sv`` had the flip point's sign reversed in
+       its lead test.
+     - The bench measures the flip points of the corner's and sample's own detector in its own run, from real cells
+       started with the couplings settled (``benches/flip_cases.sp``), prints them, and reads lead when a group's
+       switching time less MSB0's is below its flip point. The sign is fixed.
+     - ``calibration`` at three corners with five samples (``flip_thermometer_ps``, ``flip_binary_ps``,
+       ``skew_ps``); ``tests/test_calibration_search.py`` runs the search on a made-up table with a flip point of
+       each sign. ``skew`` misses 5 ps in the samples whose flip points miss (``signoff/pending``).
+   * - G2, P5
+     - serious
+     - The polarity switch sat between the first pair and its loads, so about 2.1 mV of offset per chain was left,
+       and later stages limited on it. 10 of 20 ideal-step detectors in five samples read the wrong sign.
+     - Each chain is an input stage and two gain stages, each behind its own coupling capacitor, a differential
+       slicer, and a polarity exchange at rail level behind it (``spice/sulvane_detector.spice`` and its leaves).
+     - ``pd_lead_mismatch``, ``pd_lag_mismatch``: still missed in samples 1 to 5 at typical after this third attempt
+       (``doc/failures.rst``, ``signoff/pending``). The exchange of whole chains (``pd_chop``) is not built.
+   * - G3
+     - moderate
+     - The ideal steps of the ``pd`` rows were 1.5 times steeper than the macro's outputs.
+     - The ideal steps drive 25 ohm into 1040 fF, the capacitance of the extracted outputs.
+     - ``pd_lead``, ``pd_lag`` at nine points. The README names what each row simulates.
+   * - G4
+     - moderate
+     - The real-cell flip points used edges 5 ns to 11 ns after the operating point, before the input coupling
+       settled.
+     - The cases start every coupling of the detector at its settled charge, found from a short first run.
+     - One comparison at typical without mismatch (``doc/failures.rst``): edges from 5 ns understated B's difference
+       from a thermometer step by 0.4 ps, and the settled start agrees with a 41 ns run within 0.02 ps.
+   * - G5
+     - moderate
+     - The switching-time table and the skew with the final codes differed by up to 0.74 ps per group at typical.
+     - The cause was the biases' settling along the code sweep, not the other groups' toggling. The sweep takes off
+       the drift of a tracker slice held at code 8.
+     - ``calibration.drift_max_ps``: 0.375 ps at typical without mismatch, all in B (``calibration_binary_drift`` in
+       ``signoff/pending``).
+   * - G6, P4
+     - moderate
+     - ``power`` left out the macro's clock input and the front end's clock pins, and 27 mW could not be reached
+       with the clock path as sized.
+     - The kit buffer that drives ``clk`` sits on the measured ``dvdd``. ``doc/clock_path.rst`` gives each clock-path
+       device's share of power and of the untrimmed sigma.
+     - ``power`` prints ``avdd_mw`` and ``dvdd_mw``. The 27 mW budget is missed by 0.8 mW (``power_budget``).
+   * - G7
+     - serious
+     - A ``dac`` run took 56 to 57 CPU minutes and ``trim_loop`` 60, and CI-3 failed on a time-out.
+     - ``dac`` runs three simulations of the whole macro side by side, each under 20 CPU minutes. ``trim_loop`` runs
+       its logic on a 200 MHz ``cal_clk`` with 60-cycle windows.
+     - CPU and wall time of CI in the README (``cpu_budget`` holds what is still over).
+   * - G8
+     - moderate
+     - The crossed corners ran from a configuration kept outside the project, and ``pd`` never ran at sf and fs.
+     - ``corners/crossed.toml`` and ``make crossed``, with ``pd`` at the sf and fs corners.
+     - ``doc/corners.rst``.
+   * - G9
+     - moderate
+     - ``pd.lag_cycles`` was 0 by construction, because the readout rests at lag after reset.
+     - Both cases are counted from the integrator against the readout's threshold, measured in the same run, and
+       the ideal-step flip points include it.
+     - ``pd_lead``, ``pd_lag`` and the mismatch rows.
+   * - G10
+     - moderate
+     - Each ideal-step case drove a detector of its own, so a mismatch sample tested a different part on each sign.
+     - One detector for each kind of step meets its lead, lag and (thermometer) mixed case in turn, with alterparam
+       and reset keeping the sample's draws.
+     - ``pd`` mismatch samples, which print each detector's own flip point.
+   * - P1
+     - serious
+     - The pump and readout sit after the exchange, and the first detector moved its integrator only 1.3 mV per ps
+       over a window, so their offset cost about 3.4 ps.
+     - Both pump pulses end a common delay after the later edge, and the integrator is larger. A 20 ps to 30 ps
+       overlap gave runt pulses with these gates, so the pulses are about 90 ps.
+     - ``pd`` prints ``thermometer_mv_per_ps`` and ``binary_mv_per_ps``: 4.5 and 4.0 at typical against the 13 of
+       the plan (``detector_sensitivity`` in ``signoff/pending``).
+   * - P2
+     - serious
+     - B's step is 6% smaller than the replica's, which moves B's flip point 1.0 ps to 1.4 ps.
+     - A switched 15/16 capacitive divider (``sulvane_divider``) at the reference chain's input while ``pd_binary``
+       is high. ``sulvane_calibration`` drives ``pd_binary`` while ``cal_group`` is 16.
+     - ``pd.flip_binary_less_thermometer_ps`` at nine points and five samples (``detector_flip_points``).
+   * - P3
+     - serious
+     - Real-cell flip points from settled edges would cost 3.3 to 4.8 CPU minutes in every ``calibration`` run.
+     - The flip-point cases start from the settled charge and time both transitions in one 9 ns run.
+     - CPU and wall time of CI in the README.
