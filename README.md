@@ -10,7 +10,7 @@ cell (MSB0) during production calibration, so the skew can be trimmed out.
                |                                             |
    clk --+-> sulvane_frontend ------------------+     sulvane_calibration <---- pd_lead
          |   (register, 4-4 decode,             |      (search, trim registers)      ^
-         |    calibration patterns)             |        | trim x17  | pd_en/reset/swap
+         |    calibration patterns)             |        | trim x17  | pd_en/reset/swap/binary
          |        | therm[15:1] bin[3:0] ref    |        v           v               |
          |        v                             |   +----------------------------------------------+
          +--> clock tree --> 17 x sulvane_delay --> 20 x sulvane_cell (flip-flop, switch driver)   |
@@ -114,13 +114,14 @@ the slower `pd` points over their 10-minute one (`signoff/pending`).
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics: unit, switches, bias, flip-flop and driver, delay buffer, clock dummy, detector |
-| `spice/` | SPICE levels above the leaves: array, cell, loads, macro |
+| `xschem/` | leaf schematics: unit, switches, bias, flip-flop and driver, delay buffer, clock dummy, and the detector's input stage, gain stage, 15/16 divider, slicer, polarity exchange, pump, readout and bias |
+| `spice/` | SPICE levels above the leaves: array, cell, loads, detector, macro |
 | `rtl/` | front end, calibration search and their common top (SystemVerilog) |
-| `benches/` | ngspice decks and the logic they co-simulate, one for each bench of the limits |
+| `benches/` | ngspice decks and the logic they co-simulate, one for each bench of the limits, and the real-cell flip-point cases that `pd` and `calibration` share |
 | `sulvane/` | measurements (INL, switching times and skew, SFDR, ramp steps) and the calibration bench |
 | `layout/` | the Magic script that draws the source and switch array |
 | `scripts/` | front-end synthesis onto the kit's cells and its conversion to SPICE, the extraction without dummies, the array's picture |
 | `signoff/` | the macro's and the array's configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, crossed corners, the array's picture |
+| `doc/` | design review, design failures, crossed corners, the clock path's power and skew by device, the array's picture |
+| `corners/` | the crossed corners' configuration, run outside CI by `make crossed` |
 | `tests/` | known-answer tests of the measurements, planted faults |
