@@ -595,3 +595,14 @@ offset ahead of the exchange cancels only in part. Start-up is 100.6 ns at typic
 corner, -40 C, because the shared coupling bias recovers slowly from the stages' first kick, so it no longer fits
 the bench's 40.5 ns hold nor the logic's 100 ns wait. The next attempt is the exchange of whole chains (``pd_chop``)
 that the plan names, with a pump whose halves are weighed alike and a coupling bias of its own for each stage.
+
+Flip cases lost a polarity with the longer detector chain
+---------------------------------------------------------
+
+With the capacitor-coupled detector wired in, the ``calibration`` bench stopped at typical without mismatch with
+"only 1 amplifier edges could be paired". The new chains take about 0.5 ns from an output transition to ``in_rise``,
+against about 0.3 ns before. With ``pd_swap`` rising at 3.85 ns, only the rising transition at 2 ns reached the pump
+inputs before the swap, and the swap itself, which came while both slicers sat low, made a rising edge of its own at
+4.28 ns. ``pd_swap`` now rises at 4.95 ns, while both slicers sit high after the rising transition at 4 ns, so each
+polarity times two transitions and the exchange adds no edge. The bench then gave -1.278 ps for a thermometer step
+and -1.780 ps for B (``signoff sim`` of ``calibration`` at ``tt_1p20V_27C`` without mismatch, 2026-12-21).
