@@ -132,12 +132,12 @@ clead lead vss 10f
 .ends binary_case
 
 * 1 GHz clock; data toggling every cycle, launched 0.65 ns after each rising edge as the falling-edge rank does
-* pd_swap rises at 4.95 ns, while both slicers sit high after the rising transition at 4 ns, so the exchange adds no
-* rising edge of its own at any corner. The detector times the rising transitions at 2 ns and 4 ns with pd_swap low
-* and the falling ones at 5 ns and 7 ns with it high.
+* pd_swap rises at 4.65 ns. The exchange takes effect 0.35 ns to 0.65 ns later over the corners, while both slicers
+* sit high after the rising transition at 4 ns, so it adds no rising edge of its own. The detector times the rising
+* transitions at 2 ns and 4 ns with pd_swap low and the falling ones at 5 ns and 7 ns with it high.
 vclock clock_source 0 pulse(0 {dvdd} 0.5n 30p 30p 0.47n 1n)
 vdata data_source 0 pulse(0 {dvdd} 1.15n 40p 40p 0.96n 2n)
-vswap swap_drive 0 pwl(0 0 4.95n 0 5.0n {dvdd})
+vswap swap_drive 0 pwl(0 0 4.65n 0 4.7n {dvdd})
 rswap swap_drive pd_swap 1k
 xthermometer clock_source data_source dvdd dvdd pd_swap 0 avdd dvdd 0 thermometer_case
 xbinary clock_source data_source dvdd dvdd pd_swap dvdd avdd dvdd 0 binary_case

@@ -13,6 +13,8 @@ SWAP_COLUMN = 17
 GATE_COLUMNS = {"thermometer": 19, "binary": 21}
 START = 1.0e-9            # first amplifier edge used; the couplings start settled
 SWAP_GUARD = 0.2e-9       # the exchange flips both slicers, so edges this soon after pd_swap are left out
+# The exchange takes effect 0.35 ns to 0.65 ns after pd_swap rises, so an edge of the first polarity can still come
+# up to a period after it. Each polarity therefore keeps only the edges of its own transition direction.
 QUIET_PHASE = 0.6e-9      # output transitions come 0.0 to 0.45 ns past each whole nanosecond
 MIN_EDGES = 2
 
@@ -42,9 +44,11 @@ def cause(instants, directions, edge):
     return instants[before[-1]], directions[before[-1]]
 
 
-def edge_flips(time, group, reference, group_edge, reference_edge, threshold, start=START, stop=np.inf):
+def edge_flips(time, group, reference, group_edge, reference_edge, threshold, start=START, stop=np.inf,
+               direction=None, gap=(np.inf, np.inf)):
     """For each rising group-amplifier edge in [start, stop): (group crossing less MSB0 crossing) less
-    (group edge less MSB0 edge), the skew at which the two edges would coincide."""
+    (group edge less MSB0 edge), the skew at which the two edges would coincide. With a direction (+1 or -1), only
+    edges caused by output transitions of that direction count, and none inside the gap."""
     group_instants, group_directions = transitions(time, group)
     reference_instants, reference_directions = transitions(time, reference)
     group_edges = crossings(time, group_edge, threshold, +1)
@@ -52,13 +56,16 @@ def edge_flips(time, group, reference, group_edge, reference_edge, threshold, st
     if reference_edges.size == 0:
         raise WaveformError("the reference amplifier never switches")
     flips = []
-    for edge in group_edges[(group_edges >= start) & (group_edges < stop)]:
+    inside = (group_edges >= start) & (group_edges < stop) & ~((group_edges >= gap[0]) & (group_edges < gap[1]))
+    for edge in group_edges[inside]:
         partner = reference_edges[np.argmin(np.abs(reference_edges - edge))]
         if abs(partner - edge) > PERIOD / 2:
             continue
         group_cause = cause(group_instants, group_directions, edge)
         reference_cause = cause(reference_instants, reference_directions, partner)
         if group_cause is None or reference_cause is None or group_cause[1] != reference_cause[1]:
+            continue
+        if direction is not None and group_cause[1] != direction:
             continue
         flips.append((group_cause[0] - reference_cause[0]) - (edge - partner))
     if len(flips) < MIN_EDGES:
@@ -88,6 +95,17 @@ def settle_drift(time, gate, first, last):
     return float(centres.max() - centres.min())
 
 
+def selected_direction(time, group, reference, group_edge, reference_edge, threshold, start, moment):
+    """The direction (+1 or -1) of the output transitions whose edges reach the pump before pd_swap rises."""
+    instants, directions = transitions(time, group)
+    edges = crossings(time, group_edge, threshold, +1)
+    causes = [cause(instants, directions, edge) for edge in edges[(edges >= start) & (edges < moment)]]
+    seen = {found[1] for found in causes if found is not None}
+    if len(seen) != 1:
+        raise WaveformError("the edges before pd_swap rises do not all follow one transition direction")
+    return seen.pop()
+
+
 def flip_points(table, start=START):
     """Flip points in seconds from flip_cells.txt: pd_swap low before its rise and high after it, each polarity's
     mean over its edges, then the mean of the two polarities, for the thermometer cell and the binary group."""
@@ -95,13 +113,16 @@ def flip_points(table, start=START):
     swap = table[:, SWAP_COLUMN]
     moment = swap_instant(time, swap)
     threshold = 0.5 * float(swap[-1])
-    windows = {"low": (start, moment), "high": (moment + SWAP_GUARD, np.inf)}
     means, drifts, results = {}, {}, {}
     for index, case in enumerate(CASES):
         column = 1 + 8 * index
-        for polarity, (begin, end) in windows.items():
-            flips = edge_flips(time, table[:, column], table[:, column + 2], table[:, column + 4],
-                               table[:, column + 6], threshold, begin, end)
+        arguments = (time, table[:, column], table[:, column + 2], table[:, column + 4], table[:, column + 6],
+                     threshold)
+        selected = selected_direction(*arguments, start, moment)
+        guard = (moment, moment + SWAP_GUARD)
+        windows = {"low": (start, moment + PERIOD, selected), "high": (moment + SWAP_GUARD, np.inf, -selected)}
+        for polarity, (begin, end, direction) in windows.items():
+            flips = edge_flips(*arguments, begin, end, direction, guard)
             log(f"{case}, pd_swap {polarity}: {flips.size} edges, "
                 + " ".join(f"{1e12 * flip:.3f}" for flip in flips) + " ps")
             means[f"{case}_{polarity}"] = float(np.mean(flips))

@@ -143,3 +143,15 @@ def test_a_garbled_file_fails(tmp_path):
     path.write_text("0 1 2\nnot numbers\n")
     with pytest.raises(WaveformError):
         flip_points.report(path)
+
+
+def test_the_first_polarity_is_the_direction_seen_before_the_swap():
+    arguments = (TIME, toggling(0.0), toggling(0.0), amplifier(0.0, 300e-12), amplifier(0.0, 300e-12), DVDD / 2)
+    assert flip_points.selected_direction(*arguments, 0.5e-9, SWAP) == -1
+
+
+def test_mixed_directions_before_the_swap_are_refused():
+    edges = np.maximum(amplifier(0.0, 300e-12), pulse(2.34e-9, 0.2e-9))
+    arguments = (TIME, toggling(0.0), toggling(0.0), edges, edges, DVDD / 2)
+    with pytest.raises(WaveformError):
+        flip_points.selected_direction(*arguments, 0.5e-9, SWAP)
