@@ -31,43 +31,61 @@ The macro's figures below are on transistors. The source and switch array is dra
 and every bench that holds it simulates its extracted netlist: Magic's capacitance-only extraction with the shorted
 dummy units left out (`make extracted`). The other blocks are schematic netlists with junction areas and
 `cap_cpara` wire estimates. The `calibration` bench times each group into a load of its own, with the group's
-common-node and switch-gate capacitance read from the extracted array. Every figure comes from run C, the CI run of
-2026-12-20 on a clean clone (`signoff run` on both configurations), except where a row names another run. Rows that
-are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
+common-node and switch-gate capacitance read from the extracted array. Each figure names its run:
 
-| Row | Limit | Result | View | Status |
+- run C, the CI run of 2026-12-20 on a clean clone (`signoff run` on both configurations);
+- run D, a CI run of 2026-12-21 on a clean clone, stopped after its `dac`, `trim_loop`, `calibration` and first
+  `pd` runs because the real-cell flip-point cases could not pair their edges at the fast corner (`doc/failures.rst`);
+- run E, the CI run of 2026-12-21 on a clean clone with that fixed (see below for its outcome);
+- scratch runs, `signoff sim` of one bench at `tt_1p20V_27C` on 2026-12-21.
+
+Rows that are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
+
+| Row | Limit | Result | What it simulates | Status |
 |---|---|---|---|---|
-| `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.3 (tt), 51.4 (ss), 51.4 (ff) dBc, every trim code at 8 | extracted array | met |
-| `ramp` 256-code ramp | 0 reversals | 0 at every corner | extracted array | met |
-| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.88 ps after the loop settled (five decisions, done at 975 ns) | extracted array | met |
-| `power` with the detector off | at most 30 mW | 27.4 mW, every one of 30 gate-level codes right | extracted array | met |
-| `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner | extracted array | met |
-| `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner | extracted array | met |
-| array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught | layout | met |
-| `skew` residual skew after production trim | at most 5 ps | 1.02 to 1.93 ps (tt), 2.33 to 4.36 ps (ss), 1.21 to 2.59 ps (ff), 5 samples, codes kept from 27 C and 1.20 V | array loads from the extraction | met |
-| `pd_lead` detector, 3 ps lead | at most 200 cycles | 1 to 44 cycles at all 9 points | extracted array | met |
-| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 to 17 cycles at all 9 points | extracted array | met |
-| `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps | schematic | met |
-| `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps | schematic | met |
-| `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps | schematic | met |
+| `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.55 (tt), 51.32 (ss), 52.16 (ff) dBc, every trim code at 8 (run D) | whole macro, extracted array | met |
+| `ramp` 256-code ramp | 0 reversals | 0 at every corner (run D) | whole macro, extracted array | met |
+| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.88 ps, five decisions, done at 600 ns (run D) | T1, MSB0, extracted array, detector and logic | met |
+| `power` with the detector off | at most 30 mW | 27.80 mW (avdd 10.71, dvdd 17.09), every one of 30 gate-level codes right (scratch) | whole macro, gate-level front end, extracted array | met |
+| `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner (run C) | extracted array with bias and drivers | met |
+| `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run C) | extracted array | met |
+| array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run C) | layout | met |
+| `skew` residual skew after production trim | at most 5 ps | 0.77 ps at typical without mismatch (scratch); 3.70 to 10.60 ps (ss) and 4.71 to 12.56 ps (tt) in the samples that ran in run D | array loads from the extraction, search at the detector's own flip points | open |
+| `pd_lead` detector, 3 ps lead | at most 200 cycles | 23 to 31 cycles at the points run (run D, scratch) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met |
+| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at the points run (run D, scratch) | as `pd_lead` | met |
+| `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | wrong sign or over 200 cycles in samples 1 to 5 (scratch, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
+| `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps (run C) | schematic | met |
+| `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run C) | schematic | met |
+| `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps (run C) | schematic | met |
 | `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | | open |
 
 The two `inl` rows differ sample by sample, likely because the macro's extraction leaves out the dummy units, so
-the seeded draws fall on other devices (not checked). The bench figures that the rows do not judge, from the same run:
+the seeded draws fall on other devices (not checked). The `pd` rows count the cycles after which the integrator stays
+on the right side of the readout's threshold, which each run measures. The readout's threshold sits 1.0 mV to 1.1 mV
+on the lead side, so a 3 ps lag is on its side from the first cycle. The bench figures that the rows do not judge:
 
 | Figure | Result |
 |---|---|
-| `dac.data_after_switch_ps`, `dac.data_before_clock_ps` over every cell at trim codes 0 and 15 | at least 412 ps and 418 ps (limits 150 ps and 300 ps), all three corners |
-| `dac.latency_cycles` (the bench fails on any other value) | 5 at every corner |
-| `dac.common_dip_thermometer_mv`, largest common-node dip of T1 to T15 and MSB0 | 24.8 mV (ss), 30.3 mV (tt), 35.9 mV (ff); design target 30 mV at the slow corner |
-| `dac.common_dip_b0_mv` to `dac.common_dip_b3_mv` | 18.2 to 20.3 mV (ss), 23.1 to 25.5 mV (tt), 27.9 to 30.7 mV (ff) |
-| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 7.4 to 12.7 ps (design target 4.5 ps, open) |
-| `calibration.step_max_ps` with mismatch | 2.23 to 2.69 ps (design target 2.8 ps) |
-| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | -1.7 to +4.7 ps |
-| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells on the extracted array | thermometer -0.26 to -1.31 ps, binary -0.92 to -2.55 ps (targets 1.5 ps from zero and 0.7 ps apart, open) |
+| `dac.data_after_switch_ps`, `dac.data_before_clock_ps` over every cell at trim codes 0 and 15 | at least 405.7 ps and 413.4 ps (limits 150 ps and 300 ps), all three corners (run D) |
+| `dac.latency_cycles` (the bench fails on any other value) | 5 at every corner (run D) |
+| `dac.common_dip_thermometer_mv`, largest common-node dip of T1 to T15 and MSB0 | 24.7 mV (ss), 30.2 mV (tt), 35.8 mV (ff) (run D); design target 30 mV at the slow corner |
+| `dac.ramp_seam_mv`, the shared code of the two ramp simulations | 0.022 to 0.034 mV (run D) |
+| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 8.3 to 12.9 ps in the samples that ran in run D (design target 4.5 ps, open) |
+| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -2.35 to +2.27 ps in run D's samples |
+| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.84 to -4.37 ps, binary -1.32 to -6.54 ps at the tt and ss points of run D (targets 1.5 ps from zero and 0.7 ps apart, open) |
+| `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 3.1 to 5.3 mV per ps over a window (scratch runs at the nine points and the sf and fs crossings; target about 13, open) |
+| `pd.startup_ns` | 56 to 135 ns over the same scratch runs; the logic waits 160 ns |
 
 The common-node dip is the fall of each cell's common node below both its settled levels, over every transition
 while all cells toggle at trim codes 0 and 15. It is largest at the fast corner.
+
+The detector is an input stage and two gain stages in each chain, each behind its own MIM coupling, a differential
+slicer and a polarity exchange at rail level, then a charge pump and readout (`spice/sulvane_detector.spice`). While
+B is measured, `pd_binary` switches a 15/16 capacitive divider onto the reference chain's input. It decides every
+ideal-step case without mismatch, but with mismatch its offsets still exceed a 3 ps skew in every sample at typical;
+this third attempt is recorded in `doc/failures.rst`, and the exchange of whole chains (`pd_chop`) is the next step.
+The `calibration` bench measures each sample's flip points on real cells with that sample's detector and decides the
+search with them, so a detector that misses its flip-point budget now shows in `skew`.
 
 The drawn array is 130.8 um by 197.5 um (`sulvane_array.area_um2`, 25,836 um2): 271 units in a grid with a ring of
 dummy units, each 16-unit group in four quads placed point-symmetric about the centre, the switch pairs in a row
@@ -101,14 +119,16 @@ make test
 ```
 
 `.ci/run` installs what it needs, builds everything from source, draws and extracts the array, runs the tests and
-then `signoff run` on every configuration in `signoff/`, the array's beside the macro's at low priority. Run C took
-59.8 minutes on 8 cores and 445 CPU minutes (`time` of the whole script), with 100 tests passed. `sulvane_array`
-ended `SIGNOFF PASS` and `sulvane` ended `SIGNOFF OPEN`: every built row was met, the planted delay-buffer fault was
-caught, and what failed is on the pending list. Each run had about a core to itself (the array's runs shared the
-cores at low priority for the first half hour), so its wall time stands roughly for its CPU time: a `dac` run took
-48 to 55 minutes, `trim_loop` 56 and a `pd` point 8 to 12. A `calibration` sample takes about 6 CPU minutes (378 CPU
-seconds in a `signoff sim` at typical without mismatch). `dac` and `trim_loop` are over their 30-minute budgets and
-the slower `pd` points over their 10-minute one (`signoff/pending`).
+then `signoff run` on every configuration in `signoff/`, the array's beside the macro's at low priority.
+
+The `dac` bench runs three simulations of the whole macro side by side: the data-margin windows with the low half of
+the ramp, the high half of the ramp, and the sine. In run D they took 14.1 to 16.0 CPU minutes for the longest part
+and 38.0 to 43.4 CPU minutes a corner, and `trim_loop` took 35.6 CPU minutes (ngspice's analysis time). Three `dac`
+benches put nine simulations on eight cores beside the other benches, so in the first half hour each got about half
+a core: the `dac` parts ran about 30 minutes and `trim_loop` about 40 minutes of wall time, and their time-outs are
+75 minutes. A `calibration` sample took 6.3 to 7.8 CPU minutes in run D. Run E's totals are given below.
+
+The crossed corners run outside CI with `make -j N crossed` (`doc/corners.rst`).
 
 ## Files
 
