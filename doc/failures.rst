@@ -600,9 +600,17 @@ Flip cases lost a polarity with the longer detector chain
 ---------------------------------------------------------
 
 With the capacitor-coupled detector wired in, the ``calibration`` bench stopped at typical without mismatch with
-"only 1 amplifier edges could be paired". The new chains take about 0.5 ns from an output transition to ``in_rise``,
-against about 0.3 ns before. With ``pd_swap`` rising at 3.85 ns, only the rising transition at 2 ns reached the pump
-inputs before the swap, and the swap itself, which came while both slicers sat low, made a rising edge of its own at
-4.28 ns. ``pd_swap`` now rises at 4.95 ns, while both slicers sit high after the rising transition at 4 ns, so each
-polarity times two transitions and the exchange adds no edge. The bench then gave -1.278 ps for a thermometer step
-and -1.780 ps for B (``signoff sim`` of ``calibration`` at ``tt_1p20V_27C`` without mismatch, 2026-12-21).
+"only 1 amplifier edges could be paired". The new chains take 0.4 ns (fast corner) to 0.9 ns (slow corner, 85 C)
+from an output transition to ``in_rise``, against about 0.3 ns before. With ``pd_swap`` rising at 3.85 ns, only the
+rising transition at 2 ns reached the pump inputs before the swap, and the swap itself, which came while both
+slicers sat low, made a rising edge of its own at 4.28 ns. A swap at 4.95 ns worked at typical and at the slow
+corner, but in run D every fast-corner calibration sample and the fast-corner ``pd`` point at 27 C failed again,
+because the exchange takes effect 0.35 ns (fast) to 0.65 ns (slow) after ``pd_swap`` and at the fast corner it
+landed on the slicers' next falling edge. ``pd_swap`` now rises at 4.65 ns, so the exchange takes effect while both
+slicers sit high at every corner, and ``sulvane/flip_points.py`` sorts the edges by the direction of the transition
+that caused them, so a first-polarity edge that arrives after ``pd_swap`` still counts as one. On run D's recorded
+slow-corner (85 C) and typical (-40 C) cases the sorting gives the same flip points as before.
+
+In run D the flip-point run of mismatch sample 4 at typical also stopped at its first operating point ("timestep
+too small" at the binary detector's ``enable_b``). That sample's ``calibration`` run fails, and so would its ``pd``
+run. The cause was not analysed.
