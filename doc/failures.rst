@@ -612,5 +612,5 @@ that caused them, so a first-polarity edge that arrives after ``pd_swap`` still 
 slow-corner (85 C) and typical (-40 C) cases the sorting gives the same flip points as before.
 
 In run D the flip-point run of mismatch sample 4 at typical also stopped at its first operating point ("timestep
-too small" at the binary detector's ``enable_b``). That sample's ``calibration`` run fails, and so would its ``pd``
-run. The cause was not analysed.
+too small" at the binary detector's ``enable_b``). That sample's ``calibration`` run fails. Whether the ``pd`` bench's
+sample 4 meets the same failure was not checked, and the cause was not analysed.
