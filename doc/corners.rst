@@ -512,6 +512,7 @@ Detector at sf and fs
 targets on 2026-12-21 (``build/crossed/CORNER/pd.log``, finished 00:32 to 00:43 UTC). The cycle counts are judged by
 the ``pd_lead`` and ``pd_lag`` limits of 200 cycles. The flip points come from the real-cell cases with the couplings
 started settled, and the plan's targets for them are 1.5 ps from zero and 0.7 ps between B and a thermometer step.
+These runs had ``pd_swap`` rise at 4.95 ns in the flip-point cases, before it moved to 4.65 ns (``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
