@@ -14,9 +14,11 @@ GATE_COLUMNS = {"thermometer": 19, "binary": 21}
 START = 1.0e-9            # first amplifier edge used; the couplings start settled
 SWAP_GUARD = 0.2e-9       # the exchange flips both slicers, so edges this soon after pd_swap are left out
 # The exchange takes effect 0.35 ns to 0.65 ns after pd_swap rises, so an edge of the first polarity can still come
-# up to a period after it. Each polarity therefore keeps only the edges of its own transition direction.
+# up to a period after it. Each polarity therefore keeps only the edges of its own transition direction, and drops
+# an edge whose delay from its transition stands apart from the others', as a glitch of the exchange's does.
 QUIET_PHASE = 0.6e-9      # output transitions come 0.0 to 0.45 ns past each whole nanosecond
 MIN_EDGES = 2
+DELAY_SPREAD = 0.15e-9    # an edge whose delay from its transition is this far from the others' is an exchange glitch
 
 
 def log(message):
@@ -45,19 +47,18 @@ def cause(instants, directions, edge):
 
 
 def edge_flips(time, group, reference, group_edge, reference_edge, threshold, start=START, stop=np.inf,
-               direction=None, gap=(np.inf, np.inf)):
+               direction=None):
     """For each rising group-amplifier edge in [start, stop): (group crossing less MSB0 crossing) less
     (group edge less MSB0 edge), the skew at which the two edges would coincide. With a direction (+1 or -1), only
-    edges caused by output transitions of that direction count, and none inside the gap."""
+    edges caused by output transitions of that direction count."""
     group_instants, group_directions = transitions(time, group)
     reference_instants, reference_directions = transitions(time, reference)
     group_edges = crossings(time, group_edge, threshold, +1)
     reference_edges = crossings(time, reference_edge, threshold, +1)
     if reference_edges.size == 0:
         raise WaveformError("the reference amplifier never switches")
-    flips = []
-    inside = (group_edges >= start) & (group_edges < stop) & ~((group_edges >= gap[0]) & (group_edges < gap[1]))
-    for edge in group_edges[inside]:
+    flips, delays = [], []
+    for edge in group_edges[(group_edges >= start) & (group_edges < stop)]:
         partner = reference_edges[np.argmin(np.abs(reference_edges - edge))]
         if abs(partner - edge) > PERIOD / 2:
             continue
@@ -68,6 +69,11 @@ def edge_flips(time, group, reference, group_edge, reference_edge, threshold, st
         if direction is not None and group_cause[1] != direction:
             continue
         flips.append((group_cause[0] - reference_cause[0]) - (edge - partner))
+        delays.append(edge - group_cause[0])
+    delays = np.array(delays)
+    if delays.size:
+        usual = np.abs(delays - np.median(delays)) <= DELAY_SPREAD
+        flips = [flip for flip, kept in zip(flips, usual) if kept]
     if len(flips) < MIN_EDGES:
         raise WaveformError(f"only {len(flips)} amplifier edges could be paired with their transitions")
     return np.array(flips)
@@ -119,10 +125,9 @@ def flip_points(table, start=START):
         arguments = (time, table[:, column], table[:, column + 2], table[:, column + 4], table[:, column + 6],
                      threshold)
         selected = selected_direction(*arguments, start, moment)
-        guard = (moment, moment + SWAP_GUARD)
         windows = {"low": (start, moment + PERIOD, selected), "high": (moment + SWAP_GUARD, np.inf, -selected)}
         for polarity, (begin, end, direction) in windows.items():
-            flips = edge_flips(*arguments, begin, end, direction, guard)
+            flips = edge_flips(*arguments, begin, end, direction)
             log(f"{case}, pd_swap {polarity}: {flips.size} edges, "
                 + " ".join(f"{1e12 * flip:.3f}" for flip in flips) + " ps")
             means[f"{case}_{polarity}"] = float(np.mean(flips))

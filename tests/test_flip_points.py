@@ -155,3 +155,10 @@ def test_mixed_directions_before_the_swap_are_refused():
     arguments = (TIME, toggling(0.0), toggling(0.0), edges, edges, DVDD / 2)
     with pytest.raises(WaveformError):
         flip_points.selected_direction(*arguments, 0.5e-9, SWAP)
+
+
+def test_a_first_polarity_edge_after_the_swap_still_counts():
+    # a slow chain: the edge of the falling transition at 3.04 ns comes at 3.94 ns, after pd_swap rises
+    thermometer, _, means, _ = flip_points.flip_points(table(2e-12, (900e-12,), (901e-12,)))
+    assert means["thermometer_low"] == pytest.approx(1e-12, abs=0.05e-12)
+    assert thermometer == pytest.approx(1e-12, abs=0.05e-12)
