@@ -233,7 +233,7 @@ severity, the fix, and the test or run that covers it. A run named "not built ye
      - A ``dac`` run took 56 to 57 CPU minutes and ``trim_loop`` 60, and CI-3 failed on a time-out.
      - ``dac`` runs three simulations of the whole macro side by side, each under 20 CPU minutes. ``trim_loop`` runs
        its logic on a 200 MHz ``cal_clk`` with 60-cycle windows.
-     - CPU and wall time of CI in the README (``cpu_budget`` holds what is still over).
+     - CPU time of each long run in the README; no CI run of this session reached its end, so the totals are open (``cpu_budget``).
    * - G8
      - moderate
      - The crossed corners ran from a configuration kept outside the project, and ``pd`` never ran at sf and fs.

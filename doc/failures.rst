@@ -611,6 +611,13 @@ slicers sit high at every corner, and ``sulvane/flip_points.py`` sorts the edges
 that caused them, so a first-polarity edge that arrives after ``pd_swap`` still counts as one. On run D's recorded
 slow-corner (85 C) and typical (-40 C) cases the sorting gives the same flip points as before.
 
+In run E, with that timing, the slow-corner ``calibration`` sample 1 failed once more. Its second first-polarity edge
+(4.76 ns) came 0.09 ns after ``pd_swap``, inside the 0.2 ns guard that had dropped the old detector's exchange glitch,
+so that polarity kept one edge. The guard now holds for the second polarity only, and each polarity drops an edge
+whose delay from its transition lies more than 0.15 ns from the others', as such a glitch's does. Read again with
+this, run E's recorded case gives -1.426 ps and -7.429 ps (run D, with the swap at 4.95 ns, gave -1.493 ps and
+-7.477 ps).
+
 In run D the flip-point run of mismatch sample 4 at typical also stopped at its first operating point ("timestep
 too small" at the binary detector's ``enable_b``). That sample's ``calibration`` run fails. Whether the ``pd`` bench's
 sample 4 meets the same failure was not checked, and the cause was not analysed.

@@ -36,10 +36,11 @@ common-node and switch-gate capacitance read from the extracted array. Each figu
 - run C, the CI run of 2026-12-20 on a clean clone (`signoff run` on both configurations);
 - run D, a CI run of 2026-12-21 on a clean clone, stopped after its `dac`, `trim_loop`, `calibration` and first
   `pd` runs because the real-cell flip-point cases could not pair their edges at the fast corner (`doc/failures.rst`);
-- run E, the CI run of 2026-12-21 on a clean clone with that fixed (see below for its outcome);
-- scratch runs, `signoff sim` of one bench at `tt_1p20V_27C` on 2026-12-21.
+- scratch runs, `signoff sim` of one bench on 2026-12-21, each named by its corner.
 
-Rows that are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
+No CI run of the current sources ran to its end. A second clean-clone run (run E) was stopped after 23 minutes when
+its slow-corner `calibration` sample showed the flip-point cases failing once more, and the fix after it was checked
+with `pd` at the nine points only (see below). Rows that are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
 
 | Row | Limit | Result | What it simulates | Status |
 |---|---|---|---|---|
@@ -126,7 +127,8 @@ the ramp, the high half of the ramp, and the sine. In run D they took 14.1 to 16
 and 38.0 to 43.4 CPU minutes a corner, and `trim_loop` took 35.6 CPU minutes (ngspice's analysis time). Three `dac`
 benches put nine simulations on eight cores beside the other benches, so in the first half hour each got about half
 a core: the `dac` parts ran about 30 minutes and `trim_loop` about 40 minutes of wall time, and their time-outs are
-75 minutes. A `calibration` sample took 6.3 to 7.8 CPU minutes in run D. Run E's totals are given below.
+75 minutes. A `calibration` sample took 6.3 to 7.8 CPU minutes in run D. No run of this session reached the end of
+`.ci/run`, so its total CPU and wall time are not measured; run C took 445 CPU minutes and 59.8 minutes.
 
 The crossed corners run outside CI with `make -j N crossed` (`doc/corners.rst`).
 
