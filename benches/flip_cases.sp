@@ -5,8 +5,11 @@
 * of 3.7 ns samples each coupling's differential voltage in three quiet half-periods (1.6, 2.6 and 3.6 ns), which
 * approach the settled swing geometrically. Aitken's extrapolation gives the swing and the samples' ratio the time
 * constant. The coupling is linear, so the second run starts each node offset by the first run's shortfall at
-* 1.6 ns, scaled back to 0 ns. Keep the couplings listed here, in the .ic lines and in the control block in step
-* with the detector's own (tests/test_flip_cases.py).
+* 1.6 ns, scaled back to 0 ns. The couplings between gain stages follow a limiting stage, so they do not settle
+* geometrically, and scaling back amplified their error into kicks of 0.2 V that held the chains still at the fast
+* corner. They settle within about 3 ns, so each starts at its own value at 2.9 ns, the quiet end of a half-period in
+* the phase that t = 0 has. Keep the couplings listed here, in the .ic lines and in the control block in step with
+* the detector's own (tests/test_flip_cases.py).
 .param settled=0
 .param ic_thermometer_in_gate_p=0 ic_thermometer_in_gate_n=0 ic_thermometer_ref_gate_p=0 ic_thermometer_ref_gate_n=0
 .param ic_binary_in_gate_p=0 ic_binary_in_gate_n=0 ic_binary_ref_gate_p=0 ic_binary_ref_gate_n=0
@@ -144,7 +147,8 @@ xbinary clock_source data_source dvdd dvdd pd_swap dvdd avdd dvdd 0 binary_case
 
 .control
 * Find each coupling's settled charge
-set couplings = ( gate couple1 couple2 )
+set couplings = ( gate )
+set stage_couplings = ( couple1 couple2 )
 save v(xthermometer.xdetector.in_gate_p) v(xthermometer.xdetector.in_gate_n)
 + v(xthermometer.xdetector.ref_gate_p) v(xthermometer.xdetector.ref_gate_n)
 + v(xbinary.xdetector.in_gate_p) v(xbinary.xdetector.in_gate_n)
@@ -177,6 +181,17 @@ foreach case thermometer binary
       set value_p = "$&start_p"
       set value_n = "$&start_n"
       echo "settle {$case} {$chain}_{$coupling}: swing $&swing V, ratio $&ratio a ns, start $value_p $value_n"
+      alterparam ic_{$case}_{$chain}_{$coupling}_p = $value_p
+      alterparam ic_{$case}_{$chain}_{$coupling}_n = $value_n
+    end
+    foreach coupling $stage_couplings
+      let positive = v(x{$case}.xdetector.{$chain}_{$coupling}_p)
+      let negative = v(x{$case}.xdetector.{$chain}_{$coupling}_n)
+      meas tran late_p find positive at=2.9n
+      meas tran late_n find negative at=2.9n
+      set value_p = "$&late_p"
+      set value_n = "$&late_n"
+      echo "settle {$case} {$chain}_{$coupling}: start $value_p $value_n"
       alterparam ic_{$case}_{$chain}_{$coupling}_p = $value_p
       alterparam ic_{$case}_{$chain}_{$coupling}_n = $value_n
     end

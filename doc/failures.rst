@@ -618,6 +618,12 @@ whose delay from its transition lies more than 0.15 ns from the others', as such
 this, run E's recorded case gives -1.426 ps and -7.429 ps (run D, with the swap at 4.95 ns, gave -1.493 ps and
 -7.477 ps).
 
+The fast-corner ``pd`` point at 27 C still read no flip points, because neither chain toggled before 5 ns. The
+settled start had scaled the couplings between gain stages back to 0 ns with the same geometric model as the input
+coupling, but those follow a limiting stage and settle within about 3 ns (ratios of 0.25 to 0.5 a nanosecond against
+0.8 to 0.86 at the input), so the scaling put kicks of about 0.2 V on them and held the last stages still. Each
+stage coupling now starts at its own value at 2.9 ns of the first run, in the phase that t = 0 has.
+
 In run D the flip-point run of mismatch sample 4 at typical also stopped at its first operating point ("timestep
 too small" at the binary detector's ``enable_b``). That sample's ``calibration`` run fails. Whether the ``pd`` bench's
 sample 4 meets the same failure was not checked, and the cause was not analysed.

@@ -26,6 +26,7 @@ def detector_couplings():
 def test_every_coupling_is_started_settled():
     text = CASES.read_text()
     couplings = re.search(r"set couplings = \(([^)]*)\)", text)[1].split()
+    couplings += re.search(r"set stage_couplings = \(([^)]*)\)", text)[1].split()
     nodes = detector_couplings()
     assert nodes, "the detector has no coupled nodes by the expected names"
     assert {f"{chain}_{coupling}_{side}" for chain in ("in", "ref") for coupling in couplings
