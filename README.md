@@ -39,8 +39,8 @@ common-node and switch-gate capacitance read from the extracted array. Each figu
 - scratch runs, `signoff sim` of one bench on 2026-12-21, each named by its corner.
 
 No CI run of the current sources ran to its end. A second clean-clone run (run E) was stopped after 23 minutes when
-its slow-corner `calibration` sample showed the flip-point cases failing once more, and the fix after it was checked
-with `pd` at the nine points only (see below). Rows that are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
+its slow-corner `calibration` sample showed the flip-point cases failing once more. The fix after it was checked with
+the flip-point cases at four points and a scratch `pd` run at the nine points, whose real-cell flip points are below. Rows that are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
 
 | Row | Limit | Result | What it simulates | Status |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ on the lead side, so a 3 ps lag is on its side from the first cycle. The bench f
 | `dac.ramp_seam_mv`, the shared code of the two ramp simulations | 0.022 to 0.034 mV (run D) |
 | `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 8.3 to 12.9 ps in the samples that ran in run D (design target 4.5 ps, open) |
 | `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -2.35 to +2.27 ps in run D's samples |
-| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.84 to -4.37 ps, binary -1.32 to -6.54 ps at the tt and ss points of run D (targets 1.5 ps from zero and 0.7 ps apart, open) |
+| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.68 to -5.58 ps, binary -0.58 to -8.01 ps, B 0.10 ps above to 2.43 ps below the thermometer step, at eight of the nine points (scratch `pd` at the nine points of the final sources; targets 1.5 ps from zero and 0.7 ps apart, open) |
 | `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 3.1 to 5.3 mV per ps over a window (scratch runs at the nine points and the sf and fs crossings; target about 13, open) |
 | `pd.startup_ns` | 56 to 135 ns over the same scratch runs; the logic waits 160 ns |
 
