@@ -52,8 +52,8 @@ the flip-point cases at four points and a scratch `pd` run at the nine points, w
 | `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run C) | extracted array | met |
 | array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run C) | layout | met |
 | `skew` residual skew after production trim | at most 5 ps | 0.77 ps at typical without mismatch (scratch); 3.70 to 10.60 ps (ss) and 4.71 to 12.56 ps (tt) in the samples that ran in run D | array loads from the extraction, search at the detector's own flip points | open |
-| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at eight of the nine points (scratch `pd` of the final sources; ff at 85 C had not finished) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met |
-| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at the same eight points; mixed case 0 | as `pd_lead` | met |
+| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (scratch `pd` of the final sources) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met |
+| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 | as `pd_lead` | met |
 | `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | wrong sign or over 200 cycles in samples 1 to 5 (scratch, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
 | `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps (run C) | schematic | met |
 | `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run C) | schematic | met |
@@ -73,7 +73,7 @@ on the lead side, so a 3 ps lag is on its side from the first cycle. The bench f
 | `dac.ramp_seam_mv`, the shared code of the two ramp simulations | 0.022 to 0.034 mV (run D) |
 | `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 8.3 to 12.9 ps in the samples that ran in run D (design target 4.5 ps, open) |
 | `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -2.35 to +2.27 ps in run D's samples |
-| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.68 to -5.58 ps, binary -0.58 to -8.01 ps, B 0.10 ps above to 2.43 ps below the thermometer step, at eight of the nine points (scratch `pd` at the nine points of the final sources; targets 1.5 ps from zero and 0.7 ps apart, open) |
+| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.68 to -5.58 ps, binary -0.58 to -8.01 ps, B 0.10 ps above to 2.43 ps below the thermometer step, at the nine points (scratch `pd` at the nine points of the final sources; targets 1.5 ps from zero and 0.7 ps apart, open) |
 | `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 3.1 to 5.3 mV per ps over a window (scratch runs at the nine points and the sf and fs crossings; target about 13, open) |
 | `pd.startup_ns` | 56 to 135 ns over the same scratch runs; the logic waits 160 ns |
 
