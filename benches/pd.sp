@@ -16,8 +16,8 @@ Sulvane lead-lag detector against MSB0: flip points from real cells, lead, lag a
 * neither kind of run carries the other's devices.
 .param windows=0 case=1 rising=-3e-12 falling=-3e-12
 
-* Cost with the capacitor-coupled detector: 13.6 CPU minutes at typical 27 C (signoff sim of pd, three runs at
-* once), 5.6 of them in the real-cell runs of the first flip-point deck and 3.3, 3.3 and 1.5 in the three windows.
+* Cost with the capacitor-coupled detector: about 9 to 14 CPU minutes a point (signoff sim of pd at the nine points,
+* on a shared machine), about 3 of them in the real-cell flip cases and the rest in the three windows.
 
 * supplies
 Vavdd avdd 0 {vdd}
@@ -32,7 +32,8 @@ Vdvdd dvdd 0 {dvdd}
 .else
 
 * Ideal-step windows: enable, reset, 100 clock cycles in each polarity, read 25 ns after the window
-* Release pd_reset 40.5 ns after pd_en, past the detector's start-up (startup_ns).
+* Release pd_reset 40.5 ns after pd_en. The detector's start-up (startup_ns, 56 to 135 ns) is longer, so the coupling
+* bias is still settling in the first cycles of the window, and the cycle counts include that.
 Iref avdd iref 125.5u
 Xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd 0 sulvane_bias
 Ven enable_drive 0 PWL(0 0 5n 0 5.05n {dvdd})
