@@ -509,10 +509,11 @@ Detector at sf and fs
 ---------------------
 
 ``pd`` ran with the capacitor-coupled detector at the corner's own temperature, without mismatch, by ``make crossed``
-targets on 2026-12-21 (``build/crossed/CORNER/pd.log``, finished 00:32 to 00:43 UTC). The cycle counts are judged by
-the ``pd_lead`` and ``pd_lag`` limits of 200 cycles. The flip points come from the real-cell cases with the couplings
-started settled, and the plan's targets for them are 1.5 ps from zero and 0.7 ps between B and a thermometer step.
-These runs had ``pd_swap`` rise at 4.95 ns in the flip-point cases, before it moved to 4.65 ns (``doc/failures.rst``).
+targets on 2026-12-21 (``build/crossed/CORNER/pd.log``). The cycle counts are judged by the ``pd_lead`` and ``pd_lag``
+limits of 200 cycles. The flip points come from the real-cell cases with the couplings started settled, and the plan's
+targets for them are 1.5 ps from zero and 0.7 ps between B and a thermometer step. The sf runs and ``fs_1p14V_85C``
+finished 00:32 to 00:43 UTC with ``pd_swap`` rising at 4.95 ns in the flip-point cases; the other three fs runs
+finished 03:51 to 03:52 UTC with the committed 4.65 ns (``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -571,18 +572,43 @@ These runs had ``pd_swap`` rise at 4.95 ns in the flip-point cases, before it mo
      - -1.225
      - 3.64
      - 70.7
+   * - ``fs_1p14V_m40C``
+     - 21
+     - 0
+     - 0
+     - -1.067
+     - -1.976
+     - -0.909
+     - 3.93
+     - 135.0
+   * - ``fs_1p26V_m40C``
+     - 21
+     - 0
+     - 0
+     - -1.089
+     - -1.384
+     - -0.295
+     - 4.39
+     - 135.3
+   * - ``fs_1p26V_85C``
+     - 23
+     - 0
+     - 0
+     - -2.249
+     - -2.849
+     - -0.600
+     - 4.11
+     - 80.7
 
 The detector decides every case in 29 cycles or fewer at these corners. The flip points miss their targets at the
-hot corners at 1.14 V (thermometer step 1.8 ps to 2.0 ps from zero, B 1.0 ps to 1.2 ps from it), as at the slow
-signoff corner, and the start-up reaches 135 ns, within the logic's 160 ns wait. Three fs runs
-(``fs_1p14V_m40C``, ``fs_1p26V_m40C``, ``fs_1p26V_85C``) were stopped unfinished to free the machine for CI and
-have no figures.
+hot corners (thermometer step 1.7 ps to 2.2 ps from zero, B up to 1.2 ps from it) and at ``fs_1p14V_m40C`` (B 0.9 ps
+from the thermometer step), as at the slow signoff corner, and the start-up reaches 135 ns at -40 C, within the
+logic's 160 ns wait.
 
 Not run
 -------
 
-- ``dac``, ``power`` and ``trim_loop`` at any crossed corner, and ``pd`` at the ss and ff crossings and at
-  ``fs_1p14V_m40C``, ``fs_1p26V_m40C`` and ``fs_1p26V_85C``.
+- ``dac``, ``power`` and ``trim_loop`` at any crossed corner, and ``pd`` at the ss and ff crossings.
 - ``calibration`` with the capacitor-coupled detector and the flip points measured in its own run.
 - Mismatch samples: every run here is nominal, so the ``inl`` row's 10 samples and the ``skew`` row's 5 were not
   run at these corners.
