@@ -1,5 +1,11 @@
 * Sulvane real-cell flip-point cases
 
+* Shunt every node with 1 Tohm
+* Workaround: in typical mismatch sample 4 the operating point failed gmin stepping, source stepping and the
+* transient start. With the shunt, source stepping converges. It changed sample 1's flip points by 0.001 ps, and it
+* draws 1 pA at 1 V, under 0.1 mV over a 200 ns window on each 2.5 pF integrator node.
+.option rshunt=1e12
+
 * Start every coupling at its settled charge
 * In the product the couplings have carried the 50% duty step for 30 ns or more when a window starts. A first run
 * of 3.7 ns samples each coupling's differential voltage in three quiet half-periods (1.6, 2.6 and 3.6 ns), which

@@ -625,5 +625,17 @@ coupling, but those follow a limiting stage and settle within about 3 ns (ratios
 stage coupling now starts at its own value at 2.9 ns of the first run, in the phase that t = 0 has.
 
 In run D the flip-point run of mismatch sample 4 at typical also stopped at its first operating point ("timestep
-too small" at the binary detector's ``enable_b``). That sample's ``calibration`` run fails. Whether the ``pd`` bench's
-sample 4 meets the same failure was not checked, and the cause was not analysed.
+too small" at the binary detector's ``enable_b``). That sample's ``calibration`` run fails.
+
+Operating point of the flip cases in mismatch sample 4
+------------------------------------------------------
+
+Replayed alone, the first run of run E's sample-4 flip cases fails every way ngspice has to an operating point:
+Newton, dynamic and true gmin stepping, source stepping and the transient start ("timestep too small"), with the
+binary case's detector nodes diverging to 1e15 V. Every sample needs gmin stepping there; sample 1 gets through
+it. True gmin stepping named nodes whose only path to a rail is an off transistor, such as a latch's ``clock_b``
+and the detector's ``tail_bias``. Holding the dividers' floating ``shunt`` nodes at 0 V with ``.ic`` did not help,
+a 1 Tohm shunt on every node (``rshunt``) did (source stepping then converges, 270 CPU seconds for the whole
+flip-point run against 182 in sample 1), and so did SPARSE in place of KLU. ``benches/flip_cases.sp`` now sets the
+shunt; it moved sample 1's flip points by 0.001 ps, and sample 4's read -1.57 ps (thermometer step) and -7.52 ps
+(B). The detector's own convergence at that operating point was not analysed further.
