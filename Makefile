@@ -31,26 +31,27 @@ build/xschem/%.spice: xschem/%.sch
 
 # Compile the benches' logic for d_cosim
 # Each part of the dac bench plays its own piece of the record, after its own settling
+# The parts' parameters live here, so their programs are rebuilt when this file changes.
 DAC_RAMP_LOW :=
 DAC_RAMP_HIGH := -Pdac_stimulus.TOGGLE_STOP=0 -Pdac_stimulus.COPY_STOP=0 -Pdac_stimulus.RAMP_FIRST=127 \
-	-Pdac_stimulus.HOLD_CODE=127
-DAC_SINE := -Pdac_stimulus.TOGGLE_STOP=0 -Pdac_stimulus.COPY_STOP=0 -Pdac_stimulus.SINE_START=24 \
+	-Pdac_stimulus.RAMP_START=8 -Pdac_stimulus.HOLD_CODE=127
+DAC_SINE := -Pdac_stimulus.TOGGLE_STOP=0 -Pdac_stimulus.COPY_STOP=0 -Pdac_stimulus.SINE_START=8 \
 	-Pdac_stimulus.HOLD_CODE=128
 
-build/vvp/dac_ramp_low.vvp: benches/dac_stimulus.sv $(FRONTEND)
+build/vvp/dac_ramp_low.vvp: benches/dac_stimulus.sv $(FRONTEND) Makefile
 	@mkdir -p build/vvp
 	@echo "compile $@"
-	@iverilog -g2012 $(DAC_RAMP_LOW) -o $@ $^
+	@iverilog -g2012 $(DAC_RAMP_LOW) -o $@ $(filter %.sv,$^)
 
-build/vvp/dac_ramp_high.vvp: benches/dac_stimulus.sv $(FRONTEND)
+build/vvp/dac_ramp_high.vvp: benches/dac_stimulus.sv $(FRONTEND) Makefile
 	@mkdir -p build/vvp
 	@echo "compile $@"
-	@iverilog -g2012 $(DAC_RAMP_HIGH) -o $@ $^
+	@iverilog -g2012 $(DAC_RAMP_HIGH) -o $@ $(filter %.sv,$^)
 
-build/vvp/dac_sine.vvp: benches/dac_stimulus.sv $(FRONTEND)
+build/vvp/dac_sine.vvp: benches/dac_stimulus.sv $(FRONTEND) Makefile
 	@mkdir -p build/vvp
 	@echo "compile $@"
-	@iverilog -g2012 $(DAC_SINE) -o $@ $^
+	@iverilog -g2012 $(DAC_SINE) -o $@ $(filter %.sv,$^)
 
 build/vvp/power_stimulus.vvp: benches/power_stimulus.sv
 	@mkdir -p build/vvp

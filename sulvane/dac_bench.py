@@ -11,7 +11,7 @@ from .waveform import WaveformError
 
 # Each part is the whole macro with its front end, started from its own operating point, so the parts run side by
 # side and none holds the whole record.
-PARTS = (("ramp_low", 159e-9), ("ramp_high", 160e-9), ("sine", 112e-9))   # part, stop time
+PARTS = (("ramp_low", 159e-9), ("ramp_high", 144e-9), ("sine", 88e-9))   # part, stop time
 
 MARGIN_STOP = 27e-9
 CELLS = [cell for cell, _ in dac_post.CELLS]

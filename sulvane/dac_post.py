@@ -7,17 +7,18 @@ import numpy as np
 from . import ramp, spectrum
 from .waveform import WaveformError, crossings, read_columns, resample
 
-# Every part of the record runs in its own simulation and starts its codes 24 cycles in, once the bias has settled
-# from the first clock edges. The low ramp ends on code 127 and the high ramp starts on it, so every step of the
-# ramp lies within one simulation.
-RAMP_START = 24         # cycle of each ramp part's first code
-RAMP_PARTS = (("ramp_low", 0, 128), ("ramp_high", 127, 129))   # part, first code, codes
-SINE_START = 24         # cycle of the first sine code in the sine part
+# Every part of the record runs in its own simulation. The low ramp starts its codes 24 cycles in, after the cell
+# timing windows, the others 8 cycles in: the output at a held code settles from the first clock edges with a time
+# constant of about 5 cycles and moves under 0.1 mV after the eighth (typical, 2026-12-21). The low ramp ends on code
+# 127 and the high ramp starts on it, so every step of the ramp lies within one simulation.
+RAMP_PARTS = (("ramp_low", 0, 128, 24), ("ramp_high", 127, 129, 8))   # part, first code, codes, first code's cycle
+SINE_START = 8          # cycle of the first sine code in the sine part
 SINE_SAMPLES = 64
 SINE_BIN = 31
 LATENCY = 5             # stimulus edge to the first clk edge after the switch: front end, falling-edge rank, cell
 SETTLED = 0.45e-9       # after the switching instant, half a period before the next one
-SINE_SETTLE = 16        # cycles of the sine dropped before the phase, latency and spectrum are taken
+SINE_SETTLE = 8         # cycles of the sine dropped before the phase, latency and spectrum are taken
+# A settle of 4 to 16 cycles moved the typical SFDR by under 0.4 dB, the choice of 64 samples and not settling
 OVERSAMPLING = 32
 PERIOD = 1e-9
 MAX_LATENCY = 6
@@ -34,8 +35,8 @@ def sine_edges_needed():
     return SINE_START + SINE_SETTLE + SINE_SAMPLES + MAX_LATENCY + 1
 
 
-def ramp_edges_needed(codes):
-    return RAMP_START + codes + MAX_LATENCY + 1
+def ramp_edges_needed(codes, start):
+    return start + codes + MAX_LATENCY + 1
 
 
 def sampling(time, output, edges):
@@ -77,8 +78,8 @@ def latency_cycles(latency, offset):
     return latency if offset < SETTLED else latency + 1
 
 
-def ramp_levels(time, output, edges, latency, offset, codes):
-    instants = edges[RAMP_START + latency + np.arange(codes)] + offset
+def ramp_levels(time, output, edges, latency, offset, codes, start):
+    instants = edges[start + latency + np.arange(codes)] + offset
     if instants[-1] > time[-1]:
         raise WaveformError(f"the ramp's last sample at {1e9 * instants[-1]:.3f} ns lies past the record")
     return np.interp(instants, time, output)
@@ -243,9 +244,9 @@ def main():
     latency = latency_cycles(sample_latency, offset)
     sfdr = sine_sfdr(time, output, edges)
     levels = {}
-    for part, _, codes in RAMP_PARTS:
-        part_time, part_output, part_edges, level = read_part(folder, part, ramp_edges_needed(codes))
-        levels[part] = ramp_levels(part_time, part_output, part_edges, sample_latency, offset, codes)
+    for part, _, codes, start in RAMP_PARTS:
+        part_time, part_output, part_edges, level = read_part(folder, part, ramp_edges_needed(codes, start))
+        levels[part] = ramp_levels(part_time, part_output, part_edges, sample_latency, offset, codes, start)
         if part == "ramp_low":
             low_edges, low_level = part_edges, level
     reversals, full_scale, seam = ramp_figures(levels["ramp_low"], levels["ramp_high"])

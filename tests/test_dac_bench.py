@@ -31,7 +31,7 @@ def test_each_part_plays_its_own_piece_of_the_record():
     assert all("margins.txt" not in decks[part] for part in ("ramp_high", "sine"))
     assert "pwl(0 0 15.25n 0 15.35n {dvdd}" in decks["ramp_low"]
     assert "vtrim_high trim_high 0 dc {dvdd}" in decks["sine"]
-    assert "tran 20p 1.6e-07" in decks["ramp_high"]
+    assert "tran 20p 1.44e-07" in decks["ramp_high"]
     for part, text in decks.items():
         assert f"wrdata {part}.txt v(outp)-v(outn)" in text and f"wrdata {part}_clock.txt v(clk)" in text
         assert "$ROOT" not in text and "$PART" not in text

@@ -10,7 +10,7 @@ FIRST_EDGE = 0.52e-9
 SWITCH_DELAY = 0.4e-9
 
 
-PART_CYCLES = {"ramp_low": 160, "ramp_high": 161, "sine": 112}
+PART_CYCLES = {"ramp_low": 160, "ramp_high": 145, "sine": 88}
 
 
 def codes_played(part, total):
@@ -20,9 +20,9 @@ def codes_played(part, total):
         cycles = np.arange(dac_post.SINE_START, total) - dac_post.SINE_START
         codes[dac_post.SINE_START:] = spectrum.sine_codes(dac_post.SINE_SAMPLES, dac_post.SINE_BIN)[cycles % 64]
         return codes
-    first = dict((name, code) for name, code, _ in dac_post.RAMP_PARTS)[part]
+    first, start = {name: (code, start) for name, code, _, start in dac_post.RAMP_PARTS}[part]
     codes = np.full(total, first)
-    codes[dac_post.RAMP_START:] = np.clip(first + np.arange(total - dac_post.RAMP_START), 0, 255)
+    codes[start:] = np.clip(first + np.arange(total - start), 0, 255)
     return codes
 
 
@@ -32,7 +32,8 @@ def bench_waveforms(level_of_code, part="sine", step=5e-12, delay=SWITCH_DELAY):
     Each code switches the output delay after the clk edge that comes one before its latency edge.
     """
     total = PART_CYCLES[part]
-    time = np.arange(0, total * PERIOD, step)
+    # Put the samples half a step off the edges, so rounding moves no edge by a whole step
+    time = (np.arange(round(total * PERIOD / step)) + 0.5) * step
     clock = ((time - FIRST_EDGE) % PERIOD < PERIOD / 2).astype(float) * 1.2
     clock[time < FIRST_EDGE] = 0.0
     codes = codes_played(part, total)
@@ -54,10 +55,10 @@ def sine_sampling(level_of_code, delay=SWITCH_DELAY):
 def ramp_parts(level_of_code, latency, offset, delay=SWITCH_DELAY, parts=None):
     """{part: levels} of both ramp parts, each part's level function taken from parts where given."""
     levels = {}
-    for part, _, codes in dac_post.RAMP_PARTS:
+    for part, _, codes, start in dac_post.RAMP_PARTS:
         time, clock, output = bench_waveforms((parts or {}).get(part, level_of_code), part, delay=delay)
-        edges = dac_post.clock_edges(time, clock, 0.6, dac_post.ramp_edges_needed(codes))
-        levels[part] = dac_post.ramp_levels(time, output, edges, latency, offset, codes)
+        edges = dac_post.clock_edges(time, clock, 0.6, dac_post.ramp_edges_needed(codes, start))
+        levels[part] = dac_post.ramp_levels(time, output, edges, latency, offset, codes, start)
     return levels
 
 
@@ -118,10 +119,10 @@ def test_the_seam_is_the_high_part_less_the_low_part(shift):
 
 def test_a_ramp_sample_past_the_record_fails():
     time, clock, output = bench_waveforms(ideal, "ramp_high")
-    short = time < 150 * PERIOD
+    short = time < 135 * PERIOD
     edges = dac_post.crossings(time, clock, 0.6, +1)
     with pytest.raises(WaveformError, match="past the record"):
-        dac_post.ramp_levels(time[short], output[short], edges, 4, 0.85e-9, 129)
+        dac_post.ramp_levels(time[short], output[short], edges, 4, 0.85e-9, 129, 8)
 
 
 def test_sfdr_of_the_ideal_record_is_the_quantisation_floor():
@@ -140,7 +141,7 @@ def test_bowed_transfer_loses_sfdr():
 
 def test_short_record_fails():
     time, clock, _ = bench_waveforms(ideal)
-    short = time < 100 * PERIOD
+    short = time < 80 * PERIOD
     with pytest.raises(WaveformError, match="rising edges"):
         dac_post.clock_edges(time[short], clock[short], 0.6, dac_post.sine_edges_needed())
 
