@@ -16,12 +16,18 @@ vdvdd dvdd 0 {dvdd}
 iiref avdd iref dc 125.5u
 xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd 0 sulvane_bias
 
-* Clocks through kit buffers: 1 GHz and an unrelated cal_clk
+* Square a 1 GHz sine in a kit buffer, as a clock receiver would, then drive clk with a larger one
+* A pulse source's four corners a cycle each restart ngspice's time step. On the dac bench's sine part the sine
+* source cut the CPU time by 21% and moved the SFDR by 0.25 dB (typical, 2026-12-21); a sine straight into the
+* driver, without the receiver, cost 0.6 dB.
+vclock clock_sine 0 sin({dvdd/2} {dvdd/2} 1g 0.265n 0 -90)
+xclock_receiver clock_source clock_sine dvdd 0 sg13g2_buf_2
+xclock_driver clk clock_source dvdd 0 sg13g2_buf_8
+
+* Drive an unrelated cal_clk through a kit buffer
 * cal_clk runs at 200 MHz, twice the product's rate, so each of the logic's holds (start-up, reset, read) takes half
 * its product time. With 60-cycle windows this cut the run from about 56 to 21 to 28 CPU minutes at typical, with
 * the same five decisions. The holds must still cover the detector's start-up and its readout, which the pd bench measures.
-vclock clock_source 0 pulse(0 {dvdd} 0.5n 30p 30p 0.47n 1n)
-xclock_driver clk clock_source dvdd 0 sg13g2_buf_8
 vcal_clock cal_clock_source 0 pulse(0 {dvdd} 3.3n 100p 100p 2.4n 5n)
 xcal_clock_driver cal_clk cal_clock_source dvdd 0 sg13g2_buf_2
 
