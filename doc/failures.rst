@@ -638,4 +638,13 @@ and the detector's ``tail_bias``. Holding the dividers' floating ``shunt`` nodes
 a 1 Tohm shunt on every node (``rshunt``) did (source stepping then converges, 270 CPU seconds for the whole
 flip-point run against 182 in sample 1), and so did SPARSE in place of KLU. ``benches/flip_cases.sp`` now sets the
 shunt; it moved sample 1's flip points by 0.001 ps, and sample 4's read -1.57 ps (thermometer step) and -7.52 ps
-(B). The detector's own convergence at that operating point was not analysed further.
+(B).
+
+In run F the shunt was not enough: the slow corner's sample 4 failed at the second run's operating point (the one
+with the couplings' settled charge) in the same ways, and failed again when replayed alone. With SPARSE in place of
+KLU both operating points of that run converged (flip points 0.65 ps and -10.34 ps), typical sample 4 converged
+(-1.56 ps and -7.53 ps, 0.01 ps from KLU's), and sample 1 gave KLU's flip points to 0.001 ps for about 10% more CPU
+time. The ``calibration`` bench's flip-point deck now solves with SPARSE. The ``pd`` deck keeps KLU, because an
+option set in its flip-point part holds for its three windows too; its flip-point cases have converged in every
+run so far, typical sample 4 included. The detector's own convergence at these operating points was not analysed
+further.

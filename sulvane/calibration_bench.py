@@ -158,7 +158,10 @@ def flip_deck(root, header):
     return "\n".join([
         "* Sulvane calibration flip points",
         header,
-        ".option method=gear reltol=2e-4 abstol=1e-10 klu",
+        "* Solve with SPARSE, not KLU: with KLU the operating point failed in the slow corner's sample 4 (and, before the",
+        "* shunt that benches/flip_cases.sp sets, in typical sample 4). SPARSE converged in both, gave sample 1's flip",
+        "* points within 0.001 ps of KLU's and took about 10% more CPU time.",
+        ".option method=gear reltol=2e-4 abstol=1e-10 sparse",
         f".include {netlist}",
         f".include {root / 'spice' / 'sulvane_cell.spice'}",
         f".include {root / 'spice' / 'sulvane_load.spice'}",
