@@ -7,6 +7,7 @@ waveforms, and the rows F1 to F6 below come from that review, with F7 to F11 fro
 macro with its array drawn and extracted was reviewed with a clean-clone CI run (CI-3), which gave G1 to G10, and the
 revised plan for the detector and the trim once more, which gave P1 to P5. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
+Run C (2026-12-20) and run F (2026-12-21) are CI runs of ``.ci/run`` on a clean clone, as the README names them.
 
 .. list-table::
    :header-rows: 1
@@ -191,9 +192,10 @@ severity, the fix, and the test or run that covers it. A run named "not built ye
      - The bench measures the flip points of the corner's and sample's own detector in its own run, from real cells
        started with the couplings settled (``benches/flip_cases.sp``), prints them, and reads lead when a group's
        switching time less MSB0's is below its flip point. The sign is fixed.
-     - ``calibration`` at three corners with five samples (``flip_thermometer_ps``, ``flip_binary_ps``,
+     - ``calibration`` at three corners with five samples in run F (``flip_thermometer_ps``, ``flip_binary_ps``,
        ``skew_ps``); ``tests/test_calibration_search.py`` runs the search on a made-up table with a flip point of
-       each sign. ``skew`` misses 5 ps in the samples whose flip points miss (``signoff/pending``).
+       each sign. ``skew`` misses 5 ps in 4 of the 14 samples that ran, where B's flip point lies far from the
+       thermometer step's (``signoff/pending``).
    * - G2, P5
      - serious
      - The polarity switch sat between the first pair and its loads, so about 2.1 mV of offset per chain was left,
@@ -201,12 +203,12 @@ severity, the fix, and the test or run that covers it. A run named "not built ye
      - Each chain is an input stage and two gain stages, each behind its own coupling capacitor, a differential
        slicer, and a polarity exchange at rail level behind it (``spice/sulvane_detector.spice`` and its leaves).
      - ``pd_lead_mismatch``, ``pd_lag_mismatch``: still missed in samples 1 to 5 at typical after this third attempt
-       (``doc/failures.rst``, ``signoff/pending``). The exchange of whole chains (``pd_chop``) is not built.
+       (run F, ``doc/failures.rst``, ``signoff/pending``). The exchange of whole chains (``pd_chop``) is not built.
    * - G3
      - moderate
      - The ideal steps of the ``pd`` rows were 1.5 times steeper than the macro's outputs.
      - The ideal steps drive 25 ohm into 1040 fF, the capacitance of the extracted outputs.
-     - ``pd_lead``, ``pd_lag`` at nine points. The README names what each row simulates.
+     - ``pd_lead``, ``pd_lag`` at nine points (run F). The README names what each row simulates.
    * - G4
      - moderate
      - The real-cell flip points used edges 5 ns to 11 ns after the operating point, before the input coupling
@@ -233,40 +235,43 @@ severity, the fix, and the test or run that covers it. A run named "not built ye
      - A ``dac`` run took 56 to 57 CPU minutes and ``trim_loop`` 60, and CI-3 failed on a time-out.
      - ``dac`` runs three simulations of the whole macro side by side, each under 20 CPU minutes. ``trim_loop`` runs
        its logic on a 200 MHz ``cal_clk`` with 60-cycle windows.
-     - CPU time of each long run in the README; no CI run of this session reached its end, so the totals are open (``cpu_budget``).
+     - Run F: 448.7 CPU minutes and 59.0 minutes in all, ``dac`` 34.1 to 38.0 CPU minutes a corner, ``trim_loop``
+       24.0, each time-out at least 1.5 times its run's wall time (README). ``calibration`` and ``pd`` runs are over
+       the plan's 4 and 10 CPU minutes (``cpu_budget``).
    * - G8
      - moderate
      - The crossed corners ran from a configuration kept outside the project, and ``pd`` never ran at sf and fs.
      - ``corners/crossed.toml`` and ``make crossed``, with ``pd`` at the sf and fs corners.
-     - ``doc/corners.rst``.
+     - ``doc/corners.rst``: ``pd`` at all eight sf and fs crossings, lead 21 to 29 cycles, lag and mixed 0.
    * - G9
      - moderate
      - ``pd.lag_cycles`` was 0 by construction, because the readout rests at lag after reset.
      - Both cases are counted from the integrator against the readout's threshold, measured in the same run, and
        the ideal-step flip points include it.
-     - ``pd_lead``, ``pd_lag`` and the mismatch rows.
+     - ``pd_lead``, ``pd_lag`` and the mismatch rows (run F).
    * - G10
      - moderate
      - Each ideal-step case drove a detector of its own, so a mismatch sample tested a different part on each sign.
      - One detector for each kind of step meets its lead, lag and (thermometer) mixed case in turn, with alterparam
        and reset keeping the sample's draws.
-     - ``pd`` mismatch samples, which print each detector's own flip point.
+     - ``pd`` mismatch samples in run F, which print each detector's own flip point.
    * - P1
      - serious
      - The pump and readout sit after the exchange, and the first detector moved its integrator only 1.3 mV per ps
        over a window, so their offset cost about 3.4 ps.
      - Both pump pulses end a common delay after the later edge, and the integrator is larger. A 20 ps to 30 ps
        overlap gave runt pulses with these gates, so the pulses are about 90 ps.
-     - ``pd`` prints ``thermometer_mv_per_ps`` and ``binary_mv_per_ps``: 4.5 and 4.0 at typical against the 13 of
-       the plan (``detector_sensitivity`` in ``signoff/pending``).
+     - ``pd`` prints ``thermometer_mv_per_ps`` and ``binary_mv_per_ps``: 4.5 and 4.0 at typical (run F) against the
+       13 of the plan (``detector_sensitivity`` in ``signoff/pending``).
    * - P2
      - serious
      - B's step is 6% smaller than the replica's, which moves B's flip point 1.0 ps to 1.4 ps.
      - A switched 15/16 capacitive divider (``sulvane_divider``) at the reference chain's input while ``pd_binary``
        is high. ``sulvane_calibration`` drives ``pd_binary`` while ``cal_group`` is 16.
-     - ``pd.flip_binary_less_thermometer_ps`` at nine points and five samples (``detector_flip_points``).
+     - ``pd.flip_binary_less_thermometer_ps`` at nine points and five samples (run F): 0.10 ps above to 2.43 ps below
+       without mismatch, 2.87 ps above to 5.95 ps below in the samples (``detector_flip_points``).
    * - P3
      - serious
      - Real-cell flip points from settled edges would cost 3.3 to 4.8 CPU minutes in every ``calibration`` run.
      - The flip-point cases start from the settled charge and time both transitions in one 9 ns run.
-     - CPU and wall time of CI in the README.
+     - ``calibration`` flip-point runs took 2.7 to 4.7 CPU minutes in run F (README).

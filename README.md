@@ -33,31 +33,30 @@ dummy units left out (`make extracted`). The other blocks are schematic netlists
 `cap_cpara` wire estimates. The `calibration` bench times each group into a load of its own, with the group's
 common-node and switch-gate capacitance read from the extracted array. Each figure names its run:
 
-- run C, the CI run of 2026-12-20 on a clean clone (`signoff run` on both configurations);
-- run D, a CI run of 2026-12-21 on a clean clone, stopped after its `dac`, `trim_loop`, `calibration` and first
-  `pd` runs because the real-cell flip-point cases could not pair their edges at the fast corner (`doc/failures.rst`);
+- run F, the CI run of 2026-12-21 on a clean clone with an empty HOME (`.ci/run`: `signoff run` on both
+  configurations, 59.0 minutes, 448.7 CPU minutes);
 - scratch runs, `signoff sim` of one bench on 2026-12-21, each named by its corner.
 
-No CI run of the current sources ran to its end. A second clean-clone run (run E) was stopped after 23 minutes when
-its slow-corner `calibration` sample showed the flip-point cases failing once more. The fix after it was checked with
-the flip-point cases at four points and a scratch `pd` run at the nine points, whose real-cell flip points are below. Rows that are not met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
+Run F ran the committed sources but for the `calibration` bench's flip-point deck, which now solves with SPARSE in
+place of KLU after run F's slow-corner sample 4 failed at its operating point (`doc/failures.rst`). Rows that are not
+met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
 
 | Row | Limit | Result | What it simulates | Status |
 |---|---|---|---|---|
-| `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.55 (tt), 51.32 (ss), 52.16 (ff) dBc, every trim code at 8 (run D) | whole macro, extracted array | met |
-| `ramp` 256-code ramp | 0 reversals | 0 at every corner (run D) | whole macro, extracted array | met |
-| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.88 ps, five decisions, done at 600 ns (run D) | T1, MSB0, extracted array, detector and logic | met |
-| `power` with the detector off | at most 30 mW | 27.80 mW (avdd 10.71, dvdd 17.09), every one of 30 gate-level codes right (scratch) | whole macro, gate-level front end, extracted array | met |
-| `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner (run C) | extracted array with bias and drivers | met |
-| `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run C) | extracted array | met |
-| array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run C) | layout | met |
-| `skew` residual skew after production trim | at most 5 ps | 0.77 ps at typical without mismatch (scratch); 3.70 to 10.60 ps (ss) and 4.71 to 12.56 ps (tt) in the samples that ran in run D | array loads from the extraction, search at the detector's own flip points | open |
-| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (scratch `pd` of the final sources) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met |
-| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 | as `pd_lead` | met |
-| `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | wrong sign or over 200 cycles in samples 1 to 5 (scratch, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
-| `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps (run C) | schematic | met |
-| `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run C) | schematic | met |
-| `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps (run C) | schematic | met |
+| `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.78 (tt), 51.45 (ss), 50.44 (ff) dBc, every trim code at 8 (run F) | whole macro, extracted array | met |
+| `ramp` 256-code ramp | 0 reversals | 0 at every corner (run F) | whole macro, extracted array | met |
+| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.79 ps, five decisions, done at 600 ns (run F) | T1, MSB0, extracted array, detector and logic | met |
+| `power` with the detector off | at most 30 mW | 27.80 mW (avdd 10.71, dvdd 17.09), every one of 30 gate-level codes right (run F) | whole macro, gate-level front end, extracted array | met |
+| `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner (run F) | extracted array with bias and drivers | met |
+| `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run F) | extracted array | met |
+| array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run F) | layout | met |
+| `skew` residual skew after production trim | at most 5 ps | 2.88 to 7.18 ps (tt), 2.04 to 5.63 ps (ss), 2.33 to 6.35 ps (ff); missed in 4 of the 14 samples that ran, and slow-corner sample 4 stopped at its operating point (run F); 0.77 ps at typical without mismatch (scratch) | array loads from the extraction, search at the detector's own flip points | open |
+| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (run F) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met |
+| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 (run F) | as `pd_lead` | met |
+| `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | lead: no decision in samples 1, 4 and 5, 214 cycles in sample 2; lag: no decision in samples 1 and 3, 224 cycles in sample 2 (run F, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
+| `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps (run F) | schematic | met |
+| `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run F) | schematic | met |
+| `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps (run F) | schematic | met |
 | `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | | open |
 
 The two `inl` rows differ sample by sample, likely because the macro's extraction leaves out the dummy units, so
@@ -67,15 +66,16 @@ on the lead side, so a 3 ps lag is on its side from the first cycle. The bench f
 
 | Figure | Result |
 |---|---|
-| `dac.data_after_switch_ps`, `dac.data_before_clock_ps` over every cell at trim codes 0 and 15 | at least 405.7 ps and 413.4 ps (limits 150 ps and 300 ps), all three corners (run D) |
-| `dac.latency_cycles` (the bench fails on any other value) | 5 at every corner (run D) |
-| `dac.common_dip_thermometer_mv`, largest common-node dip of T1 to T15 and MSB0 | 24.7 mV (ss), 30.2 mV (tt), 35.8 mV (ff) (run D); design target 30 mV at the slow corner |
-| `dac.ramp_seam_mv`, the shared code of the two ramp simulations | 0.022 to 0.034 mV (run D) |
-| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 8.3 to 12.9 ps in the samples that ran in run D (design target 4.5 ps, open) |
-| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -2.35 to +2.27 ps in run D's samples |
-| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.68 to -5.58 ps, binary -0.58 to -8.01 ps, B 0.10 ps above to 2.43 ps below the thermometer step, at the nine points (scratch `pd` at the nine points of the final sources; targets 1.5 ps from zero and 0.7 ps apart, open) |
-| `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 3.1 to 5.3 mV per ps over a window (scratch runs at the nine points and the sf and fs crossings; target about 13, open) |
-| `pd.startup_ns` | 56 to 135 ns over the same scratch runs; the logic waits 160 ns |
+| `dac.data_after_switch_ps`, `dac.data_before_clock_ps` over every cell at trim codes 0 and 15 | at least 404.0 ps and 417.8 ps (limits 150 ps and 300 ps), all three corners (run F) |
+| `dac.latency_cycles` (the bench fails on any other value) | 5 at every corner (run F) |
+| `dac.common_dip_thermometer_mv`, largest common-node dip of T1 to T15 and MSB0 | 24.8 mV (ss), 29.9 mV (tt), 33.6 mV (ff) (run F); design target 30 mV at the slow corner |
+| `dac.ramp_seam_mv`, the shared code of the two ramp simulations | -0.031 to -0.058 mV (run F) |
+| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 6.9 to 12.9 ps in the samples that ran in run F (design target 4.5 ps, open) |
+| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -0.69 to +2.33 ps in run F's samples |
+| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.69 to -5.58 ps, binary -0.59 to -8.01 ps, B 0.10 ps above to 2.43 ps below the thermometer step, at the nine points (run F; targets 1.5 ps from zero and 0.7 ps apart, open) |
+| the same with mismatch, samples 1 to 5 at typical | thermometer +0.40 to -6.02 ps, binary +0.59 to -9.46 ps, B 2.87 ps above to 5.95 ps below the thermometer step (run F) |
+| `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 3.1 to 5.3 mV per ps over a window (run F and the sf and fs crossings; target about 13, open) |
+| `pd.startup_ns` | 56 to 135 ns at the nine points (run F) and the crossings; the logic waits 160 ns |
 
 The common-node dip is the fall of each cell's common node below both its settled levels, over every transition
 while all cells toggle at trim codes 0 and 15. It is largest at the fast corner.
@@ -122,13 +122,28 @@ make test
 `.ci/run` installs what it needs, builds everything from source, draws and extracts the array, runs the tests and
 then `signoff run` on every configuration in `signoff/`, the array's beside the macro's at low priority.
 
+### CPU and wall time
+
+Run F took 448.7 CPU minutes (user and system time of `.ci/run`) and 59.0 minutes on eight cores, against a budget of
+520 CPU minutes and 75 minutes with no run over 40 CPU minutes. `scripts/cpu_usage.py`, run beside CI, sampled each
+run's processes once a second (447.3 CPU minutes in all); the wall time of a run is the span of its folder's files.
+
+| Bench | Runs | CPU minutes a run | CPU minutes in all | Wall minutes a run | Time-out |
+|---|---|---|---|---|---|
+| `dac` | 3 | 34.1 to 38.0 (ff) | 106.2 | 23.6 to 25.4 | 75 |
+| `pd` | 14 | 9.0 to 13.6 | 154.6 | 9.1 to 13.6 | 45 |
+| `calibration` | 15, and 15 refused | 7.1 to 9.3 (one stopped at 3.0) | 118.6 | up to 16.0 | 30 |
+| `trim_loop` | 1 | 24.0 | 24.0 | 34.5 | 75 |
+| `power` | 1 | 7.4 | 7.4 | 14.3 | 30 |
+| `inl`, both configurations | 60 | 0.3 to 0.6 | 24.7 | up to 0.6 | 30 (default) |
+| `ddb` | 9 | 0.5 to 0.6 | 4.8 | up to 0.6 | 30 (default) |
+| build, tests, array DRC, LVS and extraction, planted faults | | | 6.8 | | |
+
 The `dac` bench runs three simulations of the whole macro side by side: the data-margin windows with the low half of
-the ramp, the high half of the ramp, and the sine. In run D they took 14.1 to 16.0 CPU minutes for the longest part
-and 38.0 to 43.4 CPU minutes a corner, and `trim_loop` took 35.6 CPU minutes (ngspice's analysis time). Three `dac`
-benches put nine simulations on eight cores beside the other benches, so in the first half hour each got about half
-a core: the `dac` parts ran about 30 minutes and `trim_loop` about 40 minutes of wall time, and their time-outs are
-75 minutes. A `calibration` sample took 6.3 to 7.8 CPU minutes in run D. No run of this session reached the end of
-`.ci/run`, so its total CPU and wall time are not measured; run C took 445 CPU minutes and 59.8 minutes.
+the ramp (159 ns), the high half of the ramp (144 ns) and the sine (88 ns). The longest took 13.8 to 15.4 CPU minutes.
+Three `dac` benches put nine simulations on eight cores beside the other benches at the start of CI, so each gets
+about half a core, and a part's wall time is about 1.7 times its CPU time. The `calibration` and `pd` runs are over the plan's
+4 and 10 CPU minutes a run (`cpu_budget` in `signoff/pending`).
 
 The crossed corners run outside CI with `make -j N crossed` (`doc/corners.rst`).
 
