@@ -523,6 +523,24 @@ cycles and the data margins 439 ps and 429 ps. At the slow corner the longest pa
 all) and the sine gave 51.29 dBc, and at the fast corner 17.7 (47.7 in all) and 52.18 dBc, each with no reversal, a
 latency of 5 and the common-node dips of run C.
 
+In run D the three parts took 38.0 to 43.4 CPU minutes a corner, over 40 at one corner, while sharing the cores.
+ngspice spent 92% of its time loading the devices, at about 4 Newton iterations a time point and 50 to 65 time
+points a nanosecond, so the tolerances did not help: ``trtol`` 14 or ``reltol`` 2e-3 cut the time points by 2%, and a 50 ps
+largest step saved 7% and moved the SFDR by 0.46 dB (typical sine part). Two cuts were taken. The high ramp and the
+sine now start their codes 8 cycles in, since a held code's output settles with a time constant of about 5 cycles,
+and the sine drops 8 cycles, not 16 (a settle of 4 to 16 cycles moved the typical SFDR by under 0.4 dB, the choice of
+64 samples and not the settling): 40 of the 431 simulated ns. And ``clk`` now comes from a 1 GHz sine squared by a
+kit buffer, because the pulse source's four corners a cycle each restarted the time step: on the typical sine part
+this cut the CPU time by 21% and moved the SFDR by 0.25 dB, while the same sine straight into the clock driver cost
+0.6 dB. In run F a corner took 34.1 to 38.0 CPU minutes.
+
+Run F's fast-corner SFDR fell to 50.44 dBc (52.16 dBc in run D). Replayed alone, the fast-corner sine part gave
+51.65 dBc with the pulse clock and 50.44 dBc with the squared sine, but with a 5 ps largest step and ``reltol`` 3e-4
+(25 CPU minutes each) both clocks gave the same 51.48 and 51.45 dBc. The clocks' edges differ by 5 ps (20 ps and
+25.5 ps rise at ``clk``); the difference is the bench's time step, which the pulse's corners had been holding short
+at every cycle. The bench's figure at the fast corner is therefore 1.0 dB below its reference, on the pessimistic
+side. Whether the typical and slow figures carry such an error was not run.
+
 Trim loop bench over its 35-minute budget
 -----------------------------------------
 

@@ -77,6 +77,10 @@ on the lead side, so a 3 ps lag is on its side from the first cycle. The bench f
 | `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 3.1 to 5.3 mV per ps over a window (run F and the sf and fs crossings; target about 13, open) |
 | `pd.startup_ns` | 56 to 135 ns at the nine points (run F) and the crossings; the logic waits 160 ns |
 
+The `dac` bench's time step costs SFDR at the fast corner: a replay of run F's fast-corner sine part with a 5 ps
+largest step and `reltol` 3e-4 gave 51.45 dBc, 1.0 dB above the bench's figure (`doc/failures.rst`). The typical and
+slow corners were not replayed.
+
 The common-node dip is the fall of each cell's common node below both its settled levels, over every transition
 while all cells toggle at trim codes 0 and 15. It is largest at the fast corner.
 
