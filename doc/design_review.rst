@@ -7,7 +7,7 @@ waveforms, and the rows F1 to F6 below come from that review, with F7 to F11 fro
 macro with its array drawn and extracted was reviewed with a clean-clone CI run (CI-3), which gave G1 to G10, and the
 revised plan for the detector and the trim once more, which gave P1 to P5. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
-Run C (2026-12-20) and run F (2026-12-21) are CI runs of ``.ci/run`` on a clean clone, as the README names them.
+Run C (2026-12-20) and runs F and G (2026-12-21) are CI runs of ``.ci/run`` on a clean clone, as the README names them.
 
 .. list-table::
    :header-rows: 1
@@ -192,9 +192,9 @@ Run C (2026-12-20) and run F (2026-12-21) are CI runs of ``.ci/run`` on a clean 
      - The bench measures the flip points of the corner's and sample's own detector in its own run, from real cells
        started with the couplings settled (``benches/flip_cases.sp``), prints them, and reads lead when a group's
        switching time less MSB0's is below its flip point. The sign is fixed.
-     - ``calibration`` at three corners with five samples in run F (``flip_thermometer_ps``, ``flip_binary_ps``,
+     - ``calibration`` at three corners with five samples in runs F and G (``flip_thermometer_ps``, ``flip_binary_ps``,
        ``skew_ps``); ``tests/test_calibration_search.py`` runs the search on a made-up table with a flip point of
-       each sign. ``skew`` misses 5 ps in 4 of the 14 samples that ran, where B's flip point lies far from the
+       each sign. ``skew`` misses 5 ps in 5 of 15 samples in run G, where B's flip point lies far from the
        thermometer step's (``signoff/pending``).
    * - G2, P5
      - serious

@@ -506,6 +506,16 @@ step (2.64 ps at most). From 27 C and 1.20 V to the corner the groups drift by u
 an untrimmed spread of 12.9 ps. B's flip-point difference is the first term to remove, with the redesigned detector's
 15/16 reference step, and the untrimmed spread the second.
 
+With the capacitor-coupled detector and its 15/16 reference step (run G), ``skew_ps`` reads 2.04 ps to 13.38 ps and
+misses 5 ps in five of fifteen samples: typical sample 4 (7.18 ps), slow samples 3 and 4 (5.63 ps and 13.38 ps) and
+fast samples 2 and 5 (6.35 ps and 5.15 ps). No search asserts ``cal_error``. The worst samples are those whose B lies
+farthest from the thermometer step: -5.97 ps in typical sample 4 and -10.98 ps in slow sample 4, where the
+thermometer step flips 0.65 ps after MSB0 and B 10.34 ps before it. Without mismatch B lies within 0.10 ps above
+and 2.43 ps below the thermometer step. The flip-point deck gives each case a detector of its own, so with mismatch
+the two flip points come from two detectors with different draws, while the product measures every group with one
+detector; how much of B's distance that accounts for was not run. Timing both cases on one detector, in turn with
+alterparam and reset as the ``pd`` windows do, is the next step for this row, which stays in ``signoff/pending``.
+
 DAC bench over its 40-minute run budget
 ---------------------------------------
 

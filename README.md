@@ -34,12 +34,15 @@ dummy units left out (`make extracted`). The other blocks are schematic netlists
 common-node and switch-gate capacitance read from the extracted array. Each figure names its run:
 
 - run F, the CI run of 2026-12-21 on a clean clone with an empty HOME (`.ci/run`: `signoff run` on both
-  configurations, 59.0 minutes, 448.7 CPU minutes);
+  configurations, 59.0 minutes, 448.7 CPU minutes), of the committed sources but for the `calibration` bench's
+  flip-point deck, which then solved with KLU and failed at the operating point of slow-corner sample 4;
+- run G, the same on the committed sources, with that deck on SPARSE (67.2 minutes and 466.2 CPU minutes, with two
+  to three scratch simulations beside it for its first 50 minutes, so its times are not the budget's measure);
 - scratch runs, `signoff sim` of one bench on 2026-12-21, each named by its corner.
 
-Run F ran the committed sources but for the `calibration` bench's flip-point deck, which now solves with SPARSE in
-place of KLU after run F's slow-corner sample 4 failed at its operating point (`doc/failures.rst`). Rows that are not
-met, or whose bench is not built yet, stand in `signoff/pending` with their reason.
+Run G repeated every figure of run F that both ran, to the printed digits but for the `calibration` samples'
+flip points, which moved by up to 0.03 ps. Rows that are not met, or whose bench is not built yet, stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | Result | What it simulates | Status |
 |---|---|---|---|---|
@@ -50,7 +53,7 @@ met, or whose bench is not built yet, stand in `signoff/pending` with their reas
 | `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner (run F) | extracted array with bias and drivers | met |
 | `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run F) | extracted array | met |
 | array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run F) | layout | met |
-| `skew` residual skew after production trim | at most 5 ps | 2.88 to 7.18 ps (tt), 2.04 to 5.63 ps (ss), 2.33 to 6.35 ps (ff); missed in 4 of the 14 samples that ran, and slow-corner sample 4 stopped at its operating point (run F); 0.77 ps at typical without mismatch (scratch) | array loads from the extraction, search at the detector's own flip points | open |
+| `skew` residual skew after production trim | at most 5 ps | 2.88 to 7.18 ps (tt), 2.04 to 13.38 ps (ss), 2.33 to 6.35 ps (ff); missed in 5 of 15 samples, worst where B's flip point lies 11.0 ps from the thermometer step's (run G); 0.77 ps at typical without mismatch (scratch) | array loads from the extraction, search at the detector's own flip points | open |
 | `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (run F) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met |
 | `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 (run F) | as `pd_lead` | met |
 | `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | lead: no decision in samples 1, 4 and 5, 214 cycles in sample 2; lag: no decision in samples 1 and 3, 224 cycles in sample 2 (run F, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
@@ -70,8 +73,8 @@ on the lead side, so a 3 ps lag is on its side from the first cycle. The bench f
 | `dac.latency_cycles` (the bench fails on any other value) | 5 at every corner (run F) |
 | `dac.common_dip_thermometer_mv`, largest common-node dip of T1 to T15 and MSB0 | 24.8 mV (ss), 29.9 mV (tt), 33.6 mV (ff) (run F); design target 30 mV at the slow corner |
 | `dac.ramp_seam_mv`, the shared code of the two ramp simulations | -0.031 to -0.058 mV (run F) |
-| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 6.9 to 12.9 ps in the samples that ran in run F (design target 4.5 ps, open) |
-| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -0.69 to +2.33 ps in run F's samples |
+| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 6.9 to 12.9 ps in run G's samples (design target 4.5 ps, open) |
+| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -2.07 to +2.33 ps in run G's samples |
 | `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.69 to -5.58 ps, binary -0.59 to -8.01 ps, B 0.10 ps above to 2.43 ps below the thermometer step, at the nine points (run F; targets 1.5 ps from zero and 0.7 ps apart, open) |
 | the same with mismatch, samples 1 to 5 at typical | thermometer +0.40 to -6.02 ps, binary +0.59 to -9.46 ps, B 2.87 ps above to 5.95 ps below the thermometer step (run F) |
 | `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 3.1 to 5.3 mV per ps over a window (run F and the sf and fs crossings; target about 13, open) |
@@ -147,7 +150,9 @@ The `dac` bench runs three simulations of the whole macro side by side: the data
 the ramp (159 ns), the high half of the ramp (144 ns) and the sine (88 ns). The longest took 13.8 to 15.4 CPU minutes.
 Three `dac` benches put nine simulations on eight cores beside the other benches at the start of CI, so each gets
 about half a core, and a part's wall time is about 1.7 times its CPU time. The `calibration` and `pd` runs are over the plan's
-4 and 10 CPU minutes a run (`cpu_budget` in `signoff/pending`).
+4 and 10 CPU minutes a run (`cpu_budget` in `signoff/pending`). The fast-corner `dac` run has little margin: in run
+G, with scratch simulations beside CI, it took 40.8 CPU minutes (36.4 and 36.7 at the other corners) and a
+`calibration` sample 8.1 to 10.6.
 
 The crossed corners run outside CI with `make -j N crossed` (`doc/corners.rst`).
 
