@@ -19,7 +19,8 @@ xbias iref vsource vcascode vstarve_n vstarve_p vdetector pd_en avdd dvdd 0 sulv
 * Square a 1 GHz sine in a kit buffer, as a clock receiver would, then drive clk with a larger one
 * A pulse source's four corners a cycle each restart ngspice's time step. On the dac bench's sine part the sine
 * source cut the CPU time by 21% and moved the SFDR by 0.25 dB (typical, 2026-12-21); a sine straight into the
-* driver, without the receiver, cost 0.6 dB.
+* driver, without the receiver, cost 0.6 dB. At the fast corner the SFDR fell 1.2 dB, but with a 5 ps largest step
+* both clocks gave the same figure, so that is the time step's error (doc/failures.rst).
 vclock clock_sine 0 sin({dvdd/2} {dvdd/2} 1g 0.265n 0 -90)
 xclock_receiver clock_source clock_sine dvdd 0 sg13g2_buf_2
 xclock_driver clk clock_source dvdd 0 sg13g2_buf_8

@@ -9,8 +9,9 @@ from .waveform import WaveformError, crossings, read_columns, resample
 
 # Every part of the record runs in its own simulation. The low ramp starts its codes 24 cycles in, after the cell
 # timing windows, the others 8 cycles in: the output at a held code settles from the first clock edges with a time
-# constant of about 5 cycles and moves under 0.1 mV after the eighth (typical, 2026-12-21). The low ramp ends on code
-# 127 and the high ramp starts on it, so every step of the ramp lies within one simulation.
+# constant of about 5 cycles and moves under 0.1 mV from cycle 13, where the first code is read (typical,
+# 2026-12-21). The low ramp ends on code 127 and the high ramp starts on it, so every step of the ramp lies within
+# one simulation.
 RAMP_PARTS = (("ramp_low", 0, 128, 24), ("ramp_high", 127, 129, 8))   # part, first code, codes, first code's cycle
 SINE_START = 8          # cycle of the first sine code in the sine part
 SINE_SAMPLES = 64
