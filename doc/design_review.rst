@@ -7,7 +7,7 @@ waveforms, and the rows F1 to F6 below come from that review, with F7 to F11 fro
 macro with its array drawn and extracted was reviewed with a clean-clone CI run (CI-3), which gave G1 to G10, and the
 revised plan for the detector and the trim once more, which gave P1 to P5. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
-Run C (2026-12-20) and runs F and G (2026-12-21) are CI runs of ``.ci/run`` on a clean clone, as the README names them.
+Run C (2026-12-20) and runs F, G and H (2026-12-21) are CI runs of ``.ci/run`` on a clean clone, as the README names them.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,7 @@ Run C (2026-12-20) and runs F and G (2026-12-21) are CI runs of ``.ci/run`` on a
      - A ``dac`` run took 56 to 57 CPU minutes and ``trim_loop`` 60, and CI-3 failed on a time-out.
      - ``dac`` runs three simulations of the whole macro side by side, each under 20 CPU minutes. ``trim_loop`` runs
        its logic on a 200 MHz ``cal_clk`` with 60-cycle windows.
-     - Run F: 448.7 CPU minutes and 59.0 minutes in all, ``dac`` 34.1 to 38.0 CPU minutes a corner, ``trim_loop``
+     - Run H: 469.2 CPU minutes and 61.9 minutes in all, ``dac`` 32.8 to 36.8 CPU minutes a corner, ``trim_loop``
        24.0, each time-out at least 1.5 times its run's wall time (README). ``calibration`` and ``pd`` runs are over
        the plan's 4 and 10 CPU minutes (``cpu_budget``).
    * - G8

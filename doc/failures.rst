@@ -674,5 +674,6 @@ KLU both operating points of that run converged (flip points 0.65 ps and -10.34 
 (-1.56 ps and -7.53 ps, 0.01 ps from KLU's), and sample 1 gave KLU's flip points to 0.001 ps for about 10% more CPU
 time. The ``calibration`` bench's flip-point deck now solves with SPARSE. The ``pd`` deck keeps KLU, because an
 option set in its flip-point part holds for its three windows too; its flip-point cases have converged in every
-run so far, typical sample 4 included. The detector's own convergence at these operating points was not analysed
+run so far, typical sample 4 included, though in run H signoff noted that that sample's operating point converged
+only by ngspice's transient fallback. The detector's own convergence at these operating points was not analysed
 further.

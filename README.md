@@ -38,6 +38,8 @@ common-node and switch-gate capacitance read from the extracted array. Each figu
   flip-point deck, which then solved with KLU and failed at the operating point of slow-corner sample 4;
 - run G, the same on the committed sources, with that deck on SPARSE (67.2 minutes and 466.2 CPU minutes, with two
   to three scratch simulations beside it for its first 50 minutes, so its times are not the budget's measure);
+- run H, the same on the committed sources but for comments, with nothing else on the machine (61.9 minutes,
+  469.2 CPU minutes), which measures the CPU budget below and repeated run G's figures;
 - scratch runs, `signoff sim` of one bench on 2026-12-21, each named by its corner.
 
 Run G repeated every figure of run F that both ran, to the printed digits but for the `calibration` samples'
@@ -131,28 +133,30 @@ then `signoff run` on every configuration in `signoff/`, the array's beside the 
 
 ### CPU and wall time
 
-Run F took 448.7 CPU minutes (user and system time of `.ci/run`) and 59.0 minutes on eight cores, against a budget of
+Run H took 469.2 CPU minutes (user and system time of `.ci/run`) and 61.9 minutes on eight cores, against a budget of
 520 CPU minutes and 75 minutes with no run over 40 CPU minutes. `scripts/cpu_usage.py`, run beside CI, sampled each
-run's processes once a second (447.3 CPU minutes in all); the wall time of a run is the span of its folder's files.
+run's processes once a second (468.1 CPU minutes in all); the wall time of a run is the span of its folder's files.
 
 | Bench | Runs | CPU minutes a run | CPU minutes in all | Wall minutes a run | Time-out |
 |---|---|---|---|---|---|
-| `dac` | 3 | 34.1 to 38.0 (ff) | 106.2 | 23.6 to 25.4 | 75 |
-| `pd` | 14 | 9.0 to 13.6 | 154.6 | 9.1 to 13.6 | 45 |
-| `calibration` | 15, and 15 refused | 7.1 to 9.3 (one stopped at 3.0) | 118.6 | up to 16.0 | 30 |
-| `trim_loop` | 1 | 24.0 | 24.0 | 34.5 | 75 |
-| `power` | 1 | 7.4 | 7.4 | 14.3 | 30 |
-| `inl`, both configurations | 60 | 0.3 to 0.6 | 24.7 | up to 0.6 | 30 (default) |
-| `ddb` | 9 | 0.5 to 0.6 | 4.8 | up to 0.6 | 30 (default) |
-| build, tests, array DRC, LVS and extraction, planted faults | | | 6.8 | | |
+| `dac` | 3 | 32.8 to 36.8 (ff) | 102.5 | 22.5 to 24.5 | 75 |
+| `pd` | 14 | 9.7 to 14.1 | 163.9 | 9.8 to 14.1 | 45 |
+| `calibration` | 15, and 15 refused | 7.7 to 9.7 | 132.7 | up to 16.5 | 30 |
+| `trim_loop` | 1 | 24.0 | 24.0 | 34.3 | 75 |
+| `power` | 1 | 7.1 | 7.1 | 14.2 | 30 |
+| `inl`, both configurations | 60 | 0.3 to 0.5 | 23.4 | up to 0.5 | 30 (default) |
+| `ddb` | 9 | 0.5 to 0.7 | 5.6 | up to 0.7 | 30 (default) |
+| build, tests, array DRC, LVS and extraction, planted faults | | | 8.9 | | |
+
+Run F, before the `calibration` flip-point deck moved to SPARSE, took 448.7 CPU minutes and 59.0 minutes, its
+longest run 38.0 CPU minutes (`dac` at ff).
 
 The `dac` bench runs three simulations of the whole macro side by side: the data-margin windows with the low half of
 the ramp (159 ns), the high half of the ramp (144 ns) and the sine (88 ns). The longest took 13.8 to 15.4 CPU minutes.
 Three `dac` benches put nine simulations on eight cores beside the other benches at the start of CI, so each gets
 about half a core, and a part's wall time is about 1.7 times its CPU time. The `calibration` and `pd` runs are over the plan's
 4 and 10 CPU minutes a run (`cpu_budget` in `signoff/pending`). The fast-corner `dac` run has little margin: in run
-G, with scratch simulations beside CI, it took 40.8 CPU minutes (36.4 and 36.7 at the other corners) and a
-`calibration` sample 8.1 to 10.6.
+G, with scratch simulations beside CI, it took 40.8 CPU minutes (36.4 and 36.7 at the other corners).
 
 The crossed corners run outside CI with `make -j N crossed` (`doc/corners.rst`).
 
