@@ -152,7 +152,7 @@ Run F, before the `calibration` flip-point deck moved to SPARSE, took 448.7 CPU 
 longest run 38.0 CPU minutes (`dac` at ff).
 
 The `dac` bench runs three simulations of the whole macro side by side: the data-margin windows with the low half of
-the ramp (159 ns), the high half of the ramp (144 ns) and the sine (88 ns). The longest took 13.8 to 15.4 CPU minutes.
+the ramp (159 ns), the high half of the ramp (144 ns) and the sine (88 ns). The longest took 13.3 to 14.9 CPU minutes in run H.
 Three `dac` benches put nine simulations on eight cores beside the other benches at the start of CI, so each gets
 about half a core, and a part's wall time is about 1.7 times its CPU time. The `calibration` and `pd` runs are over the plan's
 4 and 10 CPU minutes a run (`cpu_budget` in `signoff/pending`). The fast-corner `dac` run has little margin: in run
