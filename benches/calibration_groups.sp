@@ -30,9 +30,9 @@ xclock_leaf_d3 leaf_d3 tree_c3 dvdd 0 sg13g2_inv_4
 xclock_leaf_d4 leaf_d4 tree_c4 dvdd 0 sg13g2_inv_4
 xdummy_d3 leaf_d3 0 cparasitic C=5f
 xdummy_d4 leaf_d4 0 cparasitic C=5f
-* The data toggles for two cycles, launched on the edges at 3.5 ns and 4.5 ns, then rests so the code sweep's
-* clock edges all see the same flip-flop state.
-vtoggle toggle_source 0 pwl(0 0 3.0n 0 3.06n {dvdd_level} 4.0n {dvdd_level} 4.06n 0)
+* The bench adds the data source vtoggle at toggle_source, which toggles for two cycles launched on the edges at
+* 3.5 ns and 4.5 ns (and, in the corner run, again at 7.5 ns and 8.5 ns), then rests, so the code sweep's clock
+* edges all see the same flip-flop state.
 xtoggle_driver toggle toggle_source dvdd 0 sg13g2_buf_8
 
 * One slice: leaf, delay buffer, cell, switch pair, units, load

@@ -72,7 +72,7 @@ def test_sweep_times_add_each_buffer_step_to_the_mid_scale_timing():
     outputs = np.repeat(output[:, None], bench.GROUPS, axis=1)
     _, tracker = clock_with_delays(np.full(16, 200e-12 + 8 * 2.2e-12))
     clocks = np.column_stack([np.repeat(clock[:, None], bench.GROUPS, axis=1), tracker])
-    table = bench.sweep_times(time, outputs, clocks, 0.6)
+    table = bench.sweep_times(time, outputs, clocks, 0.6, +1)
     assert table[0, 8] == pytest.approx(405e-12, abs=0.3e-12)
     assert table[5, 0] == pytest.approx(405e-12 - 8 * 2.2e-12, abs=0.3e-12)
     assert np.diff(table[3]) == pytest.approx(np.full(15, 2.2e-12), abs=0.1e-12)
@@ -85,7 +85,7 @@ def test_sweep_times_take_off_the_drift_that_the_tracker_shows():
     _, tracker = clock_with_delays(200e-12 + 8 * 2.2e-12 + drift)
     _, output = toggling(400e-12, 410e-12, stop=40e-9)
     clocks = np.column_stack([np.repeat(clock[:, None], bench.GROUPS, axis=1), tracker])
-    table = bench.sweep_times(time, np.repeat(output[:, None], bench.GROUPS, axis=1), clocks, 0.6)
+    table = bench.sweep_times(time, np.repeat(output[:, None], bench.GROUPS, axis=1), clocks, 0.6, +1)
     assert np.diff(table[0]) == pytest.approx(np.full(15, 2.2e-12), abs=0.1e-12)
     assert table[16, 8] == pytest.approx(405e-12, abs=0.3e-12)
     assert table[16, 0] == pytest.approx(405e-12 - 8 * 2.2e-12, abs=0.3e-12)
@@ -96,7 +96,74 @@ def test_sweep_times_without_the_tracker_fail():
     _, output = toggling(400e-12, 410e-12, stop=40e-9)
     with pytest.raises(WaveformError):
         bench.sweep_times(time, np.repeat(output[:, None], bench.GROUPS, axis=1),
-                          np.repeat(clock[:, None], bench.GROUPS, axis=1), 0.6)
+                          np.repeat(clock[:, None], bench.GROUPS, axis=1), 0.6, +1)
+
+
+def test_sweep_tables_keep_both_edges_on_the_inverted_cell_clock():
+    # the cell clock falls where the group clock rises; each edge keeps its own delay at every code
+    delays = 200e-12 + 2.2e-12 * np.arange(16)
+    time, clock = clock_with_delays(delays)
+    _, tracker = clock_with_delays(np.full(16, 200e-12 + 8 * 2.2e-12))
+    _, output = toggling(400e-12, 430e-12, stop=40e-9)
+    clocks = 1.2 - np.column_stack([np.repeat(clock[:, None], bench.GROUPS, axis=1), tracker])
+    rise, fall = bench.sweep_tables(time, np.repeat(output[:, None], bench.GROUPS, axis=1), clocks, 0.6)
+    assert rise[2, 8] == pytest.approx(400e-12, abs=0.3e-12)
+    assert fall[2, 8] == pytest.approx(430e-12, abs=0.3e-12)
+    assert fall[2, 15] - rise[2, 15] == pytest.approx(30e-12, abs=0.3e-12)
+    assert rise[2, 0] == pytest.approx(400e-12 - 8 * 2.2e-12, abs=0.3e-12)
+
+
+def test_group_instants_keep_the_edges_apart_in_both_orders():
+    time, output = toggling(400e-12, 440e-12)
+    assert bench.group_instants(time, output, 5.5e-9) == pytest.approx((400e-12, 440e-12), abs=0.3e-12)
+    time, output = toggling(440e-12, 400e-12)
+    assert bench.group_instants(time, output, 5.5e-9) == pytest.approx((440e-12, 400e-12), abs=0.3e-12)
+
+
+def test_corner_instants_time_both_toggles():
+    time, output = toggling(400e-12, 420e-12, stop=12e-9)
+    outputs = np.repeat(output[:, None], bench.GROUPS, axis=1)
+    first, kept = bench.corner_instants(time, outputs)
+    assert first.shape == kept.shape == (bench.GROUPS, 2)
+    assert kept[4] == pytest.approx((400e-12, 420e-12), abs=0.3e-12)
+
+
+def test_toggle_source_launches_on_the_timed_edges():
+    points = bench.toggle_source(twice=True).split("pwl(")[1].rstrip(")").split()
+    times = [float(word) for word in points[0::2]]
+    assert times[1] == pytest.approx(bench.TOGGLE_EDGE - 0.5e-9)
+    assert times[5] == pytest.approx(bench.TOGGLE_EDGE + bench.SECOND_TOGGLE - 0.5e-9)
+    assert len(bench.toggle_source().split("pwl(")[1].split()) == 2 * 5
+
+
+def test_kept_codes_follow_mid_scale_at_the_switch():
+    lines = bench.trim_sources([8] * 17, [5] + [8] * 16).splitlines()
+    assert lines[0].startswith("vtrim0_0 trim0_0 0 pwl(0 0 ")
+    assert lines[0].endswith(f"{bench.CORNER_SWITCH:.5g} {{dvdd_level}})")
+    assert lines[3].endswith(f"{bench.CORNER_SWITCH:.5g} 0)")
+
+
+def test_at_codes_keeps_only_the_given_codes():
+    table = np.zeros((bench.GROUPS, bench.CODES))
+    kept = bench.at_codes(table, [3] * bench.GROUPS, np.arange(bench.GROUPS) * 1e-12)
+    assert kept[5, 3] == pytest.approx(5e-12) and np.isnan(kept[5, 4]) and np.isnan(kept[5, 8])
+
+
+@pytest.mark.parametrize("text", ["output_capacitance 1.04e-12\noutput_resistance 24.8\n"])
+def test_capacitance_is_read(tmp_path, text):
+    (tmp_path / "capacitance.txt").write_text(text)
+    assert bench.read_capacitance(tmp_path / "capacitance.txt") == pytest.approx(1.04e-12)
+
+
+@pytest.mark.parametrize("text", ["", "output_capacitance 1.04e-12\n", "output_capacitance 1.04e-9\noutput_resistance 25\n",
+                                  "output_capacitance abc\noutput_resistance 25\n",
+                                  "output_capacitance 1.04e-12\noutput_resistance 12.5\n"])
+def test_capacitance_garbled_or_implausible_fails(tmp_path, text):
+    (tmp_path / "capacitance.txt").write_text(text)
+    with pytest.raises(WaveformError):
+        bench.read_capacitance(tmp_path / "capacitance.txt")
+    with pytest.raises(WaveformError):
+        bench.read_capacitance(tmp_path / "missing.txt")
 
 
 def test_static_sources_carry_each_code():
