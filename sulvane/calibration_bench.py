@@ -1,4 +1,5 @@
-"""Calibration bench: switching times, the search, and skew after trim"""
+"""Calibration bench: switching times, the search on the model, skew and SFDR after trim"""
+import dataclasses
 import os
 import re
 import resource
@@ -430,8 +431,11 @@ def main():
         corner_fall = at_codes(fall, middle, first[:, 1])
         corner_rise[np.arange(GROUPS), codes] = kept[:, 0]
         corner_fall[np.arange(GROUPS), codes] = kept[:, 1]
-        corner = block_parameters(root, folder, header, netlist, corner_levels, corner_rise, corner_fall, flips,
-                                  "corner")
+        if at_production:
+            corner = dataclasses.replace(parameters, rise=corner_rise, fall=corner_fall)
+        else:
+            corner = block_parameters(root, folder, header, netlist, corner_levels, corner_rise, corner_fall, flips,
+                                      "corner")
         times = kept.mean(axis=1)
         relative = 1e12 * (times - times[MSB0])
         log("trimmed: " + " ".join(f"{NAMES[group]}={relative[group]:+.2f}" for group in range(GROUPS)))
