@@ -6,9 +6,11 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 FRONTEND := rtl/sulvane_frontend.sv
 CALIBRATION := rtl/sulvane_calibration.sv
+LOGIC := rtl/sulvane_logic.sv $(FRONTEND) $(CALIBRATION)
+MODEL := model/sulvane_dac_model.sv
 DAC_PARTS := ramp_low ramp_high sine
 STIMULI := $(patsubst %,build/vvp/dac_%.vvp,$(DAC_PARTS)) build/vvp/power_stimulus.vvp build/vvp/trim_loop_logic.vvp \
-	build/vvp/calibration_search.vvp
+	build/vvp/calibration_model.vvp build/vvp/model_record.vvp
 
 .PHONY: all netlists stimuli gates layout extracted test signoff crossed clean
 
@@ -63,7 +65,13 @@ build/vvp/trim_loop_logic.vvp: benches/trim_loop_logic.sv $(FRONTEND) $(CALIBRAT
 	@echo "compile $@"
 	@iverilog -g2012 -o $@ $^
 
-build/vvp/calibration_search.vvp: benches/calibration_search.sv $(CALIBRATION)
+# Compile the model's programs
+build/vvp/calibration_model.vvp: benches/calibration_model.sv $(MODEL) $(LOGIC)
+	@mkdir -p build/vvp
+	@echo "compile $@"
+	@iverilog -g2012 -o $@ $^
+
+build/vvp/model_record.vvp: benches/model_record.sv $(MODEL) $(FRONTEND)
 	@mkdir -p build/vvp
 	@echo "compile $@"
 	@iverilog -g2012 -o $@ $^
