@@ -28,7 +28,7 @@ module model_record;
     // Read the inputs
     initial begin
         bit seen [GROUPS];
-        int extra;
+        string extra;
 
         if (!$value$plusargs("parameters=%s", parameters_path)) $fatal(1, "model_record: no +parameters= file");
         if (!$value$plusargs("trim=%s", trim_path)) $fatal(1, "model_record: no +trim= file");
@@ -45,14 +45,15 @@ module model_record;
         while ($fgets(text, file) > 0) begin
             line++;
             if ($sscanf(text, "%s", word) < 1) continue;
-            status = $sscanf(text, "%d %d %d", group, code, extra);
+            status = $sscanf(text, "%d %d %s", group, code, extra);
             if (status != 2 || group < 0 || group >= GROUPS || code < 0 || code > 15 || seen[group])
                 $fatal(1, "model_record: %s line %0d is not a new 'group code'", trim_path, line);
             trim[group] = 4'(code);
             seen[group] = 1;
         end
         $fclose(file);
-        foreach (seen[index]) if (!seen[index]) $fatal(1, "model_record: %s has no code for group %0d", trim_path, index);
+        foreach (seen[index])
+            if (!seen[index]) $fatal(1, "model_record: %s has no code for group %0d", trim_path, index);
 
         // Take the data codes, one a line
         file = $fopen(data_path, "r");
@@ -62,7 +63,7 @@ module model_record;
         while ($fgets(text, file) > 0) begin
             line++;
             if ($sscanf(text, "%s", word) < 1) continue;
-            status = $sscanf(text, "%d %d", code, extra);
+            status = $sscanf(text, "%d %s", code, extra);
             if (status != 1 || code < 0 || code > 255 || count == MAX_CODES)
                 $fatal(1, "model_record: %s line %0d is not a code from 0 to 255", data_path, line);
             codes[count++] = code;

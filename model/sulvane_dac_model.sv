@@ -33,7 +33,8 @@ module sulvane_dac_model #(
     real flip_thermometer, flip_binary;
     bit  loaded = 1'b0;
 
-    // Output state: level is the differential current after the steps applied so far, settled at level * load_ohm
+    // Output state
+    // level is the differential current after the steps applied so far; the output heads for level * load_ohm.
     real level, settled_from, settled_at;
     logic [CELLS-1:0] taken = '0;
 
@@ -66,7 +67,8 @@ module sulvane_dac_model #(
     endfunction
 
     // Read the parameter file
-    // Every item but the instants is required once; a garbled or repeated line stops the run.
+    // Every item but the instants is required once, and a garbled or repeated line stops the run. An instant must
+    // lie after its clock edge, since the record reads each cycle before the next edge is taken.
     task automatic load(input string path);
         int    file, number, status, group, code, unit, fields;
         string line, keyword, name, extra;
@@ -126,7 +128,7 @@ module sulvane_dac_model #(
                 fields = $sscanf(line, "%s %s %d %f %s", keyword, name, code, value, extra);
                 group = -1;
                 for (int index = 0; index < GROUPS; index++) if (name == group_name(index)) group = index;
-                if (fields != 4 || group < 0 || code < 0 || code >= CODES)
+                if (fields != 4 || group < 0 || code < 0 || code >= CODES || value <= 0.0)
                     $fatal(1, "sulvane_dac_model: %s line %0d garbled", path, number);
                 if (keyword == "rise") begin
                     if (rise_known[group][code])
@@ -167,7 +169,7 @@ module sulvane_dac_model #(
         foreach (seen_current[index])
             if (!seen_current[index]) $fatal(1, "sulvane_dac_model: %s has no current %s", path, cell_name(index));
 
-        // Start settled with every unit off
+        // Start settled with every cell off
         level = 0.0;
         for (int index = 0; index < MSB0_CELL; index++) level -= current[index];
         settled_from = level * load_ohm;
@@ -177,7 +179,7 @@ module sulvane_dac_model #(
         loaded = 1'b1;
     endtask
 
-    // Instant of a unit's transition at its group's present code
+    // Instant of a cell's transition at its group's present code
     function automatic real switching_instant(input int unit, input bit rising);
         int group = group_of(unit);
         int code = trim[group];
@@ -194,7 +196,8 @@ module sulvane_dac_model #(
     function automatic real output_at(input real time_s);
         real tau = load_ohm * capacitance;
         while (pending > 0 && step_time[0] <= time_s) begin
-            settled_from = level * load_ohm + (settled_from - level * load_ohm) * $exp(-(step_time[0] - settled_at) / tau);
+            settled_from = level * load_ohm + (settled_from - level * load_ohm)
+                           * $exp(-(step_time[0] - settled_at) / tau);
             settled_at = step_time[0];
             level += step_size[0];
             for (int index = 1; index < pending; index++) begin
@@ -221,8 +224,8 @@ module sulvane_dac_model #(
         pending++;
     endfunction
 
-    // Take the unit data on the clock edge
-    // A unit whose data is 1 holds gate_n high, so its current flows through outn and raises v(outp) - v(outn).
+    // Take the cell data on the clock edge
+    // A cell whose data is 1 holds gate_n high, so its current flows through outn and raises v(outp) - v(outn).
     always @(posedge clk) begin
         logic [CELLS-1:0] data;
         real edge_s, when, weight, weighted, reference;

@@ -260,13 +260,13 @@ def test_the_cases_tell_flip_points_and_polarities_apart():
 
 
 # Failures
-def run_record(folder, parameters_path, extra=()):
-    data = folder / "data.txt"
-    trim = folder / "trim.txt"
-    data.write_text("0\n255\n128\n127\n")
-    trim.write_text("".join(f"{group} 8\n" for group in range(17)))
-    arguments = ["vvp", "-n", str(model.RECORD_PROGRAM), f"+parameters={parameters_path}", f"+trim={trim}",
-                 f"+data={data}", f"+record={folder / 'record.txt'}", "+points=4", *extra]
+def run_record(folder, parameters_path, data="0\n255\n128\n127\n", trim=None):
+    (folder / "data.txt").write_text(data)
+    (folder / "trim.txt").write_text("".join(f"{group} 8\n" for group in range(17)) if trim is None else trim)
+    (folder / "record.txt").unlink(missing_ok=True)
+    arguments = ["vvp", "-n", str(model.RECORD_PROGRAM), f"+parameters={parameters_path}",
+                 f"+trim={folder / 'trim.txt'}", f"+data={folder / 'data.txt'}", f"+record={folder / 'record.txt'}",
+                 "+points=4"]
     return subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
 
 
@@ -312,25 +312,28 @@ def test_a_missing_file_fails(tmp_path):
     ("flip thermometer 0.5", "flip thermometer"),
     ("rise t8 8 750.0", "rise t16 8 750.0"),
     ("fall t8 8 750.0", "fall t8 16 750.0"),
+    ("fall t8 8 750.0", "fall t8 8 -5.0"),
     ("capacitance_ff 1040.0", "capacitance 1040.0"),
 ], ids=["garbled number", "extra field", "repeated instant", "repeated flip", "no value", "missing current",
-        "no flip value", "unknown group", "code out of range", "unknown item"])
+        "no flip value", "unknown group", "code out of range", "instant before the edge", "unknown item"])
 def test_a_garbled_repeated_or_missing_line_fails(tmp_path, change):
     text = CASE.read_text()
     assert change[0] in text
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(text.replace(change[0], change[1], 1))
-    assert failed(run_record(tmp_path, garbled))
+    done = run_record(tmp_path, garbled)
+    assert failed(done)
+    assert "sulvane_dac_model:" in done.stdout + done.stderr
 
 
 def test_garbled_record_inputs_fail(tmp_path):
-    done = run_record(tmp_path, CASE)
-    assert not failed(done)
-    (tmp_path / "data.txt").write_text("0\n256\n")
-    bad = subprocess.run(["vvp", "-n", str(model.RECORD_PROGRAM), f"+parameters={CASE}",
-                          f"+trim={tmp_path / 'trim.txt'}", f"+data={tmp_path / 'data.txt'}",
-                          f"+record={tmp_path / 'bad.txt'}", "+points=4"], capture_output=True, text=True)
-    assert failed(bad)
+    assert not failed(run_record(tmp_path, CASE))
+    assert failed(run_record(tmp_path, CASE, data="0\n256\n"))
+    assert failed(run_record(tmp_path, CASE, data="0\n1.5\n"))
+    assert failed(run_record(tmp_path, CASE, data=""))
+    assert failed(run_record(tmp_path, CASE, trim="".join(f"{group} 8\n" for group in range(16))))
+    assert failed(run_record(tmp_path, CASE, trim="0 8\n" * 17))
+    assert failed(run_record(tmp_path, CASE, trim="x 8\n"))
     with pytest.raises(WaveformError):
         model.record(tmp_path, parameters(), MID[:16], [0, 1])
     with pytest.raises(WaveformError):
