@@ -21,7 +21,7 @@ module calibration_model;
     sulvane_logic logic_top (.clk, .cal_clk, .rst_n, .data(8'd128), .cal_start, .pd_lead, .therm, .bin, .ref_cell,
                              .trim, .pd_en, .pd_reset, .pd_swap, .pd_binary, .cal_done, .cal_error);
 
-    // Leave out unrefreshed, since the search reads only pd_lead
+    // Skip the refresh of out, since the search reads only pd_lead
     sulvane_dac_model #(.UPDATE_NS(0.0)) model (.clk, .therm, .bin, .ref_cell, .trim, .pd_en, .pd_reset, .pd_swap,
                                                 .pd_binary, .pd_lead, .out);
 

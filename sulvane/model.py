@@ -83,8 +83,8 @@ def search(folder, parameters):
     if not summary or not codes_path.exists():
         raise WaveformError(f"the search wrote no summary or codes, see {folder / 'search.log'}")
     table = codes_path.read_text().split()
-    if len(table) != 2 * len(GROUPS):
-        raise WaveformError(f"{codes_path} does not hold {len(GROUPS)} codes")
+    if len(table) != 2 * len(GROUPS) or not all(re.fullmatch(r"\d+", word) for word in table):
+        raise WaveformError(f"{codes_path} does not hold {len(GROUPS)} lines of group and code")
     pairs = np.array(table, int).reshape(-1, 2)
     if sorted(pairs[:, 0].tolist()) != list(range(len(GROUPS))) or np.any((pairs[:, 1] < 0) | (pairs[:, 1] >= CODES)):
         raise WaveformError(f"{codes_path} does not hold one code from 0 to 15 a group")

@@ -250,6 +250,23 @@ def test_the_search_ends_at_the_last_lead_below_each_flip_point(tmp_path, flips)
     assert codes[:16] == expected_codes(flips)
 
 
+def test_a_group_that_never_leads_ends_in_cal_error(tmp_path):
+    case = search_parameters((0.0, 0.0))
+    case.rise[2] += 40e-12
+    case.fall[2] += 40e-12
+    codes, error = model.search(tmp_path, case)
+    assert error == 1
+    assert codes[2] == 0
+
+
+def test_a_search_that_needs_a_missing_instant_fails(tmp_path):
+    case = search_parameters((0.0, 0.0))
+    case.rise[16, 8] = np.nan
+    with pytest.raises(WaveformError):
+        model.search(tmp_path, case)
+    assert "no rise instant for group m0 at code 8" in (tmp_path / "search.log").read_text()
+
+
 def test_the_cases_tell_flip_points_and_polarities_apart():
     flips = (2.5e-12, -1.5e-12)
     assert expected_codes(flips) != expected_codes((flips[1], flips[0]))
