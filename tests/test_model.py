@@ -171,12 +171,14 @@ def detector(tmp_path_factory):
     return path
 
 
-def detect(program, folder, case, group, rising=100, falling=100, code=8):
+def detect(program, folder, case, group, rising=100, falling=100, code=8, partner=None):
     """Run one window on group 1 to 16 (16 is B) and return the counted edges, their mean skew and pd_lead."""
     model.write_parameters(folder / "detector.txt", case)
-    done = subprocess.run(["vvp", "-n", str(program), f"+parameters={folder / 'detector.txt'}", f"+group={group}",
-                           f"+rising={rising}", f"+falling={falling}", f"+code={code}"],
-                          capture_output=True, text=True)
+    arguments = ["vvp", "-n", str(program), f"+parameters={folder / 'detector.txt'}", f"+group={group}",
+                 f"+rising={rising}", f"+falling={falling}", f"+code={code}"]
+    if partner is not None:
+        arguments.append(f"+partner={partner}")
+    done = subprocess.run(arguments, capture_output=True, text=True)
     assert not failed(done), done.stdout + done.stderr
     found = re.search(r"counted (\d+), mean ([-0-9.]+) ps, pd_lead (\d)", done.stdout)
     assert found, done.stdout
@@ -215,6 +217,17 @@ def test_the_detector_times_the_group_at_its_code_against_msb0(detector, tmp_pat
     case = skewed(4, 0.0, 0.0, (0.0, 0.0))
     assert detect(detector, tmp_path, case, 5, code=11)[1:] == (pytest.approx(3 * CODE_STEP * 1e12, abs=1e-3), 0)
     assert detect(detector, tmp_path, case, 5, code=6)[1:] == (pytest.approx(-2 * CODE_STEP * 1e12, abs=1e-3), 1)
+
+
+def test_the_detector_weighs_cells_switching_together_by_their_current(detector, tmp_path):
+    case = skewed(4, -2.0e-12, -2.0e-12, (0.0, 0.0))
+    case.rise[5] += 6.0e-12
+    case.fall[5] += 6.0e-12
+    assert detect(detector, tmp_path, case, 5, partner=6)[1] == pytest.approx(2.0, abs=1e-3)
+    case.currents = case.currents.copy()
+    case.currents[5] *= 3
+    assert detect(detector, tmp_path, case, 5, partner=6)[1] == pytest.approx((-2.0 + 3 * 6.0) / 4, abs=1e-3)
+    assert detect(detector, tmp_path, case, 6, partner=5)[1] == pytest.approx((-2.0 + 3 * 6.0) / 4, abs=1e-3)
 
 
 # Search

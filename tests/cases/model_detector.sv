@@ -9,7 +9,7 @@ module model_detector;
     logic             pd_en = 1'b0, pd_reset = 1'b1, pd_swap = 1'b0, pd_binary = 1'b0;
     logic             pd_lead;
     real              out;
-    int               group, rising_cycles, falling_cycles, code;
+    int               group, partner = 0, rising_cycles, falling_cycles, code;
     bit               phase = 1'b0;
     string            path;
 
@@ -18,11 +18,13 @@ module model_detector;
     always #0.5 clk = ~clk;
 
     // Toggle the group under test and MSB0 together, B as one group at index 16
+    // A partner thermometer group, where given, toggles with them.
     always @(negedge clk) begin
         phase = ~phase;
         ref_cell <= phase;
         if (group == 16) bin <= {4{phase}};
         else             therm[group] <= phase;
+        if (partner > 0) therm[partner] <= phase;
     end
 
     task automatic expect_lag(input string when);
@@ -35,6 +37,8 @@ module model_detector;
         if (!$value$plusargs("rising=%d", rising_cycles)) $fatal(1, "model_detector: no +rising=");
         if (!$value$plusargs("falling=%d", falling_cycles)) $fatal(1, "model_detector: no +falling=");
         if ($value$plusargs("code=%d", code)) trim[group - 1] = 4'(code);
+        if ($value$plusargs("partner=%d", partner) && (partner < 1 || partner > 15 || partner == group))
+            $fatal(1, "model_detector: +partner= must be another thermometer group");
         pd_binary = group == 16;
         model.load(path);
 
