@@ -233,8 +233,8 @@ def test_the_detector_weighs_cells_switching_together_by_their_current(detector,
 # Search
 # MSB0's instants are flat over its codes, so the offset removal and any move of MSB0 leave every decision as it
 # was, and each group ends at the last code whose mean skew still reads lead.
-# The logic reads pd_lead a little after the second polarity ends, so a few more falling edges than rising ones are
-# counted; the groups with unequal edges sit far enough from their flip points for either weighting.
+# The logic reads pd_lead two cal_clk cycles after the second polarity ends, so it weighs 60 falling edges against 50
+# rising ones. The groups with unequal edges sit far enough from their flip points for either weighting.
 OFFSETS_RISE = np.array([0.3, -3.1, 4.2, -0.9, 1.1, 3.1, -5.2, 2.4, -1.7, 7.6, -6.6, 0.8, 3.3, -2.6, 5.1, -2.0, 0.0])
 OFFSETS_FALL = np.array([0.3, -3.1, 4.2, 3.1, 1.1, -0.9, -5.2, 2.4, -1.7, 7.6, -6.6, 0.8, 3.3, -2.6, 5.1, 2.0, 0.0])
 
