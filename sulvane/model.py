@@ -72,7 +72,7 @@ def run(program, folder, name, arguments):
 
 def search(folder, parameters):
     """Run the calibration logic on the model's detector from reset to cal_done; return the codes and cal_error."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     write_parameters(folder / "search_parameters.txt", parameters)
     codes_path = folder / "search_codes.txt"
@@ -95,7 +95,7 @@ def search(folder, parameters):
 
 def record(folder, parameters, trim_codes, data_codes, points_per_period=32, name="record"):
     """Play the data codes periodically with the trim codes held; return one settled period of v(outp) - v(outn)."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     trim_codes = [int(code) for code in trim_codes]
     data_codes = np.asarray(data_codes)
