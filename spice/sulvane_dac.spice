@@ -3,6 +3,8 @@
 * The bench includes the array view it needs: sulvane_array.spice, or sulvane_array_nominal.spice where no
 * mismatch is drawn.
 .include sulvane_cell.spice
+.include sulvane_group.spice
+.include sulvane_binary_group.spice
 .include sulvane_load.spice
 .include sulvane_detector.spice
 
@@ -61,69 +63,30 @@ xclock_leaf_t15 leaf_t15 tree_c4 dvdd vss sg13g2_inv_4
 xclock_leaf_b leaf_b tree_c4 dvdd vss sg13g2_inv_4
 xclock_leaf_d4 leaf_d4 tree_c4 dvdd vss sg13g2_inv_4
 
-* Delay buffers
-xdelay_t1 leaf_t1 clock_t1 trim_t1_0 trim_t1_1 trim_t1_2 trim_t1_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t2 leaf_t2 clock_t2 trim_t2_0 trim_t2_1 trim_t2_2 trim_t2_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t3 leaf_t3 clock_t3 trim_t3_0 trim_t3_1 trim_t3_2 trim_t3_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t4 leaf_t4 clock_t4 trim_t4_0 trim_t4_1 trim_t4_2 trim_t4_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t5 leaf_t5 clock_t5 trim_t5_0 trim_t5_1 trim_t5_2 trim_t5_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t6 leaf_t6 clock_t6 trim_t6_0 trim_t6_1 trim_t6_2 trim_t6_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t7 leaf_t7 clock_t7 trim_t7_0 trim_t7_1 trim_t7_2 trim_t7_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t8 leaf_t8 clock_t8 trim_t8_0 trim_t8_1 trim_t8_2 trim_t8_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t9 leaf_t9 clock_t9 trim_t9_0 trim_t9_1 trim_t9_2 trim_t9_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t10 leaf_t10 clock_t10 trim_t10_0 trim_t10_1 trim_t10_2 trim_t10_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t11 leaf_t11 clock_t11 trim_t11_0 trim_t11_1 trim_t11_2 trim_t11_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t12 leaf_t12 clock_t12 trim_t12_0 trim_t12_1 trim_t12_2 trim_t12_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t13 leaf_t13 clock_t13 trim_t13_0 trim_t13_1 trim_t13_2 trim_t13_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t14 leaf_t14 clock_t14 trim_t14_0 trim_t14_1 trim_t14_2 trim_t14_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_t15 leaf_t15 clock_t15 trim_t15_0 trim_t15_1 trim_t15_2 trim_t15_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_b leaf_b clock_b trim_b_0 trim_b_1 trim_b_2 trim_b_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xdelay_m0 leaf_m0 clock_m0 trim_m0_0 trim_m0_1 trim_m0_2 trim_m0_3 vstarve_n vstarve_p dvdd vss sulvane_delay
-
-* Dummy clock loads, so a one-cell group loads its buffer as the binary group does
-xdummy_t1 clock_t1 dvdd vss sulvane_clock_dummy
-xdummy_t2 clock_t2 dvdd vss sulvane_clock_dummy
-xdummy_t3 clock_t3 dvdd vss sulvane_clock_dummy
-xdummy_t4 clock_t4 dvdd vss sulvane_clock_dummy
-xdummy_t5 clock_t5 dvdd vss sulvane_clock_dummy
-xdummy_t6 clock_t6 dvdd vss sulvane_clock_dummy
-xdummy_t7 clock_t7 dvdd vss sulvane_clock_dummy
-xdummy_t8 clock_t8 dvdd vss sulvane_clock_dummy
-xdummy_t9 clock_t9 dvdd vss sulvane_clock_dummy
-xdummy_t10 clock_t10 dvdd vss sulvane_clock_dummy
-xdummy_t11 clock_t11 dvdd vss sulvane_clock_dummy
-xdummy_t12 clock_t12 dvdd vss sulvane_clock_dummy
-xdummy_t13 clock_t13 dvdd vss sulvane_clock_dummy
-xdummy_t14 clock_t14 dvdd vss sulvane_clock_dummy
-xdummy_t15 clock_t15 dvdd vss sulvane_clock_dummy
-xdummy_m0 clock_m0 dvdd vss sulvane_clock_dummy
-
 * Dummy leaf loads
 xdummy_d2 leaf_d2 vss cparasitic C=5f
 xdummy_d3 leaf_d3 vss cparasitic C=5f
 xdummy_d4 leaf_d4 vss cparasitic C=5f
 
-* Cells
-xcell_t1 therm1 clock_t1 t1_p t1_n dvdd vss sulvane_cell
-xcell_t2 therm2 clock_t2 t2_p t2_n dvdd vss sulvane_cell
-xcell_t3 therm3 clock_t3 t3_p t3_n dvdd vss sulvane_cell
-xcell_t4 therm4 clock_t4 t4_p t4_n dvdd vss sulvane_cell
-xcell_t5 therm5 clock_t5 t5_p t5_n dvdd vss sulvane_cell
-xcell_t6 therm6 clock_t6 t6_p t6_n dvdd vss sulvane_cell
-xcell_t7 therm7 clock_t7 t7_p t7_n dvdd vss sulvane_cell
-xcell_t8 therm8 clock_t8 t8_p t8_n dvdd vss sulvane_cell
-xcell_t9 therm9 clock_t9 t9_p t9_n dvdd vss sulvane_cell
-xcell_t10 therm10 clock_t10 t10_p t10_n dvdd vss sulvane_cell
-xcell_t11 therm11 clock_t11 t11_p t11_n dvdd vss sulvane_cell
-xcell_t12 therm12 clock_t12 t12_p t12_n dvdd vss sulvane_cell
-xcell_t13 therm13 clock_t13 t13_p t13_n dvdd vss sulvane_cell
-xcell_t14 therm14 clock_t14 t14_p t14_n dvdd vss sulvane_cell
-xcell_t15 therm15 clock_t15 t15_p t15_n dvdd vss sulvane_cell
-xcell_b0 bin0 clock_b b0_p b0_n dvdd vss sulvane_cell
-xcell_b1 bin1 clock_b b1_p b1_n dvdd vss sulvane_cell
-xcell_b2 bin2 clock_b b2_p b2_n dvdd vss sulvane_cell
-xcell_b3 bin3 clock_b b3_p b3_n dvdd vss sulvane_cell
-xcell_m0 ref clock_m0 m0_p m0_n dvdd vss sulvane_cell
+* Timing groups
+xgroup_t1 leaf_t1 clock_t1 therm1 trim_t1_0 trim_t1_1 trim_t1_2 trim_t1_3 vstarve_n vstarve_p t1_p t1_n dvdd vss sulvane_group
+xgroup_t2 leaf_t2 clock_t2 therm2 trim_t2_0 trim_t2_1 trim_t2_2 trim_t2_3 vstarve_n vstarve_p t2_p t2_n dvdd vss sulvane_group
+xgroup_t3 leaf_t3 clock_t3 therm3 trim_t3_0 trim_t3_1 trim_t3_2 trim_t3_3 vstarve_n vstarve_p t3_p t3_n dvdd vss sulvane_group
+xgroup_t4 leaf_t4 clock_t4 therm4 trim_t4_0 trim_t4_1 trim_t4_2 trim_t4_3 vstarve_n vstarve_p t4_p t4_n dvdd vss sulvane_group
+xgroup_t5 leaf_t5 clock_t5 therm5 trim_t5_0 trim_t5_1 trim_t5_2 trim_t5_3 vstarve_n vstarve_p t5_p t5_n dvdd vss sulvane_group
+xgroup_t6 leaf_t6 clock_t6 therm6 trim_t6_0 trim_t6_1 trim_t6_2 trim_t6_3 vstarve_n vstarve_p t6_p t6_n dvdd vss sulvane_group
+xgroup_t7 leaf_t7 clock_t7 therm7 trim_t7_0 trim_t7_1 trim_t7_2 trim_t7_3 vstarve_n vstarve_p t7_p t7_n dvdd vss sulvane_group
+xgroup_t8 leaf_t8 clock_t8 therm8 trim_t8_0 trim_t8_1 trim_t8_2 trim_t8_3 vstarve_n vstarve_p t8_p t8_n dvdd vss sulvane_group
+xgroup_t9 leaf_t9 clock_t9 therm9 trim_t9_0 trim_t9_1 trim_t9_2 trim_t9_3 vstarve_n vstarve_p t9_p t9_n dvdd vss sulvane_group
+xgroup_t10 leaf_t10 clock_t10 therm10 trim_t10_0 trim_t10_1 trim_t10_2 trim_t10_3 vstarve_n vstarve_p t10_p t10_n dvdd vss sulvane_group
+xgroup_t11 leaf_t11 clock_t11 therm11 trim_t11_0 trim_t11_1 trim_t11_2 trim_t11_3 vstarve_n vstarve_p t11_p t11_n dvdd vss sulvane_group
+xgroup_t12 leaf_t12 clock_t12 therm12 trim_t12_0 trim_t12_1 trim_t12_2 trim_t12_3 vstarve_n vstarve_p t12_p t12_n dvdd vss sulvane_group
+xgroup_t13 leaf_t13 clock_t13 therm13 trim_t13_0 trim_t13_1 trim_t13_2 trim_t13_3 vstarve_n vstarve_p t13_p t13_n dvdd vss sulvane_group
+xgroup_t14 leaf_t14 clock_t14 therm14 trim_t14_0 trim_t14_1 trim_t14_2 trim_t14_3 vstarve_n vstarve_p t14_p t14_n dvdd vss sulvane_group
+xgroup_t15 leaf_t15 clock_t15 therm15 trim_t15_0 trim_t15_1 trim_t15_2 trim_t15_3 vstarve_n vstarve_p t15_p t15_n dvdd vss sulvane_group
+xgroup_b leaf_b clock_b bin0 bin1 bin2 bin3 trim_b_0 trim_b_1 trim_b_2 trim_b_3 vstarve_n vstarve_p
++ b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n dvdd vss sulvane_binary_group
+xgroup_m0 leaf_m0 clock_m0 ref trim_m0_0 trim_m0_1 trim_m0_2 trim_m0_3 vstarve_n vstarve_p m0_p m0_n dvdd vss sulvane_group
 
 * Array
 xarray outp outn replica_p replica_n
