@@ -1,6 +1,8 @@
 * Sulvane timing groups, each into its own load
 
 .include $ROOT/spice/sulvane_cell.spice
+.include $ROOT/spice/sulvane_group.spice
+.include $ROOT/spice/sulvane_binary_group.spice
 
 * Supplies and reference current
 vavdd avdd 0 {avdd_level}
@@ -35,7 +37,7 @@ xdummy_d4 leaf_d4 0 cparasitic C=5f
 vtoggle toggle_source 0 pwl(0 0 3.0n 0 3.06n {dvdd_level} 4.0n {dvdd_level} 4.06n 0)
 xtoggle_driver toggle toggle_source dvdd 0 sg13g2_buf_8
 
-* One slice: leaf, delay buffer, cell, switch pair, units, load
+* One slice: leaf, timing group, switch pair, units, load
 * The units of a slice share one instance with m, so their current mismatch is drawn once. That matters for
 * amplitude, not for the switching instant that this bench measures.
 * The common node and the switch gates carry the group's own wiring capacitance from the array's netlist, which
@@ -43,9 +45,7 @@ xtoggle_driver toggle toggle_source dvdd 0 sg13g2_buf_8
 .subckt timing_slice tree toggle trim0 trim1 trim2 trim3 output_p output_n vsource vcascode vstarve_n vstarve_p
 + avdd dvdd vss units=16 common_load=0 gate_p_load=0 gate_n_load=0
 xleaf leaf tree dvdd vss sg13g2_inv_4
-xdelay leaf group_clock trim0 trim1 trim2 trim3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xcell toggle group_clock gate_p gate_n dvdd vss sulvane_cell
-xdummy group_clock dvdd vss sulvane_clock_dummy
+xgroup leaf group_clock toggle trim0 trim1 trim2 trim3 vstarve_n vstarve_p gate_p gate_n dvdd vss sulvane_group
 xswitch output_p output_n gate_p gate_n common vss sulvane_switch
 xunit common vsource vcascode vss sulvane_unit m={units}
 ccommon common vss {common_load}
@@ -62,11 +62,8 @@ cload_n output_n vss 400f
 + avdd dvdd vss common_load0=0 common_load1=0 common_load2=0 common_load3=0 gate_p_load0=0 gate_p_load1=0
 + gate_p_load2=0 gate_p_load3=0 gate_n_load0=0 gate_n_load1=0 gate_n_load2=0 gate_n_load3=0
 xleaf leaf tree dvdd vss sg13g2_inv_4
-xdelay leaf group_clock trim0 trim1 trim2 trim3 vstarve_n vstarve_p dvdd vss sulvane_delay
-xcell0 toggle group_clock gate_p0 gate_n0 dvdd vss sulvane_cell
-xcell1 toggle group_clock gate_p1 gate_n1 dvdd vss sulvane_cell
-xcell2 toggle group_clock gate_p2 gate_n2 dvdd vss sulvane_cell
-xcell3 toggle group_clock gate_p3 gate_n3 dvdd vss sulvane_cell
+xgroup leaf group_clock toggle toggle toggle toggle trim0 trim1 trim2 trim3 vstarve_n vstarve_p
++ gate_p0 gate_n0 gate_p1 gate_n1 gate_p2 gate_n2 gate_p3 gate_n3 dvdd vss sulvane_binary_group
 xswitch0 output_p output_n gate_p0 gate_n0 common0 vss sulvane_switch_b0
 xswitch1 output_p output_n gate_p1 gate_n1 common1 vss sulvane_switch_b1
 xswitch2 output_p output_n gate_p2 gate_n2 common2 vss sulvane_switch_b2
