@@ -16,7 +16,9 @@ PARTS = (("ramp_low", 159e-9), ("ramp_high", 144e-9), ("sine", 88e-9))   # part,
 MARGIN_STOP = 27e-9
 CELLS = [cell for cell, _ in dac_post.CELLS]
 GROUP_CLOCKS = " ".join(f"v(xdac.clock_{group})" for group in dac_post.GROUPS)
-DATA_INPUTS = " ".join(f"v(xdac.xcell_{cell}.data_delayed)" for cell in CELLS)
+CELL_PATHS = [f"xdac.xgroup_b.xcell{cell[1:]}" if group == "b" else f"xdac.xgroup_{group}.xcell"
+              for cell, group in dac_post.CELLS]
+DATA_INPUTS = " ".join(f"v({path}.data_delayed)" for path in CELL_PATHS)
 DRIVERS = " ".join(f"v(xdac.{cell}_p) v(xdac.{cell}_n)" for cell in CELLS)
 DRIVER_DIFFERENCES = " ".join(f"v(xdac.{cell}_p)-v(xdac.{cell}_n)" for cell in CELLS)
 COMMONS = " ".join(f"v(xdac.xarray.{cell}_common)" for cell in CELLS)

@@ -1,5 +1,6 @@
 """The dac bench's decks and its handling of failed simulations"""
 import os
+import re
 import stat
 
 import pytest
@@ -55,3 +56,33 @@ def test_a_part_that_crashes_silently_fails_the_bench(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, failing="ramp_high", code=139, message="")
     with pytest.raises(WaveformError, match="ramp_high: exit 139"):
         dac_bench.run_parts(tmp_path, {"ramp_high": "* a\n.end\n", "sine": "* b\n.end\n"})
+
+
+def subcircuits(*names):
+    """{subcircuit: (instances by name, nets)} from the SPICE files in spice/."""
+    found = {}
+    for name in names:
+        text = (dac_bench.Path.cwd() / "spice" / name).read_text().replace("\n+", " ")
+        for subckt, body in re.findall(r"(?ms)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text):
+            instances, nets = {}, set()
+            for line in body.splitlines():
+                words = [word for word in line.split() if "=" not in word]
+                if words and words[0][0] in "xX":
+                    instances[words[0]] = words[-1]
+                    nets.update(words[1:-1])
+            found[subckt] = (instances, nets)
+    return found
+
+
+def test_data_probes_reach_every_cell_of_the_macro():
+    found = subcircuits("sulvane_dac.spice", "sulvane_group.spice", "sulvane_binary_group.spice",
+                        "sulvane_cell.spice")
+    paths = re.findall(r"v\(xdac\.(\S+)\.data_delayed\)", dac_bench.DATA_INPUTS)
+    print(f"checking {len(paths)} data probes")
+    assert len(paths) == 20 and len(set(paths)) == 20
+    for path in paths:
+        subckt = "sulvane_dac"
+        for instance in path.split("."):
+            subckt = found[subckt][0][instance]
+        assert subckt == "sulvane_cell" and "data_delayed" in found[subckt][1]
+    assert paths[15] == "xgroup_b.xcell0" and paths[18] == "xgroup_b.xcell3" and paths[19] == "xgroup_m0.xcell"
