@@ -152,7 +152,7 @@ def load_parameters(loads):
 
 def cell_clock(slice_name, binary=False):
     """The clock node inside a slice's (first) cell: its flip-flop's inverted clock, which falls on the rising edge."""
-    return f"v({slice_name}.{'xcell0' if binary else 'xcell'}.xlatch.clock_b)"
+    return f"v({slice_name}.xgroup.{'xcell0' if binary else 'xcell'}.xlatch.clock_b)"
 
 
 CELL_CLOCKS = [cell_clock(f"xgroup{group}", group == BINARY) for group in range(GROUPS)] + [cell_clock("xtracker")]

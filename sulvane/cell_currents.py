@@ -4,9 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .model import CELLS
 from .waveform import WaveformError
-
-CELLS = tuple(f"t{slot}" for slot in range(1, 16)) + tuple(f"b{bit}" for bit in range(4)) + ("m0",)
 
 
 def steering(cell, side, dvdd):
