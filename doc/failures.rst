@@ -677,3 +677,46 @@ option set in its flip-point part holds for its three windows too; its flip-poin
 run so far, typical sample 4 included, though in run H signoff noted that that sample's operating point converged
 only by ngspice's transient fallback. The detector's own convergence at these operating points was not analysed
 further.
+
+Model steps at the area instant
+-------------------------------
+
+The model steps each group's current at its switching instant, the crossing of the step's middle, which is what the
+detector sees. The spectrum follows a step's charge rather than its middle, so a first version stepped the output at
+the area instant instead: the time at which an ideal step carries the same charge between the plateaus around the
+transition, taken from the code sweep's toggles. Without mismatch at typical the area instants lay 11 ps after the
+rising crossings and 10 ps before the falling ones, in every group alike, and the 64-sample sine fell to 36.5 dBc
+against 51.8 dBc on transistors (run H's ``dac`` record). Each step settles by about 1% over the next nanosecond, so the
+plateau just before the following edge sits higher than the step's own level, and a plateau that is off by 1% moves
+an area instant by 10 ps over a 1 ns window. The model went back to the crossings, which give 51.5 dBc on that record.
+
+Model without the transistors' third harmonic
+----------------------------------------------
+
+Against run H's typical ``dac`` sine (every code at 8, no mismatch, 51.78 dBc) the model with the sweep's instants
+gives 51.47 dBc, and every spur of the quantisation pattern (bins 3, 5, 7, 9, 17 and 19) lies within about 2 dB of the
+transistors'. The transistors' third harmonic, folded to bin 29, reads -51.8 dBc (-52.6 at the slow corner, -53.8 at
+the fast corner), and the model's -70 dBc. It is not static: the typical ramp's levels as a transfer curve give
+54.5 dBc on the 64-sample sine and 67.5 dBc on the 4096-sample one, the quantisation floors. Its cause was not found.
+The ``dac`` bench's time step is one candidate, since it costs 1.0 dB at the fast corner. Until it is found, the
+model's 4096-sample SFDR can read high by as much as the difference between its own figure and about 52 dBc.
+
+Calibration CPU time with looser tolerances
+-------------------------------------------
+
+A ``calibration`` run costs about 3.5 CPU minutes in its flip-point deck and 4 in its code sweep, against the plan's 4
+for the whole run. Loosening the tolerances was tried on typical sample 1 of run H, one deck at a time. A ``reltol`` of
+5e-4 in the flip-point deck took 13% less time but moved B's flip point by 0.54 ps, and 1e-3 took 25% less and
+moved it by 0.46 ps. In the code sweep, 5e-4 took 38% less but moved the switching times by up to 1.1 ps and the
+code steps by up to 0.3 ps, and 1e-3 took 49% less and moved them by up to 2.7 ps and 0.6 ps. Changing ``reltol``
+after the toggles, in the same run, stopped ngspice ("Too many iterations without convergence"). None was kept.
+
+The window halves at the read
+-----------------------------
+
+The calibration logic reads ``pd_lead`` two ``cal_clk`` cycles after the second half of a window ends, while ``pd_swap``
+is still high and the integrator still running, so a decision weighs 50 rising transitions against 60 falling
+ones. On the model, a group whose two transitions differ by D is trimmed 0.045 D away from their mean. It is small
+at typical (the transitions differ by up to 3.2 ps, so 0.14 ps), but the detector's own offsets from the two
+transitions are not equal either, which is one of the causes named for the ``pd`` mismatch rows. The logic is to stop
+counting at the end of the window or to shorten the second half, with the calibration logic's bench.

@@ -382,12 +382,11 @@ def main():
     production_levels = (PRODUCTION["vdd"], PRODUCTION["dvdd"])
     at_production = (float(os.environ["SIGNOFF_TEMP"]) == PRODUCTION["temp"] and corner_levels == production_levels)
 
-    # Serve the trim-gain samples with the production runs alone
-    # Samples past the skew row's serve only the trim-gain row at typical, where production and corner conditions
-    # are the same, so they need no transistor run at the corner.
-    light = sample > SKEW_SAMPLES
-    if light and not at_production:
-        raise WaveformError(f"sample {sample} serves only the trim-gain row, which is judged at 27 C and 1.2 V")
+    # Refuse samples past the skew and sfdr rows' own
+    # They serve only the stretch row trim_gain. Each would cost about 8 CPU minutes (flip points, code sweep and
+    # operating points), 120 for the 15 samples, which CI has no room for next to the sfdr fault's 15 runs.
+    if sample > SKEW_SAMPLES:
+        raise WaveformError(f"sample {sample} serves only the trim-gain stretch row, and is not run for CPU time")
 
     # Measure the detector's flip points with the sample's own detector, at the production condition
     log(f"flip points, group timing and code sweep at {PRODUCTION['temp']:g} C and {PRODUCTION['vdd']:g} V")
@@ -421,26 +420,23 @@ def main():
 
     # Time mid-scale and the kept codes at the corner's own supply and temperature
     middle = [MID_CODE] * GROUPS
-    if light:
-        corner = parameters
+    stop = TOGGLE_EDGE + SECOND_TOGGLE + 2.1 * PERIOD
+    simulate(folder, "corner", deck(root, header, netlist, corner_levels, middle, stop, "corner.txt", codes))
+    first, kept = corner_instants(*read_groups(folder / "corner.txt"))
+    corner_rise = at_codes(rise, middle, first[:, 0])
+    corner_fall = at_codes(fall, middle, first[:, 1])
+    corner_rise[np.arange(GROUPS), codes] = kept[:, 0]
+    corner_fall[np.arange(GROUPS), codes] = kept[:, 1]
+    if at_production:
+        corner = dataclasses.replace(parameters, rise=corner_rise, fall=corner_fall)
     else:
-        stop = TOGGLE_EDGE + SECOND_TOGGLE + 2.1 * PERIOD
-        simulate(folder, "corner", deck(root, header, netlist, corner_levels, middle, stop, "corner.txt", codes))
-        first, kept = corner_instants(*read_groups(folder / "corner.txt"))
-        corner_rise = at_codes(rise, middle, first[:, 0])
-        corner_fall = at_codes(fall, middle, first[:, 1])
-        corner_rise[np.arange(GROUPS), codes] = kept[:, 0]
-        corner_fall[np.arange(GROUPS), codes] = kept[:, 1]
-        if at_production:
-            corner = dataclasses.replace(parameters, rise=corner_rise, fall=corner_fall)
-        else:
-            corner = block_parameters(root, folder, header, netlist, corner_levels, corner_rise, corner_fall, flips,
-                                      "corner")
-        times = kept.mean(axis=1)
-        relative = 1e12 * (times - times[MSB0])
-        log("trimmed: " + " ".join(f"{NAMES[group]}={relative[group]:+.2f}" for group in range(GROUPS)))
-        print(f"drift_max_ps = {drift_max(1e12 * residual[:CONVERTING], relative[:CONVERTING]):.3f}")
-        print(f"skew_ps = {1e12 * spread(times[:CONVERTING]):.3f}")
+        corner = block_parameters(root, folder, header, netlist, corner_levels, corner_rise, corner_fall, flips,
+                                  "corner")
+    times = kept.mean(axis=1)
+    relative = 1e12 * (times - times[MSB0])
+    log("trimmed: " + " ".join(f"{NAMES[group]}={relative[group]:+.2f}" for group in range(GROUPS)))
+    print(f"drift_max_ps = {drift_max(1e12 * residual[:CONVERTING], relative[:CONVERTING]):.3f}")
+    print(f"skew_ps = {1e12 * spread(times[:CONVERTING]):.3f}")
 
     # Convert the long sine on the model, trimmed and with every code at mid-scale
     trimmed = model.sine_sfdr(folder, corner, codes, RECORD_SAMPLES, RECORD_BIN, "trimmed")
