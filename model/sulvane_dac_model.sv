@@ -31,6 +31,7 @@ module sulvane_dac_model #(
     bit  rise_known [GROUPS][CODES];
     bit  fall_known [GROUPS][CODES];
     real flip_thermometer, flip_binary;
+    real step_timing, step_reference;
     bit  loaded = 1'b0;
 
     // Output state
@@ -72,8 +73,8 @@ module sulvane_dac_model #(
     task automatic load(input string path);
         int    file, number, status, group, code, unit, fields;
         string line, keyword, name, extra;
-        real   value;
-        bit    seen_load, seen_capacitance, seen_thermometer, seen_binary;
+        real   value, reference_mv;
+        bit    seen_load, seen_capacitance, seen_thermometer, seen_binary, seen_step;
         bit    seen_current [CELLS];
 
         file = $fopen(path, "r");
@@ -82,6 +83,7 @@ module sulvane_dac_model #(
         seen_capacitance = 0;
         seen_thermometer = 0;
         seen_binary = 0;
+        seen_step = 0;
         foreach (seen_current[index]) seen_current[index] = 0;
         foreach (rise_known[index, code_index]) begin
             rise_known[index][code_index] = 0;
@@ -141,6 +143,14 @@ module sulvane_dac_model #(
                     fall[group][code] = value * 1.0e-12;
                     fall_known[group][code] = 1;
                 end
+            end else if (keyword == "step_timing") begin
+                fields = $sscanf(line, "%s %f %f %s", keyword, value, reference_mv, extra);
+                if (fields != 3 || reference_mv <= 0.0)
+                    $fatal(1, "sulvane_dac_model: %s line %0d garbled", path, number);
+                if (seen_step) $fatal(1, "sulvane_dac_model: %s line %0d repeats step_timing", path, number);
+                step_timing = value * 1.0e-12;
+                step_reference = reference_mv * 1.0e-3;
+                seen_step = 1;
             end else if (keyword == "flip") begin
                 fields = $sscanf(line, "%s %s %f %s", keyword, name, value, extra);
                 if (fields != 3 || (name != "thermometer" && name != "binary"))
@@ -166,6 +176,7 @@ module sulvane_dac_model #(
         if (!seen_capacitance) $fatal(1, "sulvane_dac_model: %s has no capacitance_ff", path);
         if (!seen_thermometer) $fatal(1, "sulvane_dac_model: %s has no flip thermometer", path);
         if (!seen_binary) $fatal(1, "sulvane_dac_model: %s has no flip binary", path);
+        if (!seen_step) $fatal(1, "sulvane_dac_model: %s has no step_timing", path);
         foreach (seen_current[index])
             if (!seen_current[index]) $fatal(1, "sulvane_dac_model: %s has no current %s", path, cell_name(index));
 
@@ -228,13 +239,22 @@ module sulvane_dac_model #(
     // A cell whose data is 1 holds gate_n high, so its current flows through outn and raises v(outp) - v(outn).
     always @(posedge clk) begin
         logic [CELLS-1:0] data;
-        real edge_s, when, weight, weighted, reference;
+        real edge_s, when, weight, weighted, reference, step, shift;
         bit  group_switches, group_rising, group_falling;
 
         if (!loaded) $fatal(1, "sulvane_dac_model: clock edge before load()");
         edge_s = $realtime * 1.0e-9;
         void'(output_at(edge_s));
         data = {ref_cell, bin, therm};
+
+        // Move every converting cell's instant with the size of the output step it takes part in
+        // The instants were timed on steps of step_reference. A larger step of the whole macro crosses earlier, by
+        // step_timing (negative) for each volt more, which makes a third harmonic.
+        step = 0.0;
+        for (int unit = 0; unit < MSB0_CELL; unit++)
+            if (data[unit] != taken[unit]) step += data[unit] ? 2.0 * current[unit] : -2.0 * current[unit];
+        shift = step_timing * ((step < 0.0 ? -step : step) * load_ohm - step_reference);
+
         weight = 0.0;
         weighted = 0.0;
         group_rising = 0;
@@ -243,6 +263,7 @@ module sulvane_dac_model #(
             if (data[unit] != taken[unit]) begin
                 when = switching_instant(unit, data[unit]);
                 if (unit != MSB0_CELL) begin
+                    when += shift;
                     schedule(edge_s + when, data[unit] ? 2.0 * current[unit] : -2.0 * current[unit]);
                     weight += current[unit];
                     weighted += current[unit] * when;

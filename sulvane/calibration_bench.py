@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cell_currents, flip_points, model
+from . import cell_currents, flip_points, model, step_timing
 from .skew import drift_max, spread
 from .waveform import WaveformError, crossings, read_columns
 
@@ -365,6 +365,14 @@ def block_parameters(root, folder, header, netlist, levels, rise, fall, flips, n
                             flip_thermometer=flips["thermometer"], flip_binary=flips["binary"])
 
 
+def large_steps(root, folder, header, netlist, levels):
+    """The model's step timing: how much earlier the macro's large output steps cross than one group's."""
+    simulate(folder, "steps", step_timing.deck(root, header, netlist, levels))
+    timing, reference = step_timing.read(folder / "steps.txt")
+    print(f"step_timing_ps_per_v = {1e12 * timing:.3f}")
+    return {"step_timing": timing, "step_reference": reference}
+
+
 def at_codes(table, codes, values):
     """A table with only the given codes' entries kept and replaced by values, NaN elsewhere."""
     kept = np.full(table.shape, np.nan)
@@ -432,6 +440,7 @@ def main():
     else:
         corner = block_parameters(root, folder, header, netlist, corner_levels, corner_rise, corner_fall, flips,
                                   "corner")
+    corner = dataclasses.replace(corner, **large_steps(root, folder, header, netlist, corner_levels))
     times = kept.mean(axis=1)
     relative = 1e12 * (times - times[MSB0])
     log("trimmed: " + " ".join(f"{NAMES[group]}={relative[group]:+.2f}" for group in range(GROUPS)))

@@ -27,6 +27,8 @@ class Parameters:
     flip_thermometer: float
     flip_binary: float
     load_ohm: float = 25.0
+    step_timing: float = 0.0        # seconds a volt of output step beyond step_reference
+    step_reference: float = 0.025   # volts, the step on which the instants were timed
 
 
 def log(message):
@@ -53,6 +55,10 @@ def write_parameters(path, parameters):
             for code in range(CODES):
                 if np.isfinite(table[group, code]):
                     lines.append(f"{kind} {name} {code} {table[group, code] * 1e12:.6f}")
+    if not (np.isfinite(parameters.step_timing) and np.isfinite(parameters.step_reference)
+            and parameters.step_reference > 0):
+        raise WaveformError("the step timing must be finite and its reference step positive")
+    lines.append(f"step_timing {parameters.step_timing * 1e12:.6f} {parameters.step_reference * 1e3:.6f}")
     lines.append(f"flip thermometer {parameters.flip_thermometer * 1e12:.6f}")
     lines.append(f"flip binary {parameters.flip_binary * 1e12:.6f}")
     Path(path).write_text("\n".join(lines) + "\n")

@@ -344,8 +344,12 @@ def test_a_missing_file_fails(tmp_path):
     ("fall t8 8 750.0", "fall t8 16 750.0"),
     ("fall t8 8 750.0", "fall t8 8 -5.0"),
     ("capacitance_ff 1040.0", "capacitance 1040.0"),
+    ("step_timing 0 25", ""),
+    ("step_timing 0 25", "step_timing 0"),
+    ("step_timing 0 25", "step_timing 0 -25"),
 ], ids=["garbled number", "extra field", "repeated instant", "repeated flip", "no value", "missing current",
-        "no flip value", "unknown group", "code out of range", "instant before the edge", "unknown item"])
+        "no flip value", "unknown group", "code out of range", "instant before the edge", "unknown item",
+        "no step timing", "no reference step", "negative reference step"])
 def test_a_garbled_repeated_or_missing_line_fails(tmp_path, change):
     text = CASE.read_text()
     assert change[0] in text
@@ -375,3 +379,22 @@ def test_write_parameters_refuses_wrong_shapes(tmp_path):
     case.currents = CURRENTS[:19]
     with pytest.raises(WaveformError):
         model.write_parameters(tmp_path / "parameters.txt", case)
+
+
+def crossing(values, points):
+    """First rising crossing of the record's middle, in clock periods."""
+    middle = 0.5 * (values.min() + values.max())
+    index = int(np.nonzero((values[:-1] < middle) & (values[1:] >= middle))[0][0])
+    return (index + (middle - values[index]) / (values[index + 1] - values[index])) / points
+
+
+@pytest.mark.parametrize("timing", [-6e-12, 3e-12])
+def test_a_large_step_moves_by_the_step_timing(tmp_path, timing):
+    # full-scale steps every cycle: 2 x 8 mA x 25 ohm = 0.4 V, against the 25 mV on which the instants were timed
+    points = 512
+    still = crossing(model.record(tmp_path, parameters(), MID, [0, 255], points, "still"), points)
+    case = parameters()
+    case.step_timing = timing
+    moved = crossing(model.record(tmp_path, case, MID, [0, 255], points, "moved"), points)
+    step = 25.0 * 2 * CURRENTS[:19].sum()
+    assert (moved - still) * 1e-9 == pytest.approx(timing * (step - 0.025), abs=0.05e-12)
