@@ -694,12 +694,20 @@ Model without the transistors' third harmonic
 ----------------------------------------------
 
 Against run H's typical ``dac`` sine (every code at 8, no mismatch, 51.78 dBc) the model with the sweep's instants
-gives 51.47 dBc, and every spur of the quantisation pattern (bins 3, 5, 7, 9, 17 and 19) lies within about 2 dB of the
+gave 51.47 dBc, and every spur of the quantisation pattern (bins 3, 5, 7, 9, 17 and 19) lay within about 2 dB of the
 transistors'. The transistors' third harmonic, folded to bin 29, reads -51.8 dBc (-52.6 at the slow corner, -53.8 at
-the fast corner), and the model's -70 dBc. It is not static: the typical ramp's levels as a transfer curve give
-54.5 dBc on the 64-sample sine and 67.5 dBc on the 4096-sample one, the quantisation floors. Its cause was not found.
-The ``dac`` bench's time step is one candidate, since it costs 1.0 dB at the fast corner. Until it is found, the
-model's 4096-sample SFDR can read high by as much as the difference between its own figure and about 52 dBc.
+the fast corner), and the model's read -70 dBc. It is not static: the typical ramp's levels as a transfer curve give
+54.5 dBc on the 64-sample sine and 67.5 dBc on the 4096-sample one, the quantisation floors.
+
+A step of one cell against a step of all fifteen thermometer cells locates part of it. With the 15 thermometer
+cells alone on the extracted array, clocked from kit buffers, a 375 mV step rose 4.2 ps later and fell 4.8 ps
+earlier than a 25 mV one, and as a model term that made a second harmonic of -39 dBc, which the transistors do not
+have (-68 dBc), so the cells' shared clock drivers made it. With each cell behind its own group (delay buffer, clock
+dummy) on the macro's tree, the large step crossed 1.3 ps earlier rising and 3.3 ps earlier falling, 6.7 ps a volt
+on average (``sulvane/step_timing.py``, typical, no mismatch). The model now moves every switching cell by that slope
+times the step's size beyond one group's (``step_timing``), which brings its third harmonic to about -56 dBc, 4 dB
+short of the transistors'. The rest was not found. The ``dac`` bench's time step is one candidate, since it costs
+1.0 dB at the fast corner, and so are the binary cells, which the step deck holds still.
 
 Calibration CPU time with looser tolerances
 -------------------------------------------

@@ -22,6 +22,11 @@ R = ``load_ohm`` and C = ``capacitance_ff`` on each output. Between steps the di
 R times that sum, and the model solves it exactly at every step, so ``output_at(t)`` gives the output at any instant
 with no time step. The ``out`` port is refreshed every ``UPDATE_NS`` (31.25 ps by default, and not at all when it is 0).
 
+Every converting cell that switches on an edge is moved by the same amount, ``step_timing`` times the size of that
+edge's output step less ``step_reference``. The instants are timed on one group's step (about 25 mV), and a large
+step of the whole macro crosses earlier (run on the groups, tree and extracted array at typical: 6.7 ps a volt). That
+makes a third harmonic, which delays alone never do.
+
 The detector is active while ``pd_en`` is high and ``pd_reset`` low. On each edge on which MSB0 and converting cells
 switch together, all in one direction, it takes the current-weighted mean instant of those cells less MSB0's instant.
 It counts rising transitions while ``pd_swap`` is low and falling ones while it is high, and ``pd_lead`` is 1 while
@@ -46,14 +51,16 @@ which the cells take the data, and each must be positive.
      - Meaning
    * - ``load_ohm 25``
      - load resistance on each output
-   * - ``capacitance_ff 1040.0``
-     - capacitance on each output, pad and array wiring
+   * - ``capacitance_ff 920.4``
+     - capacitance on each output, from an AC run of the extracted array with its terminations, pad and bias
    * - ``current CELL MICROAMPS``
      - current of each of the 20 cells (``t1`` to ``t15``, ``b0`` to ``b3``, ``m0``)
    * - ``rise GROUP CODE PICOSECONDS``
      - instant of the group's 0 to 1 transition at that trim code (``t1`` to ``t15``, ``b``, ``m0``)
    * - ``fall GROUP CODE PICOSECONDS``
      - instant of its 1 to 0 transition
+   * - ``step_timing PS_PER_VOLT REFERENCE_MV``
+     - shift of every switching cell for each volt of output step beyond the reference step
    * - ``flip thermometer PICOSECONDS``
      - detector flip point for T1 to T15
    * - ``flip binary PICOSECONDS``
@@ -109,6 +116,11 @@ at 32 points a period takes 3.4 to 5.1 CPU seconds, and a full search about 5 CP
 
 Limits
 ------
+
+The step timing is one slope for both directions. Measured apart, rising steps moved by 3.8 ps a volt and falling
+ones by 9.5, but that difference made a second harmonic of -53 dBc on the typical 64-sample sine, where the
+transistors show -68 dBc, so only the mean is kept. With it the model's third harmonic on that record reads about
+-56 dBc against the transistors' -51.8 dBc, so some of its cause is still missing (``doc/failures.rst``).
 
 The model holds no cell output impedance, so it shows no INL from the output swing. It has no glitch, charge
 injection or clock feedthrough, and a cell's instant depends only on its group's code and the direction of the
