@@ -165,13 +165,14 @@ The crossed corners run outside CI with `make -j N crossed` (`doc/corners.rst`).
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics: unit, switches, bias, flip-flop and driver, delay buffer, clock dummy, and the detector's input stage, gain stage, 15/16 divider, slicer, polarity exchange, pump, readout and bias |
-| `spice/` | SPICE levels above the leaves: array, cell, loads, detector, macro |
+| `spice/` | SPICE levels above the leaves: array, cell, timing groups, loads, detector, macro |
+| `model/` | the real-number model of the macro and its detector (`doc/model.rst`) |
 | `rtl/` | front end, calibration search and their common top (SystemVerilog) |
 | `benches/` | ngspice decks and the logic they co-simulate, one for each bench of the limits, and the real-cell flip-point cases that `pd` and `calibration` share |
-| `sulvane/` | measurements (INL, switching times and skew, SFDR, ramp steps) and the calibration bench |
+| `sulvane/` | measurements (INL, switching times and skew, SFDR, ramp steps, step timing, cell currents), the calibration and agreement benches and the model's driver |
 | `layout/` | the Magic script that draws the source and switch array |
 | `scripts/` | front-end synthesis onto the kit's cells and its conversion to SPICE, the extraction without dummies, the array's picture |
 | `signoff/` | the macro's and the array's configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, crossed corners, the clock path's power and skew by device, the array's picture |
+| `doc/` | design review, design failures, the model's guide, crossed corners, the clock path's power and skew by device, the array's picture |
 | `corners/` | the crossed corners' configuration, run outside CI by `make crossed` |
 | `tests/` | known-answer tests of the measurements, planted faults |
