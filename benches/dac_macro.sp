@@ -61,15 +61,11 @@ xbuffer19 bin3 a19 dvdd 0 sg13g2_buf_2
 xbuffer20 ref a20 dvdd 0 sg13g2_buf_2
 
 * Macro, detector powered down
+* The bench ties each trim pin to trim_high where its group's code sets the bit, and to trim_low where not
 xdac avdd dvdd 0 clk
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + bin0 bin1 bin2 bin3 ref outp outn iref
-+ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
-+ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
-+ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
-+ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
-+ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
-+ trim_low trim_low trim_low trim_high trim_low trim_low trim_low trim_high
+$TRIM_PINS
 + 0 dvdd 0 0 pd_lead sulvane_dac
 
 * Board side: 50 ohm to avdd and pad capacitance on each output

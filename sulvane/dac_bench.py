@@ -12,6 +12,7 @@ from .waveform import WaveformError
 # Each part is the whole macro with its front end, started from its own operating point, so the parts run side by
 # side and none holds the whole record.
 PARTS = (("ramp_low", 159e-9), ("ramp_high", 144e-9), ("sine", 88e-9))   # part, stop time
+MID_CODES = (8,) * 17     # trim codes of T1 to T15, B and MSB0
 
 MARGIN_STOP = 27e-9
 CELLS = [cell for cell, _ in dac_post.CELLS]
@@ -39,7 +40,16 @@ def trim_sources(part):
     return "vtrim_low trim_low 0 dc 0\nvtrim_high trim_high 0 dc {dvdd}"
 
 
-def control(part, stop):
+def trim_pins(codes):
+    """The macro's 68 trim pins, four bits a group from the least significant, as deck continuation lines."""
+    if len(codes) != len(MID_CODES) or any(not 0 <= int(code) <= 15 or int(code) != code for code in codes):
+        raise WaveformError(f"expected {len(MID_CODES)} trim codes from 0 to 15, got {list(codes)}")
+    nets = ["trim_high" if int(code) >> bit & 1 else "trim_low" for code in codes for bit in range(4)]
+    return "\n".join("+ " + " ".join(nets[index:index + 12]) for index in range(0, len(nets), 12))
+
+
+def control(part, stop, name=None):
+    name = name or part
     lines = [
         ".control",
         "* Restore ngspice's usual trtol of 7, which it lowers to 1 whenever a deck holds XSPICE devices. On a",
@@ -59,8 +69,8 @@ def control(part, stop):
     else:
         lines.append(f"tran 20p {stop:.4g}")
     lines += [
-        f"wrdata {part}.txt v(outp)-v(outn)",
-        f"wrdata {part}_clock.txt v(clk)",
+        f"wrdata {name}.txt v(outp)-v(outn)",
+        f"wrdata {name}_clock.txt v(clk)",
         "rusage time",
         ".endc",
         ".end",
@@ -68,14 +78,17 @@ def control(part, stop):
     return "\n".join(lines)
 
 
-def deck(root, header, netlist, part, stop):
+def deck(root, header, netlist, part, stop, codes=MID_CODES, name=None):
+    """A part of the record at the given trim codes, writing its files under name (the part's own by default)."""
     body = (root / "benches" / "dac_macro.sp").read_text().replace("$ROOT", str(root)).replace("$PART", part)
-    return "\n".join([f"* Sulvane dac bench, {part.replace('_', ' ')}", header, f".include {netlist}", body,
-                      "* Trim codes", trim_sources(part), control(part, stop)])
+    body = body.replace("$TRIM_PINS", trim_pins(codes))
+    title = (name or part).replace("_", " ")
+    return "\n".join([f"* Sulvane dac bench, {title}", header, f".include {netlist}", body,
+                      "* Trim codes", trim_sources(part), control(part, stop, name)])
 
 
-def run_parts(folder, decks):
-    """Start every deck at once and wait for all; return {part: (CPU seconds, wall seconds)}."""
+def start_parts(folder, decks):
+    """Start every deck at once; return {pid: (part, process, log stream, start instant)} for wait_parts."""
     started = time.monotonic()
     running = {}
     for part, text in decks.items():
@@ -83,14 +96,38 @@ def run_parts(folder, decks):
         stream = open(folder / f"{part}.log", "w")
         process = subprocess.Popen(["ngspice", "-b", f"{part}.sp"], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT)
-        running[process.pid] = (part, process, stream)
+        running[process.pid] = (part, process, stream, started)
         log(f"started {part}")
+    return running
+
+
+def stop_parts(running):
+    """Kill the parts still running, after a failure elsewhere."""
+    for part, process, stream, _ in running.values():
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+            log(f"stopped {part}")
+        stream.close()
+    running.clear()
+
+
+def run_parts(folder, decks):
+    """Start every deck at once and wait for all; return {part: (CPU seconds, wall seconds)}."""
+    return wait_parts(folder, start_parts(folder, decks))
+
+
+def wait_parts(folder, running):
+    """Wait for every part that start_parts began; return {part: (CPU seconds, wall seconds)}.
+
+    Any other child process of this one must have ended before this is called, since it waits for any child.
+    """
     usage, failures = {}, []
     while running:
         pid, status, resources = os.wait4(-1, 0)
         if pid not in running:
             continue
-        part, process, stream = running.pop(pid)
+        part, process, stream, started = running.pop(pid)
         stream.close()
         process.returncode = os.waitstatus_to_exitcode(status)
         usage[part] = (resources.ru_utime + resources.ru_stime, time.monotonic() - started)

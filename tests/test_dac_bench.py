@@ -55,3 +55,23 @@ def test_a_part_that_crashes_silently_fails_the_bench(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, failing="ramp_high", code=139, message="")
     with pytest.raises(WaveformError, match="ramp_high: exit 139"):
         dac_bench.run_parts(tmp_path, {"ramp_high": "* a\n.end\n", "sine": "* b\n.end\n"})
+
+
+def test_mid_scale_ties_the_top_bit_of_every_group_high():
+    lines = dac_bench.trim_pins(dac_bench.MID_CODES).splitlines()
+    assert len(lines) == 6 and all(line.startswith("+ ") for line in lines)
+    pins = " ".join(line[2:] for line in lines).split()
+    assert pins == ["trim_low", "trim_low", "trim_low", "trim_high"] * 17
+
+
+def test_trim_pins_run_from_the_least_significant_bit():
+    pins = " ".join(line[2:] for line in dac_bench.trim_pins([1] + [6] + [0] * 15).splitlines()).split()
+    assert pins[:8] == ["trim_high", "trim_low", "trim_low", "trim_low", "trim_low", "trim_high", "trim_high",
+                        "trim_low"]
+    assert set(pins[8:]) == {"trim_low"}
+
+
+@pytest.mark.parametrize("codes", [[8] * 16, [8] * 16 + [16], [8] * 16 + [-1], [8] * 16 + [7.5]])
+def test_trim_codes_out_of_range_fail(codes):
+    with pytest.raises(WaveformError):
+        dac_bench.trim_pins(codes)
