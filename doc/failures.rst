@@ -677,3 +677,21 @@ option set in its flip-point part holds for its three windows too; its flip-poin
 run so far, typical sample 4 included, though in run H signoff noted that that sample's operating point converged
 only by ngspice's transient fallback. The detector's own convergence at these operating points was not analysed
 further.
+
+Model misses the transistors' own third harmonic
+------------------------------------------------
+
+The first ``agreement`` run at typical (a scratch run with the model merged) gave 45.33 dBc on the transistors and
+42.26 dBc on the model with the uneven trim codes, 3.07 dB apart against the specification's 3 dB. With every code at
+8 the two read 51.78 and 51.48 dBc. In both uneven records the largest spur is the third harmonic, folded to bin
+29. The part that the trim codes add (the uneven record's spectrum less the flat one's) is -42.07 dBc on the
+transistors and -42.42 dBc on the model, so the model's delays agree. The transistors carry a third harmonic of their
+own as well, -51.8 dBc at bin 29 with every code at 8, which is their largest spur there. It lies nearly opposite in
+phase to the one that the trim codes add and takes about 3 dB off it. The model has no such term, and its own bin 29
+sits at -70 dBc with every code at 8.
+
+The harmonic is dynamic. The static transfer is straight to 0.0024 LSB (``inl`` without mismatch), while in the flat
+record the midpoint crossing of a step comes about 0.6 ps earlier for each 100 mV of step. The next step is to find
+what makes the large steps early and give the model a term for it, for example a switching instant that moves with the
+size of the step, measured in a block simulation. The missing harmonic also bears on the ``sfdr`` row, which the model
+judges at 48 dBc.
