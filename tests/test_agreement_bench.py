@@ -1,5 +1,6 @@
 """Known answers for the agreement bench's transistor SFDR and error figure"""
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -106,3 +107,35 @@ def test_the_uneven_codes_part_a_model_with_delays_from_one_without(tmp_path):
                             dac_post.SINE_BIN, "plain")
     assert 40.0 < delayed < 45.0
     assert plain - delayed > 3.0
+
+
+
+def test_a_failed_block_simulation_stops_both_records(tmp_path, monkeypatch):
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text("#!/bin/sh\nexec sleep 60\n")
+    (tool / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}{os.pathsep}{os.environ['PATH']}")
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_DVDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
+    (tmp_path / "header.spice").write_text("* header\n")
+
+    # Keep the records' processes, then fail the block simulations
+    processes = []
+    start_parts = agreement_bench.dac_bench.start_parts
+
+    def recording(folder, decks):
+        running = start_parts(folder, decks)
+        processes.extend(entry[1] for entry in running.values())
+        return running
+
+    def failing(*arguments):
+        raise WaveformError("ngspice failed on sweep.sp")
+
+    monkeypatch.setattr(agreement_bench.dac_bench, "start_parts", recording)
+    monkeypatch.setattr(agreement_bench, "model_parameters", failing)
+    with pytest.raises(WaveformError, match="sweep.sp"):
+        agreement_bench.main()
+    assert len(processes) == 2
+    assert all(process.returncode is not None for process in processes)

@@ -75,3 +75,16 @@ def test_trim_pins_run_from_the_least_significant_bit():
 def test_trim_codes_out_of_range_fail(codes):
     with pytest.raises(WaveformError):
         dac_bench.trim_pins(codes)
+
+
+def test_stopped_parts_end_at_once(tmp_path, monkeypatch):
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text("#!/bin/sh\nexec sleep 60\n")
+    (tool / "ngspice").chmod(stat.S_IRWXU)
+    monkeypatch.setenv("PATH", f"{tool}{os.pathsep}{os.environ['PATH']}")
+    running = dac_bench.start_parts(tmp_path, {"sine": "* a\n.end\n", "ramp_high": "* b\n.end\n"})
+    processes = [entry[1] for entry in running.values()]
+    dac_bench.stop_parts(running)
+    assert running == {}
+    assert all(process.returncode is not None for process in processes)
