@@ -691,7 +691,8 @@ phase to the one that the trim codes add and takes about 3 dB off it. The model 
 sits at -70 dBc with every code at 8.
 
 The harmonic is dynamic. The static transfer is straight to 0.0024 LSB (``inl`` without mismatch), while in the flat
-record the midpoint crossing of a step comes about 0.6 ps earlier for each 100 mV of step. The next step is to find
-what makes the large steps early and give the model a term for it, for example a switching instant that moves with the
-size of the step, measured in a block simulation. The missing harmonic also bears on the ``sfdr`` row, which the model
-judges at 48 dBc.
+record the midpoint crossing of a step comes about 0.6 ps earlier for each 100 mV of step. It is not mainly the bias
+lines, although ``vcascode`` moves by 21 mV peak to peak during the sine: with their MIM capacitors ten times larger
+the harmonic fell by 1.0 dB only (scratch run). The next step is to find what makes the large steps early and give the
+model a term for it, for example a switching instant that moves with the size of the step, measured in a block
+simulation. The missing harmonic also bears on the ``sfdr`` row, which the model judges at 48 dBc.
