@@ -678,21 +678,62 @@ run so far, typical sample 4 included, though in run H signoff noted that that s
 only by ngspice's transient fallback. The detector's own convergence at these operating points was not analysed
 further.
 
-Model misses the transistors' own third harmonic
-------------------------------------------------
+Model steps at the area instant
+-------------------------------
+
+The model steps each group's current at its switching instant, the crossing of the step's middle, which is what the
+detector sees. The spectrum follows a step's charge rather than its middle, so a first version stepped the output at
+the area instant instead: the time at which an ideal step carries the same charge between the plateaus around the
+transition, taken from the code sweep's toggles. Without mismatch at typical the area instants lay 11 ps after the
+rising crossings and 10 ps before the falling ones, in every group alike, and the 64-sample sine fell to 36.5 dBc
+against 51.8 dBc on transistors (run H's ``dac`` record). Each step settles by about 1% over the next nanosecond, so the
+plateau just before the following edge sits higher than the step's own level, and a plateau that is off by 1% moves
+an area instant by 10 ps over a 1 ns window. The model went back to the crossings, which give 51.5 dBc on that record.
+
+Model without the transistors' third harmonic
+----------------------------------------------
+
+Against run H's typical ``dac`` sine (every code at 8, no mismatch, 51.78 dBc) the model with the sweep's instants
+gives 51.47 dBc, and every spur of the quantisation pattern (bins 3, 5, 7, 9, 17 and 19) lies within about 2 dB of the
+transistors'. The transistors' third harmonic, folded to bin 29, reads -51.8 dBc (-52.6 at the slow corner, -53.8 at
+the fast corner), and the model's -70 dBc. It is not static: the typical ramp's levels as a transfer curve give
+54.5 dBc on the 64-sample sine and 67.5 dBc on the 4096-sample one, the quantisation floors. Its cause was not found.
+The ``dac`` bench's time step is one candidate, since it costs 1.0 dB at the fast corner. Until it is found, the
+model's 4096-sample SFDR can read high by as much as the difference between its own figure and about 52 dBc.
+
+Calibration CPU time with looser tolerances
+-------------------------------------------
+
+A ``calibration`` run costs about 3.5 CPU minutes in its flip-point deck and 4 in its code sweep, against the plan's 4
+for the whole run. Loosening the tolerances was tried on typical sample 1 of run H, one deck at a time. A ``reltol`` of
+5e-4 in the flip-point deck took 13% less time but moved B's flip point by 0.54 ps, and 1e-3 took 25% less and
+moved it by 0.46 ps. In the code sweep, 5e-4 took 38% less but moved the switching times by up to 1.1 ps and the
+code steps by up to 0.3 ps, and 1e-3 took 49% less and moved them by up to 2.7 ps and 0.6 ps. Changing ``reltol``
+after the toggles, in the same run, stopped ngspice ("Too many iterations without convergence"). None was kept.
+
+The window halves at the read
+-----------------------------
+
+The calibration logic reads ``pd_lead`` two ``cal_clk`` cycles after the second half of a window ends, while ``pd_swap``
+is still high and the integrator still running, so a decision weighs 50 rising transitions against 60 falling
+ones. On the model, a group whose two transitions differ by D is trimmed 0.045 D away from their mean. It is small
+at typical (the transitions differ by up to 3.2 ps, so 0.14 ps), but the detector's own offsets from the two
+transitions are not equal either, which is one of the causes named for the ``pd`` mismatch rows. The logic is to stop
+counting at the end of the window or to shorten the second half, with the calibration logic's bench.
+
+Agreement bench 3.07 dB apart
+-----------------------------
 
 The first ``agreement`` run at typical (a scratch run with the model merged) gave 45.33 dBc on the transistors and
-42.26 dBc on the model with the uneven trim codes, 3.07 dB apart against the specification's 3 dB. With every code at
-8 the two read 51.78 and 51.48 dBc. In both uneven records the largest spur is the third harmonic, folded to bin
-29. The part that the trim codes add (the uneven record's spectrum less the flat one's) is -42.07 dBc on the
-transistors and -42.42 dBc on the model, so the model's delays agree. The transistors carry a third harmonic of their
-own as well, -51.8 dBc at bin 29 with every code at 8, which is their largest spur there. It lies nearly opposite in
-phase to the one that the trim codes add and takes about 3 dB off it. The model has no such term, and its own bin 29
-sits at -70 dBc with every code at 8.
+42.26 dBc on the model with the uneven trim codes, 3.07 dB apart against the specification's 3 dB, and 51.78 and
+51.48 dBc with every code at 8. In both uneven records the largest spur is the third harmonic at bin 29. The part
+that the trim codes add (the uneven record's spectrum less the flat one's) is -42.07 dBc on the transistors and
+-42.42 dBc on the model, so the model's delays agree. The transistors' own third harmonic, described above, lies
+nearly opposite in phase to it and takes about 3 dB off it, which the model can't do.
 
-The harmonic is dynamic. The static transfer is straight to 0.0024 LSB (``inl`` without mismatch), while in the flat
-record the midpoint crossing of a step comes about 0.6 ps earlier for each 100 mV of step. It is not mainly the bias
-lines, although ``vcascode`` moves by 21 mV peak to peak during the sine: with their MIM capacitors ten times larger
-the harmonic fell by 1.0 dB only (scratch run). The next step is to find what makes the large steps early and give the
-model a term for it, for example a switching instant that moves with the size of the step, measured in a block
-simulation. The missing harmonic also bears on the ``sfdr`` row, which the model judges at 48 dBc.
+Two scratch runs of the flat sine narrow the cause. In the transistor record the midpoint crossing of a step comes
+about 0.6 ps earlier for each 100 mV of step, which a linear model with one instant a group and code can't show. The
+bias lines play a small part, although ``vcascode`` moves by 21 mV peak to peak during the sine: with their MIM
+capacitors ten times larger the harmonic fell by 1.0 dB only. The next step is to find what makes the large steps
+early and give the model a term for it, for example a switching instant that moves with the size of the step,
+measured in a block simulation.
