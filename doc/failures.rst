@@ -724,12 +724,12 @@ counting at the end of the window or to shorten the second half, with the calibr
 Agreement bench 3.07 dB apart
 -----------------------------
 
-The first ``agreement`` run at typical (a scratch run with the model merged) gave 45.33 dBc on the transistors and
-42.26 dBc on the model with the uneven trim codes, 3.07 dB apart against the specification's 3 dB, and 51.78 and
-51.48 dBc with every code at 8. In both uneven records the largest spur is the third harmonic at bin 29. The part
-that the trim codes add (the uneven record's spectrum less the flat one's) is -42.07 dBc on the transistors and
--42.42 dBc on the model, so the model's delays agree. The transistors' own third harmonic, described above, lies
-nearly opposite in phase to it and takes about 3 dB off it, which the model can't do.
+The first ``agreement`` runs at typical gave 45.33 dBc on the transistors and 42.26 dBc on the model with the uneven
+trim codes, 3.07 dB apart against the specification's 3 dB, and 51.78 and 51.48 dBc with every code at 8. In both
+uneven records the largest spur is the third harmonic at bin 29. The part that the trim codes add (the uneven record's
+spectrum less the flat one's) is -42.07 dBc on the transistors and -42.42 dBc on the model, so the model's delays
+agree. The transistors' own third harmonic, described above, lies nearly opposite in phase to it and takes about 3 dB
+off it, which the model can't do.
 
 Two scratch runs of the flat sine narrow the cause. In the transistor record the midpoint crossing of a step comes
 about 0.6 ps earlier for each 100 mV of step, which a linear model with one instant a group and code can't show. The
