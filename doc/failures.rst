@@ -728,3 +728,20 @@ ones. On the model, a group whose two transitions differ by D is trimmed 0.045 D
 at typical (the transitions differ by up to 3.2 ps, so 0.14 ps), but the detector's own offsets from the two
 transitions are not equal either, which is one of the causes named for the ``pd`` mismatch rows. The logic is to stop
 counting at the end of the window or to shorten the second half, with the calibration logic's bench.
+
+Agreement bench 3.07 dB apart
+-----------------------------
+
+The first ``agreement`` runs at typical gave 45.33 dBc on the transistors and 42.26 dBc on the model with the uneven
+trim codes, 3.07 dB apart against the specification's 3 dB, and 51.78 and 51.48 dBc with every code at 8. In both
+uneven records the largest spur is the third harmonic at bin 29. The part that the trim codes add (the uneven record's
+spectrum less the flat one's) is -42.07 dBc on the transistors and -42.42 dBc on the model, so the model's delays
+agree. The transistors' own third harmonic, described above, lies nearly opposite in phase to it and takes about 3 dB
+off it, which the model can't do.
+
+Two scratch runs of the flat sine narrow the cause. In the transistor record the midpoint crossing of a step comes
+about 0.6 ps earlier for each 100 mV of step, which a linear model with one instant a group and code can't show. The
+bias lines play a small part, although ``vcascode`` moves by 21 mV peak to peak during the sine: with their MIM
+capacitors ten times larger the harmonic fell by 1.0 dB only. The next step is to find what makes the large steps
+early and give the model a term for it, for example a switching instant that moves with the size of the step,
+measured in a block simulation.

@@ -58,6 +58,39 @@ def test_a_part_that_crashes_silently_fails_the_bench(tmp_path, monkeypatch):
         dac_bench.run_parts(tmp_path, {"ramp_high": "* a\n.end\n", "sine": "* b\n.end\n"})
 
 
+def test_mid_scale_ties_the_top_bit_of_every_group_high():
+    lines = dac_bench.trim_pins(dac_bench.MID_CODES).splitlines()
+    assert len(lines) == 6 and all(line.startswith("+ ") for line in lines)
+    pins = " ".join(line[2:] for line in lines).split()
+    assert pins == ["trim_low", "trim_low", "trim_low", "trim_high"] * 17
+
+
+def test_trim_pins_run_from_the_least_significant_bit():
+    pins = " ".join(line[2:] for line in dac_bench.trim_pins([1] + [6] + [0] * 15).splitlines()).split()
+    assert pins[:8] == ["trim_high", "trim_low", "trim_low", "trim_low", "trim_low", "trim_high", "trim_high",
+                        "trim_low"]
+    assert set(pins[8:]) == {"trim_low"}
+
+
+@pytest.mark.parametrize("codes", [[8] * 16, [8] * 16 + [16], [8] * 16 + [-1], [8] * 16 + [7.5]])
+def test_trim_codes_out_of_range_fail(codes):
+    with pytest.raises(WaveformError):
+        dac_bench.trim_pins(codes)
+
+
+def test_stopped_parts_end_at_once(tmp_path, monkeypatch):
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text("#!/bin/sh\nexec sleep 60\n")
+    (tool / "ngspice").chmod(stat.S_IRWXU)
+    monkeypatch.setenv("PATH", f"{tool}{os.pathsep}{os.environ['PATH']}")
+    running = dac_bench.start_parts(tmp_path, {"sine": "* a\n.end\n", "ramp_high": "* b\n.end\n"})
+    processes = [entry[1] for entry in running.values()]
+    dac_bench.stop_parts(running)
+    assert running == {}
+    assert all(process.returncode is not None for process in processes)
+
+
 def subcircuits(*names):
     """{subcircuit: (instances by name, nets)} from the SPICE files in spice/."""
     found = {}
