@@ -1,4 +1,5 @@
 """Agreement bench: the model's SFDR against the transistors'"""
+import dataclasses
 import math
 import os
 import resource
@@ -46,8 +47,9 @@ def transistor_sfdr(folder, name):
 def model_parameters(root, folder, header, netlist, levels):
     """The model's parameters from block simulations at this corner, with the detector's flip points at zero."""
     rise, fall = calibration_bench.timing_tables(root, folder, header, netlist, levels)
-    return calibration_bench.block_parameters(root, folder, header, netlist, levels, rise, fall,
-                                              {"thermometer": 0.0, "binary": 0.0}, "agreement")
+    parameters = calibration_bench.block_parameters(root, folder, header, netlist, levels, rise, fall,
+                                                    {"thermometer": 0.0, "binary": 0.0}, "agreement")
+    return dataclasses.replace(parameters, **calibration_bench.large_steps(root, folder, header, netlist, levels))
 
 
 def main():
