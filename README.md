@@ -89,6 +89,26 @@ slow corners were not replayed.
 The common-node dip is the fall of each cell's common node below both its settled levels, over every transition
 while all cells toggle at trim codes 0 and 15. It is largest at the fast corner.
 
+### SFDR after trim, from the model
+
+The long record runs on the real-number model (`model/sulvane_dac_model.sv`, described in `doc/model.rst`). Each
+`calibration` run makes the model's parameters for its own corner and mismatch sample from block simulations on
+transistors:
+
+| Parameter | Block simulation | Condition |
+|---|---|---|
+| each group's rising and falling instants at every trim code | the 17 timing groups (tree, delay buffers, cells, switch pairs, units) with the array's capacitances, a toggle at mid-scale and a sweep of every code read on the cells' own clock | 27 C, 1.20 V |
+| the detector's flip points | `benches/flip_cases.sp`: the sample's detector with real cells on the extracted array | 27 C, 1.20 V |
+| each cell's current | operating points of the extracted array with its bias, each cell in turn | production and corner |
+| the output pole | an AC run of the extracted array with its terminations and pads (920 fF and 25 ohm at typical) | production and corner |
+| the instants at mid-scale and at the kept codes | the timing groups again, toggled at code 8 and at the final codes | corner |
+| the step timing | the 15 thermometer groups on the macro's tree and the extracted array, one group's step against all fifteen's, without mismatch | corner |
+
+The calibration logic (`rtl/sulvane_logic.sv`) then runs its whole search on the model's detector at the production
+condition, and the model converts the 4096-sample sine at bin 1991 with the final codes and with every code at 8.
+The `agreement` bench checks the model against the whole macro on transistors: the 64-sample sine at bin 31 with a
+fixed uneven trim pattern (T1 to T15 at 15, 13, 11, 9, 7, 5, 3, 1, 3, 5, 7, 9, 11, 13, 15) and with every code at 8.
+
 The detector is an input stage and two gain stages in each chain, each behind its own MIM coupling, a differential
 slicer and a polarity exchange at rail level, then a charge pump and readout (`spice/sulvane_detector.spice`). While
 B is measured, `pd_binary` switches a 15/16 capacitive divider onto the reference chain's input. It decides every
