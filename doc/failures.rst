@@ -706,8 +706,9 @@ have (-68 dBc), so the cells' shared clock drivers made it. With each cell behin
 dummy) on the macro's tree, the large step crossed 1.3 ps earlier rising and 3.3 ps earlier falling, 6.7 ps a volt
 on average (``sulvane/step_timing.py``, typical, no mismatch). The model now moves every switching cell by that slope
 times the step's size beyond one group's (``step_timing``), which brings its third harmonic to about -56 dBc, 4 dB
-short of the transistors'. The rest was not found. The ``dac`` bench's time step is one candidate, since it costs
-1.0 dB at the fast corner, and so are the binary cells, which the step deck holds still.
+short of the transistors'. The rest was not found. It is not the ``dac`` bench's time step: the typical flat record
+rerun with gear and ``reltol`` 1e-4, or with a 5 ps largest step, kept the harmonic at -52.2 dBc (scratch). The
+binary cells, which the step deck holds still, remain a candidate.
 
 Calibration CPU time with looser tolerances
 -------------------------------------------
