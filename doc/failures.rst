@@ -744,6 +744,6 @@ Two scratch runs of the flat sine narrow the cause. In the transistor record the
 about 0.6 ps earlier for each 100 mV of step, which a linear model with one instant a group and code can't show. The
 bias lines play a small part, although ``vcascode`` moves by 21 mV peak to peak during the sine: with their MIM
 capacitors ten times larger the harmonic fell by 1.0 dB only. The model then got such a term, the step timing
-measured on the thermometer groups and the extracted array (see above), and a scratch ``agreement`` run at typical
+measured on the thermometer groups and the extracted array (see above), and the ``agreement`` run at typical
 read 45.33 dBc on the transistors and 43.90 dBc on the model with the uneven codes, 1.43 dB apart, and 51.78 and
 51.48 dBc with every code at 8.
