@@ -7,7 +7,8 @@ waveforms, and the rows F1 to F6 below come from that review, with F7 to F11 fro
 macro with its array drawn and extracted was reviewed with a clean-clone CI run (CI-3), which gave G1 to G10, and the
 revised plan for the detector and the trim once more, which gave P1 to P5. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
-Run C (2026-12-20) and runs F, G and H (2026-12-21) are CI runs of ``.ci/run`` on a clean clone, as the README names them.
+Run C (2026-12-20) and runs F, G, H and I (2026-12-21) are CI runs of ``.ci/run`` on a clean clone, as the README
+names them.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +67,8 @@ Run C (2026-12-20) and runs F, G and H (2026-12-21) are CI runs of ``.ci/run`` o
      - With every code at 8 and no mismatch, the model and the transistors both sit on the quantisation floor, so a
        model with wrong delays still agrees.
      - The ``agreement`` bench applies a fixed uneven trim pattern near 42 dB SFDR.
-     - ``agreement`` row (not built yet).
+     - ``agreement`` row: 1.43 dB at typical (transistors 45.33 dBc, model 43.90 dBc), 0.30 dB with every code at 8
+       (run I). ``tests/test_model.py``: the model without delays misses the pattern by 7.7 dB.
    * - R8
      - moderate
      - The CPU budget left out the trim-gain samples and the fault reruns.
@@ -236,8 +238,9 @@ Run C (2026-12-20) and runs F, G and H (2026-12-21) are CI runs of ``.ci/run`` o
      - ``dac`` runs three simulations of the whole macro side by side, each under 20 CPU minutes. ``trim_loop`` runs
        its logic on a 200 MHz ``cal_clk`` with 60-cycle windows.
      - Run H: 469.2 CPU minutes and 61.9 minutes in all, ``dac`` 32.8 to 36.8 CPU minutes a corner, ``trim_loop``
-       24.0, each time-out at least 1.5 times its run's wall time (README). ``calibration`` and ``pd`` runs are over
-       the plan's 4 and 10 CPU minutes (``cpu_budget``).
+       24.0, each time-out at least 1.5 times its run's wall time (README). With the model (run J) CI is over budget,
+       about 800 CPU minutes and 110 minutes, ``dac`` 42.5 to 47.6 CPU minutes a corner beside the ``agreement``
+       bench, and a ``calibration`` run 12.5 to 15.9 (``cpu_budget``).
    * - G8
      - moderate
      - The crossed corners ran from a configuration kept outside the project, and ``pd`` never ran at sf and fs.

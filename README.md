@@ -40,6 +40,12 @@ common-node and switch-gate capacitance read from the extracted array. Each figu
   to three scratch simulations beside it for its first 50 minutes, so its times are not the budget's measure);
 - run H, the same on the committed sources but for comments, with nothing else on the machine (61.9 minutes,
   469.2 CPU minutes), which measures the CPU budget below and repeated run G's figures;
+- run I, the same on the sources with the model and the `agreement` bench, which I stopped after 57 minutes because
+  its first two `calibration` samples had passed their 30-minute time-out beside the `dac` and `agreement`
+  simulations;
+- run J, the same on the committed sources but for comments and documents, with those time-outs at 75 and 45
+  minutes; its figures below are those of the benches that had ended when this was written (every `calibration`,
+  `dac`, `agreement`, `power` and `trim_loop` run), and runs I and J agree wherever both ended;
 - scratch runs, `signoff sim` of one bench on 2026-12-21, each named by its corner.
 
 Run G repeated every figure of run F that both ran, to the printed digits but for the `calibration` samples'
@@ -55,14 +61,18 @@ flip points, which moved by up to 0.03 ps. Rows that are not met, or whose bench
 | `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner (run F) | extracted array with bias and drivers | met |
 | `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run F) | extracted array | met |
 | array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run F) | layout | met |
-| `skew` residual skew after production trim | at most 5 ps | 2.88 to 7.18 ps (tt), 2.04 to 13.38 ps (ss), 2.33 to 6.35 ps (ff); missed in 5 of 15 samples, worst where B's flip point lies 11.0 ps from the thermometer step's (run G); 0.77 ps at typical without mismatch (scratch) | array loads from the extraction, search at the detector's own flip points | open |
+| `skew` residual skew after production trim | at most 5 ps | 3.09 to 7.01 ps (tt), 1.98 to 13.45 ps (ss), 2.40 to 6.38 ps (ff); missed in 5 of 15 samples (typical 4, slow 3 and 4, fast 2 and 5), worst in slow sample 4 (run J); 0.77 ps at typical without mismatch (scratch) | array loads from the extraction, search at the detector's own flip points on the model's detector | open |
 | `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (run F) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met |
 | `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 (run F) | as `pd_lead` | met |
 | `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | lead: no decision in samples 1, 4 and 5, 214 cycles in sample 2; lag: no decision in samples 1 and 3, 224 cycles in sample 2 (run F, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
 | `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps (run F) | schematic | met |
 | `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run F) | schematic | met |
 | `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps (run F) | schematic | met |
-| `sfdr`, `agreement`, logic and flow rows | | not built yet (model, logic bench, flow) | | open |
+| `sfdr` 4096-sample sine, bin 1991, after trim | at least 48 dBc | 54.74 to 58.81 (tt), 55.84 to 58.65 (ss), 53.58 to 60.19 (ff) dBc, five samples at each corner (run J) | model, parameters from each sample's block simulations on transistors with the extracted array | met |
+| `sfdr_stretch` (stretch) | at least 56 dBc | missed in 7 of 15 samples, lowest 53.58 dBc (ff sample 1, run J) | model | open, gates nothing |
+| `trim_gain` (stretch) | median at least 10 dB over 20 samples | median 2.27 dB over samples 1 to 5 at typical (-2.44 to 6.94); samples 6 to 20 refused (run J) | model | open, gates nothing |
+| `agreement` model against transistors, 64-sample sine, bin 31, uneven trim codes | at most 3 dB | 1.43 dB (transistors 45.33 dBc, model 43.90 dBc); 0.30 dB with every code at 8 (51.78 and 51.48 dBc) (runs I and J) | whole macro on transistors with the extracted array, and the model from block simulations at typical | met |
+| logic and flow rows | | not built yet (logic bench, reset test, flow) | | open |
 
 The two `inl` rows differ sample by sample, likely because the macro's extraction leaves out the dummy units, so
 the seeded draws fall on other devices (not checked). The `pd` rows count the cycles after which the integrator stays
@@ -75,8 +85,9 @@ on the lead side, so a 3 ps lag is on its side from the first cycle. The bench f
 | `dac.latency_cycles` (the bench fails on any other value) | 5 at every corner (run F) |
 | `dac.common_dip_thermometer_mv`, largest common-node dip of T1 to T15 and MSB0 | 24.8 mV (ss), 29.9 mV (tt), 33.6 mV (ff) (run F); design target 30 mV at the slow corner |
 | `dac.ramp_seam_mv`, the shared code of the two ramp simulations | -0.031 to -0.058 mV (run F) |
-| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 6.9 to 12.9 ps in run G's samples (design target 4.5 ps, open) |
-| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -2.07 to +2.33 ps in run G's samples |
+| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 6.94 to 12.87 ps in run J's samples (design target 4.5 ps, open) |
+| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -1.90 to +2.69 ps in run J's samples |
+| `calibration.step_timing_ps_per_v`, how much earlier a step of all 15 thermometer groups crosses than one group's, per volt | -6.66 (tt), -8.43 (ss), -5.33 (ff) ps a volt (run J) |
 | `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.69 to -5.58 ps, binary -0.59 to -8.01 ps, B 0.10 ps above to 2.43 ps below the thermometer step, at the nine points (run F; targets 1.5 ps from zero and 0.7 ps apart, open) |
 | the same with mismatch, samples 1 to 5 at typical | thermometer +0.40 to -6.02 ps, binary +0.59 to -9.46 ps, B 2.87 ps above to 5.95 ps below the thermometer step (run F) |
 | `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 3.1 to 5.3 mV per ps over a window (run F and the sf and fs crossings; target about 13, open) |
@@ -108,6 +119,21 @@ The calibration logic (`rtl/sulvane_logic.sv`) then runs its whole search on the
 condition, and the model converts the 4096-sample sine at bin 1991 with the final codes and with every code at 8.
 The `agreement` bench checks the model against the whole macro on transistors: the 64-sample sine at bin 31 with a
 fixed uneven trim pattern (T1 to T15 at 15, 13, 11, 9, 7, 5, 3, 1, 3, 5, 7, 9, 11, 13, 15) and with every code at 8.
+
+The model's figures in run J, five mismatch samples at each corner (the trim gain's row asks for 20 at typical, and
+samples 6 to 20 are refused for CPU time):
+
+| Corner | SFDR after trim | SFDR with every code at 8 | Trim gain | Step timing |
+|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 54.74 to 58.81 dBc | 49.34 to 59.73 dBc | -2.44 to 6.94 dB, median 2.27 | -6.66 ps a volt |
+| ss, 1.14 V, -40 C | 55.84 to 58.65 dBc | 50.88 to 60.99 dBc | -4.81 to 5.89 dB, median 3.28 | -8.43 ps a volt |
+| ff, 1.26 V, 85 C | 53.58 to 60.19 dBc | 51.24 to 63.04 dBc | -7.14 to 8.96 dB, median -1.28 | -5.33 ps a volt |
+
+The trim gains little because the trim aligns each group's crossing at the detector's flip point, while the model's
+SFDR after trim is set by the cells' current mismatch and the step timing's third harmonic, which no trim code moves.
+Where a sample's groups happen to lie close untrimmed, the residual of up to one step (about 2 ps) and B's flip point
+can leave it worse after trim. Note that the model still lacks part of the transistors' third harmonic
+(`model_third_harmonic` in `signoff/pending`), so these figures can read high by up to about 4 dB.
 
 The detector is an input stage and two gain stages in each chain, each behind its own MIM coupling, a differential
 slicer and a polarity exchange at rail level, then a charge pump and readout (`spice/sulvane_detector.spice`). While
@@ -152,6 +178,15 @@ make test
 then `signoff run` on every configuration in `signoff/`, the array's beside the macro's at low priority.
 
 ### CPU and wall time
+
+With the model the budget is not met. In run J, which had not ended when this was written, each `calibration`
+sample took 12.5 to 15.9 CPU minutes in its simulations (flip points 4 to 6, code sweep 4 to 5.5, corner run 2,
+step timing 1.3, operating points 0.5 to 1.5), against 7.7 to 9.7 in run H and the plan's 4. The `sfdr` fault reruns
+15 of them after every other run, about 200 CPU minutes more. The `dac` runs took 42.5 to 47.6 CPU minutes (32.8 to
+36.8 in run H), because the `agreement` bench's three simulations start beside the `dac` bench's nine and slow every
+one of them, and the `agreement` run took 25.9 CPU minutes and 20.1 minutes. Run J reached its 68th minute with
+the `pd` runs still to finish and the faults to come, so it will take about 110 minutes and 800 CPU minutes
+(`cpu_budget` in `signoff/pending`). The figures below are run H's, before the model.
 
 Run H took 469.2 CPU minutes (user and system time of `.ci/run`) and 61.9 minutes on eight cores, against a budget of
 520 CPU minutes and 75 minutes with no run over 40 CPU minutes. `scripts/cpu_usage.py`, run beside CI, sampled each
