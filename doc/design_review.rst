@@ -277,4 +277,4 @@ names them.
      - serious
      - Real-cell flip points from settled edges would cost 3.3 to 4.8 CPU minutes in every ``calibration`` run.
      - The flip-point cases start from the settled charge and time both transitions in one 9 ns run.
-     - ``calibration`` flip-point runs took 2.7 to 4.7 CPU minutes in run F (README).
+     - ``calibration`` flip-point runs took 2.7 to 4.7 CPU minutes in run F and 3.9 to 6.9 in run J (README).
