@@ -40,16 +40,16 @@ common-node and switch-gate capacitance read from the extracted array. Each figu
   to three scratch simulations beside it for its first 50 minutes, so its times are not the budget's measure);
 - run H, the same on the committed sources but for comments, with nothing else on the machine (61.9 minutes,
   469.2 CPU minutes), which measures the CPU budget below and repeated run G's figures;
-- run I, the same on the sources with the model and the `agreement` bench, which I stopped after 57 minutes because
-  its first two `calibration` samples had passed their 30-minute time-out beside the `dac` and `agreement`
-  simulations;
+- run I, the same on the sources with the model and the `agreement` bench, stopped after 57 minutes because its
+  first two `calibration` samples had passed their 30-minute time-out beside the `dac` and `agreement` simulations;
 - run J, the same on the committed sources but for comments and documents, with those time-outs at 75 and 45
-  minutes; its figures below are those of the benches that had ended when this was written (every `calibration`,
+  minutes; its figures below are those of the benches that had ended when this table was made (every `calibration`,
   `dac`, `agreement`, `power` and `trim_loop` run), and runs I and J agree wherever both ended;
 - scratch runs, `signoff sim` of one bench on 2026-12-21, each named by its corner.
 
 Run G repeated every figure of run F that both ran, to the printed digits but for the `calibration` samples'
-flip points, which moved by up to 0.03 ps. Rows that are not met, or whose bench is not built yet, stand in
+flip points, which moved by up to 0.03 ps. Run J repeated run F's `convert`, `ramp`, `trim_one` and `power` figures to
+the printed digits. Rows that are not met, or whose bench is not built yet, stand in
 `signoff/pending` with their reason.
 
 | Row | Limit | Result | What it simulates | Status |
@@ -69,7 +69,7 @@ flip points, which moved by up to 0.03 ps. Rows that are not met, or whose bench
 | `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run F) | schematic | met |
 | `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps (run F) | schematic | met |
 | `sfdr` 4096-sample sine, bin 1991, after trim | at least 48 dBc | 54.74 to 58.81 (tt), 55.84 to 58.65 (ss), 53.58 to 60.19 (ff) dBc, five samples at each corner (run J) | model, parameters from each sample's block simulations on transistors with the extracted array | met |
-| `sfdr_stretch` (stretch) | at least 56 dBc | missed in 7 of 15 samples, lowest 53.58 dBc (ff sample 1, run J) | model | open, gates nothing |
+| `sfdr_stretch` (stretch) | at least 56 dBc | missed in 6 of 15 samples, lowest 53.58 dBc (ff sample 1, run J) | model | open, gates nothing |
 | `trim_gain` (stretch) | median at least 10 dB over 20 samples | median 2.27 dB over samples 1 to 5 at typical (-2.44 to 6.94); samples 6 to 20 refused (run J) | model | open, gates nothing |
 | `agreement` model against transistors, 64-sample sine, bin 31, uneven trim codes | at most 3 dB | 1.43 dB (transistors 45.33 dBc, model 43.90 dBc); 0.30 dB with every code at 8 (51.78 and 51.48 dBc) (runs I and J) | whole macro on transistors with the extracted array, and the model from block simulations at typical | met |
 | logic and flow rows | | not built yet (logic bench, reset test, flow) | | open |
@@ -185,8 +185,8 @@ step timing 1.3, operating points 0.5 to 1.5), against 7.7 to 9.7 in run H and t
 15 of them after every other run, about 200 CPU minutes more. The `dac` runs took 42.5 to 47.6 CPU minutes (32.8 to
 36.8 in run H), because the `agreement` bench's three simulations start beside the `dac` bench's nine and slow every
 one of them, and the `agreement` run took 25.9 CPU minutes and 20.1 minutes. Run J reached its 68th minute with
-the `pd` runs still to finish and the faults to come, so it will take about 110 minutes and 800 CPU minutes
-(`cpu_budget` in `signoff/pending`). The figures below are run H's, before the model.
+the `pd` runs still to finish and the faults to come, so it takes about 110 minutes and 800 CPU minutes by
+these rates (`cpu_budget` in `signoff/pending`). The figures below are run H's, before the model.
 
 Run H took 469.2 CPU minutes (user and system time of `.ci/run`) and 61.9 minutes on eight cores, against a budget of
 520 CPU minutes and 75 minutes with no run over 40 CPU minutes. `scripts/cpu_usage.py`, run beside CI, sampled each
