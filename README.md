@@ -179,7 +179,7 @@ then `signoff run` on every configuration in `signoff/`, the array's beside the 
 
 ### CPU and wall time
 
-With the model the budget is not met. In run J, which had not ended when this was written, each `calibration`
+With the model the budget is not met. In run J, which had not ended when this section was made, each `calibration`
 sample took 12.5 to 15.9 CPU minutes in its simulations (flip points 3.9 to 6.9, code sweep 4.3 to 5.2, corner run 2,
 step timing 1.3, operating points 0.5 to 1.5), against 7.7 to 9.7 in run H and the plan's 4. The `sfdr` fault reruns
 15 of them after every other run, about 200 CPU minutes more. The `dac` runs took 42.5 to 47.6 CPU minutes (32.8 to
