@@ -747,3 +747,14 @@ capacitors ten times larger the harmonic fell by 1.0 dB only. The model then got
 measured on the thermometer groups and the extracted array (see above), and the ``agreement`` run at typical
 read 45.33 dBc on the transistors and 43.90 dBc on the model with the uneven codes, 1.43 dB apart, and 51.78 and
 51.48 dBc with every code at 8.
+
+Calibration runs past their time-out in CI
+------------------------------------------
+
+In run I the first two ``calibration`` samples started beside the ``dac`` bench's nine simulations and the
+``agreement`` bench's three, about 18 on eight cores. Each got about a third of a core, and both passed their
+30-minute time-out after about 12 CPU minutes of work. The same crowding raised the ``dac`` runs from 32.8 to 36.8
+CPU minutes (run H) to 41.4 to 47.1, over the 40-minute budget. The time-outs are now 75 minutes for ``calibration``
+and 45 for ``agreement``, and in run J every ``calibration`` sample ended. The crowding itself is not fixed: the
+``agreement`` bench's sines can start after the ``dac`` bench's, and the ``calibration`` decks need to be shorter
+(``cpu_budget``).
