@@ -179,14 +179,14 @@ then `signoff run` on every configuration in `signoff/`, the array's beside the 
 
 ### CPU and wall time
 
-With the model the budget is not met. In run J, which had not ended when this section was made, each `calibration`
-sample took 12.5 to 15.9 CPU minutes in its simulations (flip points 3.9 to 6.9, code sweep 4.3 to 5.2, corner run 2,
-step timing 1.3, operating points 0.5 to 1.5), against 7.7 to 9.7 in run H and the plan's 4. The `sfdr` fault reruns
-15 of them after every other run, about 200 CPU minutes more. The `dac` runs took 42.5 to 47.6 CPU minutes (32.8 to
-36.8 in run H), because the `agreement` bench's three simulations start beside the `dac` bench's nine and slow every
-one of them, and the `agreement` run took 25.9 CPU minutes and 20.1 minutes. Run J reached its 68th minute with
-the `pd` runs still to finish and the faults to come, so it takes about 110 minutes and 800 CPU minutes by
-these rates (`cpu_budget` in `signoff/pending`). The figures below are run H's, before the model.
+With the model the budget is not met. In run J each `calibration` sample took 12.5 to 15.9 CPU minutes in its
+simulations (flip points 3.9 to 6.9, code sweep 4.3 to 5.2, corner run 2, step timing 1.3, operating points 0.5 to
+1.5), against 7.7 to 9.7 in run H and the plan's 4. The `dac` runs took 42.5 to 47.6 CPU minutes (32.8 to 36.8 in run
+H), because the `agreement` bench's three simulations start beside the `dac` bench's nine and slow every one of them,
+and the `agreement` run took 25.9 CPU minutes and 20.1 minutes. Every run of the specification's rows had ended 83
+minutes into run J. Its `sfdr` fault then reran the 15 `calibration` runs on four workers, about 48 minutes more,
+which would take a landing's CI past two hours, so that fault has no `[[fault]]` entry now (`fault_binary_clock_ahead`
+and `cpu_budget` in `signoff/pending`). The figures below are run H's, before the model.
 
 Run H took 469.2 CPU minutes (user and system time of `.ci/run`) and 61.9 minutes on eight cores, against a budget of
 520 CPU minutes and 75 minutes with no run over 40 CPU minutes. `scripts/cpu_usage.py`, run beside CI, sampled each
