@@ -238,9 +238,10 @@ names them.
      - ``dac`` runs three simulations of the whole macro side by side, each under 20 CPU minutes. ``trim_loop`` runs
        its logic on a 200 MHz ``cal_clk`` with 60-cycle windows.
      - Run H: 469.2 CPU minutes and 61.9 minutes in all, ``dac`` 32.8 to 36.8 CPU minutes a corner, ``trim_loop``
-       24.0, each time-out at least 1.5 times its run's wall time (README). With the model (run J) CI is over budget,
-       about 800 CPU minutes and 110 minutes, ``dac`` 42.5 to 47.6 CPU minutes a corner beside the ``agreement``
-       bench, and a ``calibration`` run 12.5 to 15.9 (``cpu_budget``).
+       24.0, each time-out at least 1.5 times its run's wall time (README). With the model (run J) CI is over budget: the
+       rows' runs took 83 minutes, ``dac`` 42.5 to 47.6 CPU minutes a corner beside the ``agreement`` bench, and a
+       ``calibration`` run 12.5 to 15.9, and the ``sfdr`` fault's reruns would add about 48 minutes
+       (``cpu_budget``).
    * - G8
      - moderate
      - The crossed corners ran from a configuration kept outside the project, and ``pd`` never ran at sf and fs.

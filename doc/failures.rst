@@ -758,3 +758,8 @@ CPU minutes (run H) to 41.4 to 47.1, over the 40-minute budget. The time-outs ar
 and 45 for ``agreement``, and in run J every ``calibration`` sample ended. The crowding itself is not fixed: the
 ``agreement`` bench's sines can start after the ``dac`` bench's, and the ``calibration`` decks need to be shorter
 (``cpu_budget``).
+
+In run J every row's runs had ended after 83 minutes, and the ``spec`` check was open with only pending rows failing.
+Its ``sfdr`` fault then reran the 15 ``calibration`` runs, four at a time, which at 12 to 16 CPU minutes a run adds
+about 48 minutes and takes CI past the two hours that a landing allows. The fault's ``[[fault]]`` entry is held back
+until a ``calibration`` run is short enough (``fault_binary_clock_ahead``). Its patch stays in ``tests/faults/``.
