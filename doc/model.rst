@@ -24,7 +24,7 @@ with no time step. The ``out`` port is refreshed every ``UPDATE_NS`` (31.25 ps b
 
 Every converting cell that switches on an edge is moved by the same amount, ``step_timing`` times the size of that
 edge's output step less ``step_reference``. The instants are timed on one group's step (about 25 mV), and a large
-step of the whole macro crosses earlier (run on the groups, tree and extracted array at typical: 6.7 ps a volt). That
+step of the whole macro crosses earlier (the groups, tree and extracted array at typical in run J: 6.66 ps a volt). That
 makes a third harmonic, which delays alone never do.
 
 The detector is active while ``pd_en`` is high and ``pd_reset`` low. On each edge on which MSB0 and converting cells

@@ -111,7 +111,7 @@ transistors:
 | each group's rising and falling instants at every trim code | the 17 timing groups (tree, delay buffers, cells, switch pairs, units) with the array's capacitances, a toggle at mid-scale and a sweep of every code read on the cells' own clock | 27 C, 1.20 V |
 | the detector's flip points | `benches/flip_cases.sp`: the sample's detector with real cells on the extracted array | 27 C, 1.20 V |
 | each cell's current | operating points of the extracted array with its bias, each cell in turn | production and corner |
-| the output pole | an AC run of the extracted array with its terminations and pads (920 fF and 25 ohm at typical) | production and corner |
+| the output pole | an AC run of the extracted array with its terminations and pads (920 fF and 25 ohm at typical, run J) | production and corner |
 | the instants at mid-scale and at the kept codes | the timing groups again, toggled at code 8 and at the final codes | corner |
 | the step timing | the 15 thermometer groups on the macro's tree and the extracted array, one group's step against all fifteen's, without mismatch | corner |
 
