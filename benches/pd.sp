@@ -1,35 +1,23 @@
-Sulvane lead-lag detector against MSB0: flip points from real cells, lead, lag and mixed skews
+Sulvane lead-lag detector against MSB0: lead, lag and mixed skews on ideal steps
 
 * Use gear with reltol 2e-4, abstol 1e-10 and KLU, which took 20% to 30% less CPU time than the project's gear and
 * 1e-4 and moved the first detector's ideal-step flip points by at most 0.16 ps (typical 27 C, slow -40 C and 85 C).
 .option method=gear reltol=2e-4 abstol=1e-10 klu
 
-.include $ROOT/spice/sulvane_cell.spice
-.include $ROOT/spice/sulvane_array_nominal.spice
-.include $ROOT/spice/sulvane_load.spice
+* sulvane.pd_bench supplies the corner and the leaf cells ahead of these lines
 .include $ROOT/spice/sulvane_detector.spice
 
-* The real-cell cases (windows = 0) run first, from the control block of benches/flip_cases.sp. Then come three
-* ideal-step runs over whole 200-cycle windows (windows = 1): the group 3 ps early (case 1), 3 ps late, and with
-* only its rising transition 6 ps late (case 3, thermometer detector alone). The decks switch between them with
-* alterparam and reset, which keep a mismatch sample's draws, so each detector meets every case of its own step and
-* neither kind of run carries the other's devices.
-.param windows=0 case=1 rising=-3e-12 falling=-3e-12
+* Three ideal-step runs over whole 200-cycle windows: the group 3 ps early (case 1), 3 ps late, and with only its
+* rising transition 6 ps late (case 3, thermometer detector alone). The deck switches between them with alterparam
+* and reset, which keep a mismatch sample's draws, so each detector meets every case of its own step.
+.param case=1 rising=-3e-12 falling=-3e-12
 
-* Cost with the capacitor-coupled detector: about 9 to 14 CPU minutes a point (signoff sim of pd at the nine points,
-* on a shared machine), about 3 of them in the real-cell flip cases and the rest in the three windows.
+* Cost with the capacitor-coupled detector: about 6 to 11 CPU minutes a point for the three windows (signoff sim of pd
+* at the nine points, on a shared machine).
 
 * supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
-
-.if (windows == 0)
-
-* Flip points from real cells, from the couplings' settled charge
-* The included cases run first, in both polarities, and write flip_cells.txt for sulvane.pd_post.
-.include $ROOT/benches/flip_cases.sp
-
-.else
 
 * Ideal-step windows: enable, reset, 100 clock cycles in each polarity, read 25 ns after the window
 * Release pd_reset 40.5 ns after pd_en. The detector's start-up (startup_ns, 56 to 135 ns) is longer, so the coupling
@@ -84,14 +72,11 @@ Clead_binary lead_binary 0 10f
 
 .endif
 
-.endif
-
 .control
 * Ideal-step windows: lead (both transitions 3 ps early), lag (3 ps late), then the thermometer detector alone with
 * the rising transition 6 ps late and the falling one on time, which must read lag
 * Run them at reltol 5e-4: at typical 27 C that cut their CPU time from 6.4 to 5.1 minutes, moved the cycle counts
 * by one and the ideal-step flip points by 0.24 ps; the real-cell flip points keep 2e-4.
-alterparam windows=1
 alterparam case=1
 alterparam rising=-3e-12
 alterparam falling=-3e-12

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from sulvane import flip_points, pd_post
+from sulvane import flip_points
 from sulvane.waveform import WaveformError
 
 STEP = 1e-12
@@ -129,13 +129,6 @@ def test_report_prints_every_figure(tmp_path, capsys):
     assert float(figures["flip_binary_less_thermometer_ps"]) == pytest.approx(0.0, abs=0.01)
     assert float(figures["flip_binary_settle_mv"]) == pytest.approx(0.0, abs=0.001)
     assert len(figures) == 9
-
-
-def test_pd_post_fails_without_its_file(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stopped:
-        pd_post.main()
-    assert stopped.value.code != 0
 
 
 def test_a_garbled_file_fails(tmp_path):

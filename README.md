@@ -62,8 +62,9 @@ the printed digits. Rows that are not met, or whose bench is not built yet, stan
 | `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run F) | extracted array | met |
 | array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run F) | layout | met |
 | `skew` residual skew after production trim | at most 5 ps | 3.09 to 7.01 ps (tt), 1.98 to 13.45 ps (ss), 2.40 to 6.38 ps (ff); missed in 5 of 15 samples (typical 4, slow 3 and 4, fast 2 and 5), worst in slow sample 4 (run J); 0.77 ps at typical without mismatch (scratch) | array loads from the extraction, search at the detector's own flip points on the model's detector | open |
-| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (run F) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met |
-| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 (run F) | as `pd_lead` | met |
+| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (run F). On real cells a 3 ps lead of B reads lag at the fast corner, at the slow corner at 85 C and at typical at 85 C (`pd_real_cells`) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met on ideal steps |
+| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 (run F) | as `pd_lead` | met on ideal steps |
+| `pd_real_cells` turning skew on real cells | -3 to +3 ps | B at -2.45 to -4.61 ps, the thermometer step at -2.89 to +2.19 ps (scratch runs, `signoff/pending`) | whole macro with the extracted array and the board's load, its recorded outputs repeated into the detector over the logic's window | open |
 | `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | lead: no decision in samples 1, 4 and 5, 214 cycles in sample 2; lag: no decision in samples 1 and 3, 224 cycles in sample 2 (run F, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
 | `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps (run F) | schematic | met |
 | `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run F) | schematic | met |
