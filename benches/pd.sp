@@ -54,15 +54,17 @@ Clead_thermometer lead_thermometer 0 10f
 
 .if (case < 3)
 
-* binary step with its imbalance against MSB0, with the reference's 15/16 divider in
+* binary step with its imbalance against MSB0, with the reference's 15/16 divider and binary load in
+* B's own step is softer than a thermometer step on the same outputs: from 20% to 80% it takes 5% to 16% longer at
+* the nine points (real_binary_edge_ratio), 5% to 7% at typical, 27 C. 1130 fF gives this step a 6.7% longer edge.
 Vobp obp_drive 0 PULSE({vdd-0.11215} {vdd-0.10040} {1000p+rising} 35p 35p {965p+falling-rising} 2000p)
 Vobn obn_drive 0 PULSE({vdd-0.08785} {vdd-0.09960} {1000p+rising} 35p 35p {965p+falling-rising} 2000p)
 Vrbp rbp_drive 0 PULSE({vdd-0.0125} {vdd} 1000p 35p 35p 965p 2000p)
 Vrbn rbn_drive 0 PULSE({vdd} {vdd-0.0125} 1000p 35p 35p 965p 2000p)
 Robp obp_drive obp 25
-Cobp obp 0 1040f
+Cobp obp 0 1130f
 Robn obn_drive obn 25
-Cobn obn 0 1040f
+Cobn obn 0 1130f
 Rrbp rbp_drive rbp 25
 Crbp rbp 0 1040f
 Rrbn rbn_drive rbn 25

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
 review of the plan added three more cases (R10 to R12). The first cut was reviewed with its netlists, benches and CI
 waveforms, and the rows F1 to F6 below come from that review, with F7 to F11 from the second review of the plan. The
 macro with its array drawn and extracted was reviewed with a clean-clone CI run (CI-3), which gave G1 to G10, and the
-revised plan for the detector and the trim once more, which gave P1 to P5. Each row gives the failing case, its
-severity, the fix, and the test or run that covers it. A run named "not built yet" has an entry in ``signoff/pending``.
+revised plan for the detector and the trim once more, which gave P1 to P5. H1 came from a run of the detector on the
+whole macro's real cells. Each row gives the failing case, its severity, the fix, and the test or run that covers
+it. A run named "not built yet" has an entry in ``signoff/pending``.
 Run C (2026-12-20) and runs F, G, H and I (2026-12-21) are CI runs of ``.ci/run`` on a clean clone, as the README
 names them.
 
@@ -279,3 +280,9 @@ names them.
      - Real-cell flip points from settled edges would cost 3.3 to 4.8 CPU minutes in every ``calibration`` run.
      - The flip-point cases start from the settled charge and time both transitions in one 9 ns run.
      - ``calibration`` flip-point runs took 2.7 to 4.7 CPU minutes in run F and 3.9 to 6.9 in run J (README).
+   * - H1
+     - serious
+     - On real cells B's 3 ps lead read lag at three corners: the replica tracked corners unlike the outputs, and
+       B's softer step read late.
+     - Replica half MIM, half gate capacitance; B's edge on the replica in binary mode.
+     - ``pd_real_cells``

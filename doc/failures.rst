@@ -763,3 +763,49 @@ In run J every row's runs had ended after 83 minutes, and the ``spec`` check was
 Its ``sfdr`` fault then reran the 15 ``calibration`` runs, four at a time, which at 12 to 16 CPU minutes a run adds
 about 48 minutes and takes CI past the two hours that a landing allows. The fault's ``[[fault]]`` entry is held back
 until a ``calibration`` run is short enough (``fault_binary_clock_ahead``). Its patch stays in ``tests/faults/``.
+
+Detector read B's 3 ps lead as lag on real cells
+------------------------------------------------
+
+The ``pd`` rows were met on ideal steps, but on the whole macro's real cells the detector's reading after the
+logic's window turned at -2.45 to -4.61 ps for B and at -2.89 to +2.19 ps for a thermometer step (skew at the switch
+gates, scratch runs of the ``pd`` bench's method at the nine points), so a 3 ps lead of B read lag at the fast
+corner, at the slow corner at 85 C and at typical at 85 C. The method repeats one recorded period of the macro's
+outputs and replica into the detector. At the fast corner, 85 C, a whole-macro run of the same window (80 CPU minutes)
+ended with the integrator at -4.58 mV, where the repeated record gave -4.16 mV, about 0.1 ps apart.
+
+Three causes were measured apart, each in scratch runs with the recorded waveforms:
+
+- The replica's MIM and rppd both follow the corner, while half of the output's load is the board's fixed 50 ohm
+  and pad. For equal gate timing the replica crossed 2.8 ps after a thermometer output at the slow corner and 2.9 ps
+  before it at the fast corner.
+- For the same reason the replica's step is 4% to 6% larger than the group's at the slow corner and 4% to 5%
+  smaller at the fast one. The gain stages are linear up to the slicer, and the slicer reads a 5% larger step 2.2 ps
+  to 4.4 ps earlier. At the slow corner, 85 C, this alone moved a thermometer step by -4.65 ps, and the replica's
+  slower edge took back 1.4 ps of it.
+- B's step, the sum of four cells on weighted switches, takes 5% to 16% longer from 20% to 80% than a
+  thermometer step on the same outputs, and the chains read it about 2 ps later at typical and at the fast corner
+  and about 3 ps later at the slow corner.
+
+Attempts for ``pd_real_cells``, each judged at the nine points for B and the thermometer step. The first two were
+judged from 46 ns runs that time the two slicers' edges on the recorded waveforms, which gave the windows' turning
+points within 0.13 ps at the nine points of the committed circuit:
+
+1. Replica capacitance of MOS gates alone (172 um of 0.5 um gate a side), whose oxide thickens at the slow corner.
+   The replica then crossed within 0.8 ps of a thermometer output at every point, but the amplitude term was no
+   longer masked: the thermometer step turned at -3.99 ps (slow, 85 C) to +2.23 ps (fast, -40 C) and B at -6.93 ps.
+   Missed, not taken.
+2. The slicer first: its output inverter replaced by a common-source stage loaded by a current sink, so it trips at
+   the mirror's balance, with a fourth gain stage or faster first stages. Its reading of a 5% larger step moved
+   0.8 ps to 1.3 ps instead of 2.2 ps to 4.4 ps, but with the MOS replica B still turned at -2.9 ps to -5.5 ps at
+   the slow corner. Missed, not taken.
+3. Half MIM and half MOS gate capacitance in the replica, so its edge follows the corners partway and balances its
+   amplitude error, and while ``pd_binary`` is high an 84 fF switched load on each replica line (``sulvane_binary_load``)
+   gives MSB0's step B's edge. ``signoff sim`` of ``pd`` at the nine points: the thermometer step turns at -1.45 ps
+   to +1.47 ps and B at -1.84 ps to +0.51 ps, worst at the slow corner, 85 C. Taken.
+
+The binary load moved the ideal-step binary case too, whose B step had the replica's edge: its flip point went to
++2.5 ps to +3.2 ps and the 3 ps lag case read lead at the slow corner. That step now drives 1130 fF instead of
+1040 fF, which gives it a 6.7% longer edge, near B's at typical, 27 C (1.052 to 1.065 in the records), and its flip
+point is +0.23 ps to +0.71 ps (the same decks rerun with ngspice). The bench prints the ratio from its records
+(``real_binary_edge_ratio``).

@@ -19,7 +19,10 @@ xin_third in_second_p in_second_n in_couple2_p in_couple2_n in_third_p in_third_
 xin_slicer in_third_p in_third_n in_slice enable tail_bias dvdd vss sulvane_slicer
 xin_exchange in_slice swap in_rise dvdd vss sulvane_exchange
 
-* Amplify and slice MSB0's replica, scaled to B's 15/16 step while pd_binary is high
+* Amplify and slice MSB0's replica, scaled to B's 15/16 step and slowed to B's edge while pd_binary is high
+* B's four cells on their weighted switches step more softly than one 16-unit cell, and the chains read the softer
+* step about 2 ps late at typical (3 ps at the slow corner), so the replica gets B's edge as well as B's size.
+xref_binary_load reference_p reference_n pd_binary vss sulvane_binary_load
 xref_first reference_p reference_n ref_gate_p ref_gate_n ref_first_p ref_first_n input_bias tail_bias avdd vss
 + sulvane_input_stage
 xref_divider ref_gate_p ref_gate_n pd_binary vss sulvane_divider

@@ -41,10 +41,10 @@ def detector_deck(root, header, netlist):
 def real_cells(root, folder, header, netlist):
     """Record the macro in each group's calibration pattern, replay it into the detector at a 3 ps lead and lag,
     and print where the reading turns."""
-    ends, reads, commons = {}, {}, []
+    ends, reads, commons, edges = {}, {}, [], {}
     for case in CASES:
         simulate(folder, f"record_{case}", real_flip.record_deck(header, netlist, root, case))
-        time, periods, means, gates = real_flip.read_record(folder / f"record_{case}.txt")
+        time, periods, means, gates, edges[case] = real_flip.read_record(folder / f"record_{case}.txt")
         skew = real_flip.group_skew(time, gates, case)
         print(f"real_skew_{case}_ps = {1e12 * skew:.3f}")
         shifts = real_flip.shifts_for(skew)
@@ -52,6 +52,9 @@ def real_cells(root, folder, header, netlist):
         for side in ("lead", "lag"):
             ends[case, side], reads[case, side], common = real_flip.window_end(folder / f"window_{case}_{side}.txt")
             commons.append(common)
+
+    # Compare B's edge with a thermometer step's on the same outputs
+    print(f"real_binary_edge_ratio = {edges['binary'] / edges['thermometer']:.4f}")
 
     # Take the readout's threshold at the integrator's common level at the read
     simulate(folder, "readout", real_flip.readout_deck(header, netlist, sum(commons) / len(commons)))

@@ -245,6 +245,29 @@ def recorded_period(time, value, start=RECORD_START, tolerance=TOLERANCE, grid=G
     return (offsets[kept], samples[kept]), float(np.mean(samples[:-1]))
 
 
+def edge_time(time, value, start=RECORD_START, low=0.2, high=0.8):
+    """Mean time from 20% to 80% of the step over the rising and the falling transition inside one period."""
+    time, value = check_trace(time, value)
+    inside = (time >= start) & (time < start + PERIOD)
+    if np.count_nonzero(inside) < 10:
+        raise WaveformError("the record holds no period to time its edges")
+    bottom, top = np.percentile(value[inside], [1, 99])
+    if top - bottom <= 0:
+        raise WaveformError("the recorded output does not step")
+    times = []
+    for direction in (+1, -1):
+        instants = []
+        for fraction in (low, high):
+            level = bottom + (fraction if direction > 0 else 1 - fraction) * (top - bottom)
+            found = crossings(time, value, level, direction)
+            found = found[(found >= start) & (found < start + PERIOD)]
+            if found.size != 1:
+                raise WaveformError(f"expected one crossing of {fraction:.0%} in the period, found {found.size}")
+            instants.append(found[0])
+        times.append(instants[1] - instants[0])
+    return float(np.mean(times))
+
+
 def read_record(path):
     """The recorded period of each detector input, each node's mean and each pair's gate, from record_*.txt."""
     table = read_columns(path, columns=2 * (len(NODES) + len(GATES)), min_rows=200)
@@ -254,7 +277,8 @@ def read_record(path):
     for index, node in enumerate(NODES):
         periods[node], means[node] = recorded_period(time, values[:, index])
     gates = {gate: values[:, len(NODES) + index] for index, gate in enumerate(GATES)}
-    return time, periods, means, gates
+    edge = edge_time(time, values[:, 0] - values[:, 1])
+    return time, periods, means, gates, edge
 
 
 def window_end(path, read=READ):

@@ -237,3 +237,22 @@ def test_the_bench_fails_without_its_inputs(tmp_path):
                           cwd=Path(__file__).resolve().parent.parent,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
+
+
+def test_a_slower_step_has_a_longer_edge():
+    # a 25 ps time constant takes 25 ps x ln 4 = 34.7 ps from 20% to 80%, and 50 ps twice that
+    fast = real_flip.edge_time(TIME, recorded())
+    assert fast == pytest.approx(25e-12 * np.log(4), rel=0.02)
+    slow = 1.2 + 0.0 * TIME
+    level = 1.2
+    for instant in np.arange(0.14e-9, TIME[-1], 1e-9):
+        target = 1.1875 if level == 1.2 else 1.2
+        after = TIME >= instant
+        slow[after] = target + (level - target) * np.exp(-(TIME[after] - instant) / 50e-12)
+        level = target
+    assert real_flip.edge_time(TIME, slow) == pytest.approx(2 * fast, rel=0.02)
+
+
+def test_a_flat_record_has_no_edge():
+    with pytest.raises(WaveformError):
+        real_flip.edge_time(TIME, np.full(TIME.size, 1.2))

@@ -25,6 +25,12 @@ cell (MSB0) during production calibration, so the skew can be trimmed out.
                                                   +----------------------------------------------------+
 ```
 
+Each output has a 50 ohm rppd to `avdd` on chip, and the board adds 50 ohm to `avdd` and its pad, so each output
+sees 25 ohm. `iref` takes 125.5 uA, which sets the 8 mA full scale. The replica load is sized for the board's
+50 ohm to `avdd` and 300 fF on each output. A larger pad delays `outp` against the replica: with 1.04 pF on each
+output, `outp` crosses 13.5 ps after the replica at typical (scratch run), nearly all of the 14 ps that the trim
+codes below mid-scale can take off a group, and the search then leans on MSB0's code and its repeats.
+
 ## Results
 
 The macro's figures below are on transistors. The source and switch array is drawn (`layout/sulvane_array.tcl`),
@@ -45,10 +51,12 @@ common-node and switch-gate capacitance read from the extracted array. Each figu
 - run J, the same on the committed sources but for comments and documents, with those time-outs at 75 and 45
   minutes; its figures below are those of the benches that had ended when this table was made (every `calibration`,
   `dac`, `agreement`, `power` and `trim_loop` run), and runs I and J agree wherever both ended;
+- run P, `signoff sim` of `pd` at the nine points on 2026-12-22, with the replica's gate capacitance and B's
+  reference load, and its ideal-step decks rerun with ngspice once B's ideal step had B's edge (1130 fF);
 - scratch runs, `signoff sim` of one bench on 2026-12-21, each named by its corner.
 
-Run G repeated every figure of run F that both ran, to the printed digits but for the `calibration` samples'
-flip points, which moved by up to 0.03 ps. Run J repeated run F's `convert`, `ramp`, `trim_one` and `power` figures to
+Runs F to J predate the replica's gate capacitance and B's reference load. Run G repeated every figure of run F that
+both ran, to the printed digits but for the `calibration` samples' flip points, which moved by up to 0.03 ps. Run J repeated run F's `convert`, `ramp`, `trim_one` and `power` figures to
 the printed digits. Rows that are not met, or whose bench is not built yet, stand in
 `signoff/pending` with their reason.
 
@@ -56,15 +64,15 @@ the printed digits. Rows that are not met, or whose bench is not built yet, stan
 |---|---|---|---|---|
 | `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.78 (tt), 51.45 (ss), 50.44 (ff) dBc, every trim code at 8 (run F) | whole macro, extracted array | met |
 | `ramp` 256-code ramp | 0 reversals | 0 at every corner (run F) | whole macro, extracted array | met |
-| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.79 ps, five decisions, done at 600 ns (run F) | T1, MSB0, extracted array, detector and logic | met |
+| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.79 ps, five decisions, done at 600 ns with 60-cycle windows at a 200 MHz `cal_clk` (run F) | T1, MSB0, extracted array, detector and logic | met |
 | `power` with the detector off | at most 30 mW | 27.80 mW (avdd 10.71, dvdd 17.09), every one of 30 gate-level codes right (run F) | whole macro, gate-level front end, extracted array | met |
 | `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner (run F) | extracted array with bias and drivers | met |
 | `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run F) | extracted array | met |
 | array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run F) | layout | met |
 | `skew` residual skew after production trim | at most 5 ps | 3.09 to 7.01 ps (tt), 1.98 to 13.45 ps (ss), 2.40 to 6.38 ps (ff); missed in 5 of 15 samples (typical 4, slow 3 and 4, fast 2 and 5), worst in slow sample 4 (run J); 0.77 ps at typical without mismatch (scratch) | array loads from the extraction, search at the detector's own flip points on the model's detector | open |
-| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (run F). On real cells a 3 ps lead of B reads lag at the fast corner, at the slow corner at 85 C and at typical at 85 C (`pd_real_cells`) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF | met on ideal steps |
-| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 (run F) | as `pd_lead` | met on ideal steps |
-| `pd_real_cells` turning skew on real cells | -3 to +3 ps | B at -2.45 to -4.61 ps, the thermometer step at -2.89 to +2.19 ps (scratch runs, `signoff/pending`) | whole macro with the extracted array and the board's load, its recorded outputs repeated into the detector over the logic's window | open |
+| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (run P) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF (B's into 1130 fF) | met |
+| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 (run P) | as `pd_lead` | met |
+| `pd_real_cells` turning skew on real cells | -3 to +3 ps | thermometer step -1.45 to +1.47 ps, B -1.84 to +0.51 ps at the nine points (run P) | whole macro with the extracted array and the board's load, its recorded outputs repeated into the schematic detector over the logic's window | met |
 | `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | lead: no decision in samples 1, 4 and 5, 214 cycles in sample 2; lag: no decision in samples 1 and 3, 224 cycles in sample 2 (run F, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
 | `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps (run F) | schematic | met |
 | `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run F) | schematic | met |
@@ -89,10 +97,9 @@ on the lead side, so a 3 ps lag is on its side from the first cycle. The bench f
 | `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 6.94 to 12.87 ps in run J's samples (design target 4.5 ps, open) |
 | `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -1.90 to +2.69 ps in run J's samples |
 | `calibration.step_timing_ps_per_v`, how much earlier a step of all 15 thermometer groups crosses than one group's, per volt | -6.66 (tt), -8.43 (ss), -5.33 (ff) ps a volt (run J) |
-| `pd.flip_thermometer_ps`, `pd.flip_binary_ps` from real cells, no mismatch | thermometer -0.69 to -5.58 ps, binary -0.59 to -8.01 ps, B 0.10 ps above to 2.43 ps below the thermometer step, at the nine points (run F; targets 1.5 ps from zero and 0.7 ps apart, open) |
-| the same with mismatch, samples 1 to 5 at typical | thermometer +0.40 to -6.02 ps, binary +0.59 to -9.46 ps, B 2.87 ps above to 5.95 ps below the thermometer step (run F) |
-| `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 3.1 to 5.3 mV per ps over a window (run F and the sf and fs crossings; target about 13, open) |
-| `pd.startup_ns` | 56 to 135 ns at the nine points (run F) and the crossings; the logic waits 160 ns |
+| `pd.real_binary_edge_ratio`, B's 20% to 80% time over a thermometer step's on the same outputs | 1.052 at typical, 27 C, 1.052 to 1.156 at the nine points (run P's records, read after the run); 1.065 at typical in 6 ns scratch records timed from 3.6 ns |
+| `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 2.9 to 5.3 mV per ps over a window (run P; target about 13, open) |
+| `pd.startup_ns` | 56 to 135 ns at the nine points (run P); the logic waits 160 ns |
 
 The `dac` bench's time step costs SFDR at the fast corner: a replay of run F's fast-corner sine part with a 5 ps
 largest step and `reltol` 3e-4 gave 51.45 dBc, 1.0 dB above the bench's figure (`doc/failures.rst`). The typical and
@@ -138,11 +145,31 @@ can leave it worse after trim. Note that the model still lacks part of the trans
 
 The detector is an input stage and two gain stages in each chain, each behind its own MIM coupling, a differential
 slicer and a polarity exchange at rail level, then a charge pump and readout (`spice/sulvane_detector.spice`). While
-B is measured, `pd_binary` switches a 15/16 capacitive divider onto the reference chain's input. It decides every
-ideal-step case without mismatch, but with mismatch its offsets still exceed a 3 ps skew in every sample at typical;
-this third attempt is recorded in `doc/failures.rst`, and the exchange of whole chains (`pd_chop`) is the next step.
-The `calibration` bench measures each sample's flip points on real cells with that sample's detector and decides the
-search with them, so a detector that misses its flip-point budget now shows in `skew`.
+B is measured, `pd_binary` switches a 15/16 capacitive divider onto the reference chain's input and 84 fF onto each
+replica line (`sulvane_binary_load`), which gives MSB0's step B's size and B's softer edge. The replica's capacitance
+is half MIM and half MOS gate capacitance (`spice/sulvane_load.spice`). Its step's size follows the rppd fully, while
+the outputs' follows it half beside the board's fixed 50 ohm. The gate capacitance falls where the rppd and MIM rise,
+so the replica's edge follows the corners partway, which balances the size error in the detector's reading.
+
+The `pd` bench records the whole macro in the calibration pattern of T1 and of B for 4.8 ns, on transistors with the
+extracted array, the board's 50 ohm and 300 fF, the clock through a kit buffer and the cell data through kit
+buffers, every trim code at 8. It repeats the last recorded period of the outputs and the replica into the
+schematic detector, with the group's outputs delayed so that its switch gates sit 3 ps before and 3 ps after
+MSB0's, and runs the logic's sequence: 60 ns of reset, 100 cycles in each polarity, and the read 10 ns after the
+window. The turning point is where the integrator, against the readout's threshold from a DC sweep, crosses between
+the two windows. At the fast corner, 85 C, a whole-macro run of the same window ended within 0.1 ps of the repeated
+record (`doc/failures.rst`). Turning points in run P, in ps at the switch gates:
+
+| Corner | thermometer -40 C | 27 C | 85 C | B -40 C | 27 C | 85 C |
+|---|---|---|---|---|---|---|
+| tt | +0.65 | -0.01 | -0.66 | +0.51 | +0.00 | -0.63 |
+| ss | +1.47 | -0.12 | -1.45 | +0.48 | -0.42 | -1.84 |
+| ff | +0.13 | -0.10 | -0.30 | +0.22 | -0.01 | -0.26 |
+
+The detector decides every ideal-step case without mismatch, but with mismatch its offsets still exceed a 3 ps skew
+in every sample at typical. That third attempt is recorded in `doc/failures.rst`, and the exchange of whole chains
+(`pd_chop`) is the next step. The `calibration` bench measures each sample's flip points on real cells with that
+sample's detector and decides the search with them, so a detector that misses its flip-point budget shows in `skew`.
 
 The drawn array is 130.8 um by 197.5 um (`sulvane_array.area_um2`, 25,836 um2): 271 units in a grid with a ring of
 dummy units, each 16-unit group in four quads placed point-symmetric about the centre, the switch pairs in a row
@@ -153,7 +180,8 @@ GDS that `make layout` writes.
 
 The shortest bench of each block was also run once at nine corners that cross the signoff corners (slow and fast
 at the other temperature or supply, sf and fs, and swapped passives). Every figure met its limit there; the table is
-in `doc/corners.rst`.
+in `doc/corners.rst`. Those runs predate the replica's gate capacitance and B's reference load and were not rerun;
+the swapped passives are where the gate capacitance and the rppd no longer move together.
 
 ## Running it
 
@@ -204,6 +232,10 @@ run's processes once a second (468.1 CPU minutes in all); the wall time of a run
 | `ddb` | 9 | 0.5 to 0.7 | 5.6 | up to 0.7 | 30 (default) |
 | build, tests, array DRC, LVS and extraction, planted faults | | | 8.9 | | |
 
+The `pd` bench has since dropped its real-cell flip cases, which the `calibration` bench still runs, and taken the
+whole macro's records and windows at the nine points. In run P a point took 14.1 to 16.9 CPU minutes, 6.2 to 6.9 of
+them in the ideal-step windows, which are all that a mismatch sample runs. Its time-out is 60 minutes.
+
 Run F, before the `calibration` flip-point deck moved to SPARSE, took 448.7 CPU minutes and 59.0 minutes, its
 longest run 38.0 CPU minutes (`dac` at ff).
 
@@ -220,12 +252,12 @@ The crossed corners run outside CI with `make -j N crossed` (`doc/corners.rst`).
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics: unit, switches, bias, flip-flop and driver, delay buffer, clock dummy, and the detector's input stage, gain stage, 15/16 divider, slicer, polarity exchange, pump, readout and bias |
+| `xschem/` | leaf schematics: unit, switches, bias, flip-flop and driver, delay buffer, clock dummy, and the detector's input stage, gain stage, 15/16 divider, binary-group reference load, slicer, polarity exchange, pump, readout and bias |
 | `spice/` | SPICE levels above the leaves: array, cell, timing groups, loads, detector, macro |
 | `model/` | the real-number model of the macro and its detector (`doc/model.rst`) |
 | `rtl/` | front end, calibration search and their common top (SystemVerilog) |
-| `benches/` | ngspice decks and the logic they co-simulate, one for each bench of the limits, and the real-cell flip-point cases that `pd` and `calibration` share |
-| `sulvane/` | measurements (INL, switching times and skew, SFDR, ramp steps, step timing, cell currents), the calibration and agreement benches and the model's driver |
+| `benches/` | ngspice decks and the logic they co-simulate, one for each bench of the limits, and the real-cell flip-point cases of the `calibration` bench |
+| `sulvane/` | measurements (INL, switching times and skew, SFDR, ramp steps, step timing, cell currents, the detector's turning points on real cells), the detector, calibration and agreement benches and the model's driver |
 | `layout/` | the Magic script that draws the source and switch array |
 | `scripts/` | front-end synthesis onto the kit's cells and its conversion to SPICE, the extraction without dummies, the array's picture |
 | `signoff/` | the macro's and the array's configurations, the locked limits and the pending list |
