@@ -207,14 +207,15 @@ def flip_deck(root, header):
         ""])
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, say=log):
+    """Run one deck in folder with ngspice, reporting through say, and fail on any error it prints."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    log(f"running {path.name}")
+    say(f"running {path.name}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"{path.name} took {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} CPU seconds")
+    say(f"{path.name} took {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} CPU seconds")
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     # A singular-matrix warning that gmin stepping recovers from is not a failure; an error or a stalled step is
     failed = re.search(r"(?im)^.*\b(error|timestep too small)\b.*$", done.stdout + done.stderr)

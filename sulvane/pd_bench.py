@@ -1,12 +1,9 @@
 """Detector bench: ideal-step windows and turning points on the whole macro's real cells"""
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
-from . import pd_window, real_flip
+from . import calibration_bench, pd_window, real_flip
 from .waveform import WaveformError
 
 CASES = ("thermometer", "binary")
@@ -17,19 +14,7 @@ def log(message):
 
 
 def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log(f"running {path.name}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log(f"{path.name} took {seconds:.0f} CPU seconds")
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    # A singular-matrix warning that gmin stepping recovers from is not a failure; an error or a stalled step is
-    failed = re.search(r"(?im)^.*\b(error|timestep too small)\b.*$", done.stdout + done.stderr)
-    if done.returncode != 0 or failed:
-        raise WaveformError(f"ngspice failed on {path.name}: {failed[0] if failed else done.returncode}")
+    calibration_bench.simulate(folder, name, text, say=log)
 
 
 def detector_deck(root, header, netlist):

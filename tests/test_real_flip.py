@@ -70,14 +70,14 @@ def test_an_unknown_group_fails():
         real_flip.group_skew(TIME, gates((1.09e-9, 2.09e-9), {}), "msb0")
 
 
-def recorded(drift=0.0):
-    """A node that steps 12.5 mV down and back each period with a 25 ps time constant, plus a linear drift."""
+def recorded(drift=0.0, constant=25e-12):
+    """A node that steps 12.5 mV down and back each period with the given time constant, plus a linear drift."""
     value = np.full(TIME.size, 1.2)
     level = 1.2
     for instant in np.arange(0.14e-9, TIME[-1], 1e-9):
         target = 1.1875 if level == 1.2 else 1.2
         after = TIME >= instant
-        value[after] = target + (level - target) * np.exp(-(TIME[after] - instant) / 25e-12)
+        value[after] = target + (level - target) * np.exp(-(TIME[after] - instant) / constant)
         level = target
     return value + drift * TIME
 
@@ -243,14 +243,7 @@ def test_a_slower_step_has_a_longer_edge():
     # a 25 ps time constant takes 25 ps x ln 4 = 34.7 ps from 20% to 80%, and 50 ps twice that
     fast = real_flip.edge_time(TIME, recorded())
     assert fast == pytest.approx(25e-12 * np.log(4), rel=0.02)
-    slow = 1.2 + 0.0 * TIME
-    level = 1.2
-    for instant in np.arange(0.14e-9, TIME[-1], 1e-9):
-        target = 1.1875 if level == 1.2 else 1.2
-        after = TIME >= instant
-        slow[after] = target + (level - target) * np.exp(-(TIME[after] - instant) / 50e-12)
-        level = target
-    assert real_flip.edge_time(TIME, slow) == pytest.approx(2 * fast, rel=0.02)
+    assert real_flip.edge_time(TIME, recorded(constant=50e-12)) == pytest.approx(2 * fast, rel=0.02)
 
 
 def test_a_flat_record_has_no_edge():
