@@ -12,8 +12,7 @@ Sulvane lead-lag detector against MSB0: lead, lag and mixed skews on ideal steps
 * and reset, which keep a mismatch sample's draws, so each detector meets every case of its own step.
 .param case=1 rising=-3e-12 falling=-3e-12
 
-* Cost with the capacitor-coupled detector: about 6 to 11 CPU minutes a point for the three windows (signoff sim of pd
-* at the nine points, on a shared machine).
+* Cost: 6.2 to 6.9 CPU minutes a point for the three windows (signoff sim of pd at the nine points, eight at once).
 
 * supplies
 Vavdd avdd 0 {vdd}
@@ -78,7 +77,7 @@ Clead_binary lead_binary 0 10f
 * Ideal-step windows: lead (both transitions 3 ps early), lag (3 ps late), then the thermometer detector alone with
 * the rising transition 6 ps late and the falling one on time, which must read lag
 * Run them at reltol 5e-4: at typical 27 C that cut their CPU time from 6.4 to 5.1 minutes, moved the cycle counts
-* by one and the ideal-step flip points by 0.24 ps; the real-cell flip points keep 2e-4.
+* by one and the ideal-step flip points by 0.24 ps.
 alterparam case=1
 alterparam rising=-3e-12
 alterparam falling=-3e-12

@@ -802,7 +802,7 @@ points within 0.13 ps at the nine points of the committed circuit:
 3. Half MIM and half MOS gate capacitance in the replica, so its edge follows the corners partway and balances its
    amplitude error, and while ``pd_binary`` is high an 84 fF switched load on each replica line (``sulvane_binary_load``)
    gives MSB0's step B's edge. ``signoff sim`` of ``pd`` at the nine points: the thermometer step turns at -1.45 ps
-   to +1.47 ps and B at -1.84 ps to +0.51 ps, worst at the slow corner, 85 C. Taken.
+   to +1.47 ps and B at -1.84 ps to +0.51 ps, worst at the slow corner, 85 C, and CI run K repeated them. Taken.
 
 The binary load moved the ideal-step binary case too, whose B step had the replica's edge: its flip point went to
 +2.5 ps to +3.2 ps and the 3 ps lag case read lead at the slow corner. That step now drives 1130 fF instead of

@@ -53,40 +53,45 @@ common-node and switch-gate capacitance read from the extracted array. Each figu
   `dac`, `agreement`, `power` and `trim_loop` run), and runs I and J agree wherever both ended;
 - run P, `signoff sim` of `pd` at the nine points on 2026-12-22, with the replica's gate capacitance and B's
   reference load, and its ideal-step decks rerun with ngspice once B's ideal step had B's edge (1130 fF);
+- run K, the CI run of 2026-12-22 on a clean clone with an empty HOME, of the committed sources with the replica's
+  gate capacitance and B's reference load but for comments and documents (71.8 minutes, 526.3 CPU minutes), every
+  run of which ended;
 - scratch runs, `signoff sim` of one bench on 2026-12-21, each named by its corner.
 
 Runs F to J predate the replica's gate capacitance and B's reference load. Run G repeated every figure of run F that
-both ran, to the printed digits but for the `calibration` samples' flip points, which moved by up to 0.03 ps. Run J repeated run F's `convert`, `ramp`, `trim_one` and `power` figures to
-the printed digits. Rows that are not met, or whose bench is not built yet, stand in
+both ran, to the printed digits but for the `calibration` samples' flip points, which moved by up to 0.03 ps. Run K
+repeated run P's real-cell turning points to the printed digits, and run F's `ramp`, `power`, `inl` and `ddb`
+figures. Rows that are not met, or whose bench is not built yet, stand in
 `signoff/pending` with their reason.
 
 | Row | Limit | Result | What it simulates | Status |
 |---|---|---|---|---|
-| `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.78 (tt), 51.45 (ss), 50.44 (ff) dBc, every trim code at 8 (run F) | whole macro, extracted array | met |
-| `ramp` 256-code ramp | 0 reversals | 0 at every corner (run F) | whole macro, extracted array | met |
-| `trim_one` one cell trimmed by the loop | at most 5 ps | 1.79 ps, five decisions, done at 600 ns with 60-cycle windows at a 200 MHz `cal_clk` (run F) | T1, MSB0, extracted array, detector and logic | met |
-| `power` with the detector off | at most 30 mW | 27.80 mW (avdd 10.71, dvdd 17.09), every one of 30 gate-level codes right (run F) | whole macro, gate-level front end, extracted array | met |
-| `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner (run F) | extracted array with bias and drivers | met |
-| `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run F) | extracted array | met |
-| array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run F) | layout | met |
-| `skew` residual skew after production trim | at most 5 ps | 3.09 to 7.01 ps (tt), 1.98 to 13.45 ps (ss), 2.40 to 6.38 ps (ff); missed in 5 of 15 samples (typical 4, slow 3 and 4, fast 2 and 5), worst in slow sample 4 (run J); 0.77 ps at typical without mismatch (scratch) | array loads from the extraction, search at the detector's own flip points on the model's detector | open |
-| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (run P) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF (B's into 1130 fF) | met |
-| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 (run P) | as `pd_lead` | met |
-| `pd_real_cells` turning skew on real cells | -3 to +3 ps | thermometer step -1.45 to +1.47 ps, B -1.84 to +0.51 ps at the nine points (run P) | whole macro with the extracted array and the board's load, its recorded outputs repeated into the schematic detector over the logic's window | met |
-| `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | lead: no decision in samples 1, 4 and 5, 214 cycles in sample 2; lag: no decision in samples 1 and 3, 224 cycles in sample 2 (run F, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
-| `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps (run F) | schematic | met |
-| `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run F) | schematic | met |
-| `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps (run F) | schematic | met |
-| `sfdr` 4096-sample sine, bin 1991, after trim | at least 48 dBc | 54.74 to 58.81 (tt), 55.84 to 58.65 (ss), 53.58 to 60.19 (ff) dBc, five samples at each corner (run J) | model, parameters from each sample's block simulations on transistors with the extracted array | met |
-| `sfdr_stretch` (stretch) | at least 56 dBc | missed in 6 of 15 samples, lowest 53.58 dBc (ff sample 1, run J) | model | open, gates nothing |
-| `trim_gain` (stretch) | median at least 10 dB over 20 samples | median 2.27 dB over samples 1 to 5 at typical (-2.44 to 6.94); samples 6 to 20 refused (run J) | model | open, gates nothing |
-| `agreement` model against transistors, 64-sample sine, bin 31, uneven trim codes | at most 3 dB | 1.43 dB (transistors 45.33 dBc, model 43.90 dBc); 0.30 dB with every code at 8 (51.78 and 51.48 dBc) (runs I and J) | whole macro on transistors with the extracted array, and the model from block simulations at typical | met |
+| `convert` 64-sample sine, bin 31 | at least 48 dBc | 51.24 (tt), 51.45 (ss), 50.49 (ff) dBc, every trim code at 8 (run K; run F gave 51.78 at tt) | whole macro, extracted array | met |
+| `ramp` 256-code ramp | 0 reversals | 0 at every corner (run K) | whole macro, extracted array | met |
+| `trim_one` one cell trimmed by the loop | at most 5 ps | 2.46 ps, done at 600 ns with 60-cycle windows at a 200 MHz `cal_clk` (run K; 1.79 ps in run F) | T1, MSB0, extracted array, detector and logic | met |
+| `power` with the detector off | at most 30 mW | 27.80 mW (avdd 10.71, dvdd 17.09), every one of 30 gate-level codes right (run K) | whole macro, gate-level front end, extracted array | met |
+| `inl` INL before trim, macro configuration | at most 0.5 LSB | 0.07 to 0.37 LSB, 10 samples at each corner (run K) | extracted array with bias and drivers | met |
+| `inl` INL before trim, array configuration | at most 0.5 LSB | 0.07 to 0.29 LSB, 10 samples at each corner (run K) | extracted array | met |
+| array DRC and LVS | clean, match | DRC clean in the kit's KLayout deck, LVS match, open tree branch caught (run K) | layout | met |
+| `skew` residual skew after production trim | at most 5 ps | 1.76 to 9.11 ps (tt), 3.18 to 11.89 ps (ss), 1.68 to 7.62 ps (ff); missed in 7 of 15 samples (typical 1 and 5, slow 1, 2, 4 and 5, fast 1), worst in slow sample 1 (run K); 0.77 ps at typical without mismatch (scratch, before the replica change) | array loads from the extraction, search at the detector's own flip points on the model's detector | open |
+| `pd_lead` detector, 3 ps lead | at most 200 cycles | 19 to 31 cycles at all nine points (run K) | schematic detector, ideal 35 ps steps into 25 ohm and 1040 fF (B's into 1130 fF) | met |
+| `pd_lag` detector, 3 ps lag | at most 200 cycles | 0 cycles at all nine points; mixed case 0 (run K) | as `pd_lead` | met |
+| `pd_real_cells` turning skew on real cells | -3 to +3 ps | thermometer step -1.45 to +1.47 ps, B -1.84 to +0.51 ps at the nine points (runs P and K) | whole macro with the extracted array and the board's load, its recorded outputs repeated into the schematic detector over the logic's window | met |
+| `pd_lead_mismatch`, `pd_lag_mismatch` | at most 200 cycles | lead: 116, 132, 210, 166 cycles and no decision in samples 1 to 5; lag: 208 cycles, no decision, 118, 0 and 5 cycles (run K, `doc/failures.rst`) | as `pd_lead`, five samples at typical | open |
+| `ddb_step` largest buffer step | at most 3.5 ps | 1.72 to 1.96 ps (run K) | schematic | met |
+| `ddb_monotonic` smallest step | at least 0 | 1.64 to 1.80 ps (run K) | schematic | met |
+| `ddb_range` buffer range | at least 24 ps | 25.1 to 28.0 ps (run K) | schematic | met |
+| `sfdr` 4096-sample sine, bin 1991, after trim | at least 48 dBc | 53.07 to 58.83 (tt), 54.30 to 58.34 (ss), 54.36 to 58.95 (ff) dBc, five samples at each corner (run K) | model, parameters from each sample's block simulations on transistors with the extracted array | met |
+| `sfdr_stretch` (stretch) | at least 56 dBc | missed in 8 of 15 samples, lowest 53.07 dBc (tt sample 5, run K) | model | open, gates nothing |
+| `trim_gain` (stretch) | median at least 10 dB over 20 samples | median 0.38 dB over samples 1 to 5 at typical (-3.55 to 6.97); samples 6 to 20 refused (run K) | model | open, gates nothing |
+| `agreement` model against transistors, 64-sample sine, bin 31, uneven trim codes | at most 3 dB | 1.54 dB (transistors 45.44 dBc, model 43.90 dBc); 0.24 dB with every code at 8 (51.24 and 51.48 dBc) (run K) | whole macro on transistors with the extracted array, and the model from block simulations at typical | met |
 | logic and flow rows | | not built yet (logic bench, reset test, flow) | | open |
 
-The two `inl` rows differ sample by sample, likely because the macro's extraction leaves out the dummy units, so
-the seeded draws fall on other devices (not checked). The `pd` rows count the cycles after which the integrator stays
-on the right side of the readout's threshold, which each run measures. The readout's threshold sits 1.0 mV to 1.1 mV
-on the lead side, so a 3 ps lag is on its side from the first cycle. The bench figures that the rows do not judge:
+The two `inl` rows differ sample by sample, likely because the macro's extraction leaves out the dummy units, so the
+seeded draws fall on other devices (not checked). The `pd` rows count the cycles after which the integrator stays on
+the right side of the readout's threshold, which each run measures. The readout's threshold in those windows sits
+0.9 mV to 1.3 mV on the lead side (run K), so a 3 ps lag is on its side from the first cycle. The bench figures that
+the rows do not judge:
 
 | Figure | Result |
 |---|---|
@@ -94,12 +99,12 @@ on the lead side, so a 3 ps lag is on its side from the first cycle. The bench f
 | `dac.latency_cycles` (the bench fails on any other value) | 5 at every corner (run F) |
 | `dac.common_dip_thermometer_mv`, largest common-node dip of T1 to T15 and MSB0 | 24.8 mV (ss), 29.9 mV (tt), 33.6 mV (ff) (run F); design target 30 mV at the slow corner |
 | `dac.ramp_seam_mv`, the shared code of the two ramp simulations | -0.031 to -0.058 mV (run F) |
-| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 6.94 to 12.87 ps in run J's samples (design target 4.5 ps, open) |
-| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch); -1.90 to +2.69 ps in run J's samples |
-| `calibration.step_timing_ps_per_v`, how much earlier a step of all 15 thermometer groups crosses than one group's, per volt | -6.66 (tt), -8.43 (ss), -5.33 (ff) ps a volt (run J) |
-| `pd.real_binary_edge_ratio`, B's 20% to 80% time over a thermometer step's on the same outputs | 1.052 at typical, 27 C, 1.052 to 1.156 at the nine points (run P's records, read after the run); 1.065 at typical in 6 ns scratch records timed from 3.6 ns |
-| `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 2.9 to 5.3 mV per ps over a window (run P; target about 13, open) |
-| `pd.startup_ns` | 56 to 135 ns at the nine points (run P); the logic waits 160 ns |
+| `calibration.skew_untrimmed_ps`, spread of the 16 converting groups | 6.94 to 12.87 ps in run K's samples (design target 4.5 ps, open) |
+| `calibration.drift_max_ps`, largest change of a group between 27 C and its corner | 0.375 ps at typical without mismatch (scratch, before the replica change); -2.19 to +2.49 ps in run K's samples |
+| `calibration.step_timing_ps_per_v`, how much earlier a step of all 15 thermometer groups crosses than one group's, per volt | -6.66 (tt), -8.43 (ss), -5.33 (ff) ps a volt (run K) |
+| `pd.real_binary_edge_ratio`, B's 20% to 80% time over a thermometer step's on the same outputs | 1.052 at typical, 27 C, 1.052 to 1.156 at the nine points (run K); 1.065 at typical in 6 ns scratch records timed from 3.6 ns |
+| `pd.thermometer_mv_per_ps`, `pd.binary_mv_per_ps` | 2.9 to 5.4 mV per ps over a window (run K; target about 13, open) |
+| `pd.startup_ns` | 56 to 135 ns at the nine points (run K); the logic waits 160 ns |
 
 The `dac` bench's time step costs SFDR at the fast corner: a replay of run F's fast-corner sine part with a 5 ps
 largest step and `reltol` 3e-4 gave 51.45 dBc, 1.0 dB above the bench's figure (`doc/failures.rst`). The typical and
@@ -128,14 +133,14 @@ condition, and the model converts the 4096-sample sine at bin 1991 with the fina
 The `agreement` bench checks the model against the whole macro on transistors: the 64-sample sine at bin 31 with a
 fixed uneven trim pattern (T1 to T15 at 15, 13, 11, 9, 7, 5, 3, 1, 3, 5, 7, 9, 11, 13, 15) and with every code at 8.
 
-The model's figures in run J, five mismatch samples at each corner (the trim gain's row asks for 20 at typical, and
+The model's figures in run K, five mismatch samples at each corner (the trim gain's row asks for 20 at typical, and
 samples 6 to 20 are refused for CPU time):
 
 | Corner | SFDR after trim | SFDR with every code at 8 | Trim gain | Step timing |
 |---|---|---|---|---|
-| tt, 1.20 V, 27 C | 54.74 to 58.81 dBc | 49.34 to 59.73 dBc | -2.44 to 6.94 dB, median 2.27 | -6.66 ps a volt |
-| ss, 1.14 V, -40 C | 55.84 to 58.65 dBc | 50.88 to 60.99 dBc | -4.81 to 5.89 dB, median 3.28 | -8.43 ps a volt |
-| ff, 1.26 V, 85 C | 53.58 to 60.19 dBc | 51.24 to 63.04 dBc | -7.14 to 8.96 dB, median -1.28 | -5.33 ps a volt |
+| tt, 1.20 V, 27 C | 53.07 to 58.83 dBc | 49.32 to 59.73 dBc | -3.55 to 6.97 dB, median 0.38 | -6.66 ps a volt |
+| ss, 1.14 V, -40 C | 54.30 to 58.34 dBc | 50.98 to 61.75 dBc | -3.42 to 5.17 dB, median 1.89 | -8.43 ps a volt |
+| ff, 1.26 V, 85 C | 54.36 to 58.95 dBc | 51.24 to 63.05 dBc | -5.69 to 7.70 dB, median -5.57 | -5.33 ps a volt |
 
 The trim gains little because the trim aligns each group's crossing at the detector's flip point, while the model's
 SFDR after trim is set by the cells' current mismatch and the step timing's third harmonic, which no trim code moves.
@@ -158,7 +163,8 @@ schematic detector, with the group's outputs delayed so that its switch gates si
 MSB0's, and runs the logic's sequence: 60 ns of reset, 100 cycles in each polarity, and the read 10 ns after the
 window. The turning point is where the integrator, against the readout's threshold from a DC sweep, crosses between
 the two windows. At the fast corner, 85 C, a whole-macro run of the same window ended within 0.1 ps of the repeated
-record (`doc/failures.rst`). Turning points in run P, in ps at the switch gates:
+record (`doc/failures.rst`). Turning points in runs P and K, which agree to the printed digits, in ps at the switch
+gates:
 
 | Corner | thermometer -40 C | 27 C | 85 C | B -40 C | 27 C | 85 C |
 |---|---|---|---|---|---|---|
@@ -208,35 +214,31 @@ then `signoff run` on every configuration in `signoff/`, the array's beside the 
 
 ### CPU and wall time
 
-With the model the budget is not met. In run J each `calibration` sample took 12.5 to 15.9 CPU minutes in its
-simulations (flip points 3.9 to 6.9, code sweep 4.3 to 5.2, corner run 2, step timing 1.3, operating points 0.5 to
-1.5), against 7.7 to 9.7 in run H and the plan's 4. The `dac` runs took 42.5 to 47.6 CPU minutes (32.8 to 36.8 in run
-H), because the `agreement` bench's three simulations start beside the `dac` bench's nine and slow every one of them,
-and the `agreement` run took 25.9 CPU minutes and 20.1 minutes. Every run of the specification's rows had ended 83
-minutes into run J. Its `sfdr` fault then reran the 15 `calibration` runs on four workers, about 48 minutes more,
-which would take a landing's CI past two hours, so that fault has no `[[fault]]` entry now (`fault_binary_clock_ahead`
-and `cpu_budget` in `signoff/pending`). The figures below are run H's, before the model.
-
-Run H took 469.2 CPU minutes (user and system time of `.ci/run`) and 61.9 minutes on eight cores, against a budget of
-520 CPU minutes and 75 minutes with no run over 40 CPU minutes. `scripts/cpu_usage.py`, run beside CI, sampled each
-run's processes once a second (468.1 CPU minutes in all); the wall time of a run is the span of its folder's files.
+Run K took 526.3 CPU minutes (user and system time of `.ci/run`) and 71.8 minutes on eight cores, against a budget of
+520 CPU minutes and 75 minutes with no run over 40 CPU minutes, so it is 6 CPU minutes over (`cpu_budget` in
+`signoff/pending`). That time does not hold the `sfdr` fault, whose 15 `calibration` reruns have no `[[fault]]` entry
+(`fault_binary_clock_ahead`). `scripts/cpu_usage.py`, run beside CI, sampled each run's processes once a second
+(523.3 CPU minutes in all); the wall time of a run is the span of its folder's files.
 
 | Bench | Runs | CPU minutes a run | CPU minutes in all | Wall minutes a run | Time-out |
 |---|---|---|---|---|---|
-| `dac` | 3 | 32.8 to 36.8 (ff) | 102.5 | 22.5 to 24.5 | 75 |
-| `pd` | 14 | 9.7 to 14.1 | 163.9 | 9.8 to 14.1 | 45 |
-| `calibration` | 15, and 15 refused | 7.7 to 9.7 | 132.7 | up to 16.5 | 30 |
-| `trim_loop` | 1 | 24.0 | 24.0 | 34.3 | 75 |
-| `power` | 1 | 7.1 | 7.1 | 14.2 | 30 |
-| `inl`, both configurations | 60 | 0.3 to 0.5 | 23.4 | up to 0.5 | 30 (default) |
-| `ddb` | 9 | 0.5 to 0.7 | 5.6 | up to 0.7 | 30 (default) |
-| build, tests, array DRC, LVS and extraction, planted faults | | | 8.9 | | |
+| `pd` | 9, and 5 samples | 14.9 to 19.4, samples 6.5 to 7.2 | 188.5 | up to 19.6 | 60 |
+| `calibration` | 15, and 15 refused | 9.4 to 12.7 | 159.8 | up to 20.2 | 75 |
+| `dac` | 3 | 30.0 to 34.3 (ff) | 94.5 | up to 24.2 | 75 |
+| `trim_loop` | 1 | 21.2 | 21.2 | 33.3 | 75 |
+| `agreement` | 1 | 19.2 | 19.2 | 15.0 | 45 |
+| `inl`, both configurations | 60 | 0.2 to 0.4 | 20.5 | up to 10.7 (array, at low priority) | 30 (default) |
+| `power` | 1 | 6.8 | 6.8 | 16.0 | 30 |
+| `ddb` | 9 | 0.4 to 0.5 | 4.2 | up to 0.5 | 30 (default) |
+| build, tests, array DRC, LVS and extraction, planted faults | | | 8.6 | | |
 
-The `pd` bench has since dropped its real-cell flip cases, which the `calibration` bench still runs, and taken the
-whole macro's records and windows at the nine points. In run P a point took 14.1 to 16.9 CPU minutes, 6.2 to 6.9 of
-them in the ideal-step windows, which are all that a mismatch sample runs. Its time-out is 60 minutes.
+A `pd` point runs the ideal-step windows (6.2 to 6.9 CPU minutes in run P), then the whole macro's records and the
+detector's windows on them; a mismatch sample runs the windows alone. The `pd` bench dropped its real-cell flip
+cases, which the `calibration` bench still runs. Run J, with those cases in `pd` and before the replica change, took
+12.5 to 15.9 CPU minutes a `calibration` sample and 42.5 to 47.6 a `dac` run, and its rows' runs ended after 83
+minutes; the same benches took less in run K, which was not traced further.
 
-Run F, before the `calibration` flip-point deck moved to SPARSE, took 448.7 CPU minutes and 59.0 minutes, its
+Run H, before the model, took 469.2 CPU minutes and 61.9 minutes. Run F, before the `calibration` flip-point deck moved to SPARSE, took 448.7 CPU minutes and 59.0 minutes, its
 longest run 38.0 CPU minutes (`dac` at ff).
 
 The `dac` bench runs three simulations of the whole macro side by side: the data-margin windows with the low half of
