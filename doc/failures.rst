@@ -809,3 +809,14 @@ The binary load moved the ideal-step binary case too, whose B step had the repli
 1040 fF, which gives it a 6.7% longer edge, near B's at typical, 27 C (1.052 to 1.065 in the records), and its flip
 point is +0.23 ps to +0.71 ps (the same decks rerun with ngspice). The bench prints the ratio from its records
 (``real_binary_edge_ratio``).
+
+Repeated record read with too long a step, and the readout's threshold
+----------------------------------------------------------------------
+
+The first replay of the recorded period used a PWL source, whose hundreds of corners a period set breakpoints and
+took 375 CPU seconds for one window (fast corner, 85 C). As a B source without breakpoints and with the deck's
+50 ps largest step, the integrator ended 1.2 mV (0.3 ps) from the PWL run. With a 20 ps largest step it ended within
+0.11 mV of it in 112 CPU seconds, which the bench now uses. The readout's threshold was first taken as the integrator
+where ``pd_lead`` changed, but the readout follows 10 ns to 20 ns behind near its threshold, so those levels lay up
+to 2 mV past it. A DC sweep of the readout gives -0.75 mV to +0.28 mV at the nine points (run K), and the
+bench takes the turning point against that.

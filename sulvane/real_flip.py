@@ -56,7 +56,7 @@ def record_deck(header, netlist, root, case):
     return "\n".join([
         f"* Sulvane macro record, {case} group against MSB0",
         header,
-        "* Gear with reltol 2e-4 and KLU, as the pd bench's real-cell cases",
+        "* Gear with reltol 2e-4 and KLU, as the detector's windows",
         ".option method=gear reltol=2e-4 abstol=1e-10 klu",
         f".include {netlist}",
         f".include {root}/spice/sulvane_dac.spice",

@@ -159,11 +159,11 @@ so the replica's edge follows the corners partway, which balances the size error
 The `pd` bench records the whole macro in the calibration pattern of T1 and of B for 4.8 ns, on transistors with the
 extracted array, the board's 50 ohm and 300 fF, the clock through a kit buffer and the cell data through kit
 buffers, every trim code at 8. It repeats the last recorded period of the outputs and the replica into the
-schematic detector, with the group's outputs delayed so that its switch gates sit 3 ps before and 3 ps after
+schematic detector from ideal sources, which replay the node voltages recorded with the detector on them, with the group's outputs delayed so that its switch gates sit 3 ps before and 3 ps after
 MSB0's, and runs the logic's sequence: 60 ns of reset, 100 cycles in each polarity, and the read 10 ns after the
 window. The turning point is where the integrator, against the readout's threshold from a DC sweep, crosses between
-the two windows. At the fast corner, 85 C, a whole-macro run of the same window ended within 0.1 ps of the repeated
-record (`doc/failures.rst`). Turning points in runs P and K, which agree to the printed digits, in ps at the switch
+the two windows. At the fast corner, 85 C, before the replica change, a whole-macro run of the same window ended within
+0.1 ps of the repeated record (`doc/failures.rst`). Turning points in runs P and K, which agree to the printed digits, in ps at the switch
 gates:
 
 | Corner | thermometer -40 C | 27 C | 85 C | B -40 C | 27 C | 85 C |
@@ -238,8 +238,8 @@ cases, which the `calibration` bench still runs. Run J, with those cases in `pd`
 12.5 to 15.9 CPU minutes a `calibration` sample and 42.5 to 47.6 a `dac` run, and its rows' runs ended after 83
 minutes; the same benches took less in run K, which was not traced further.
 
-Run H, before the model, took 469.2 CPU minutes and 61.9 minutes. Run F, before the `calibration` flip-point deck moved to SPARSE, took 448.7 CPU minutes and 59.0 minutes, its
-longest run 38.0 CPU minutes (`dac` at ff).
+Run H, before the model, took 469.2 CPU minutes and 61.9 minutes. Run F, before the `calibration` flip-point deck
+moved to SPARSE, took 448.7 CPU minutes and 59.0 minutes, its longest run 38.0 CPU minutes (`dac` at ff).
 
 The `dac` bench runs three simulations of the whole macro side by side: the data-margin windows with the low half of
 the ramp (159 ns), the high half of the ramp (144 ns) and the sine (88 ns). The longest took 13.3 to 14.9 CPU minutes in run H.
